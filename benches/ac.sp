@@ -1,0 +1,24 @@
+doctia transimpedance against frequency
+.include ../circuits/doctia.spice
+
+vdd vdd 0 {vdd}
+xdut in out vdd 0 doctia
+
+* photodiode
+ipd vdd in dc 0 ac 1
+cpd in vdd 2p
+rpd in vdd 100meg
+
+* comparator input and routing
+cload out 0 100f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+ac dec 50 1k 3g
+let zt = v(out)
+wrdata ac.dat zt
+.endc
+.end

@@ -1,0 +1,20 @@
+doctia supply power with no photocurrent
+.include ../circuits/doctia.spice
+
+* supply ramped from 0 V, so the bias comes up by itself
+vdd vdd 0 pwl(0 0 100n {vdd})
+xdut in out vdd 0 doctia
+cpd in vdd 2p
+rpd in vdd 100meg
+cload out 0 100f
+
+.control
+set num_threads=1
+save v(vdd) i(vdd)
+tran 5n 10u 0 10n uic
+meas tran iavg avg i(vdd) from=8u to=10u
+meas tran vavg avg v(vdd) from=8u to=10u
+let power_mw = -iavg * vavg * 1e3
+echo "power_mw = $&power_mw"
+.endc
+.end

@@ -1,0 +1,403 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
+
+REFERENCE_HZ = 3e6
+HALF_POWER_DB = 10 * math.log10(2)
+BASELINE_S = 20e-9
+AMPLITUDE_S = 30e-9
+NOISE_BAND_HZ = (1e6, 50e6)
+SUPPLY_FRACTION = 0.95
+CURRENT_BAND = 0.02
+
+COLUMNS = {"ac": 3, "loop": 3, "postloop": 3, "pulse": 5, "noise": 2, "startup": 3, "compare": 2}
+
+
+class MeasureError(Exception):
+    pass
+
+
+# reading
+
+def parse_number(token, where):
+    try:
+        value = float(token)
+    except ValueError:
+        raise MeasureError(f"{where}: '{token}' is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{where}: '{token}' is not finite")
+    if not NUMBER.fullmatch(token):
+        raise MeasureError(f"{where}: '{token}' is not a number")
+    return value
+
+
+def looks_numeric(token):
+    try:
+        float(token)
+    except ValueError:
+        return False
+    return True
+
+
+def split_lines(text, name):
+    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
+    if not lines:
+        raise MeasureError(f"{name}: empty file")
+    if looks_numeric(lines[0][1][0]):
+        raise MeasureError(f"{name}: missing header line")
+    return lines[1:]
+
+
+def parse_table(text, columns, name):
+    rows = []
+    numbers = []
+    for number, tokens in split_lines(text, name):
+        where = f"{name} line {number}"
+        if len(tokens) != columns:
+            raise MeasureError(f"{where}: expected {columns} columns, found {len(tokens)}")
+        rows.append([parse_number(token, where) for token in tokens])
+        numbers.append(number)
+
+    if len(rows) < 3:
+        raise MeasureError(f"{name}: {len(rows)} data rows, at least 3 are needed")
+
+    table = np.array(rows)
+    stalled = np.flatnonzero(np.diff(table[:, 0]) <= 0)
+    if stalled.size:
+        raise MeasureError(f"{name} line {numbers[stalled[0] + 1]}: scale does not increase")
+    return table
+
+
+def parse_operating_point(text, name):
+    lines = split_lines(text, name)
+    if len(lines) != 1:
+        raise MeasureError(f"{name}: expected one data line, found {len(lines)}")
+    number, tokens = lines[0]
+    values = [parse_number(token, f"{name} line {number}") for token in tokens]
+    return values[-1]
+
+
+def read_text(path):
+    try:
+        return Path(path).read_text()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: cannot read ({error})") from None
+
+
+def read_table(path, columns):
+    return parse_table(read_text(path), columns, Path(path).name)
+
+
+def read_operating_point(path):
+    return parse_operating_point(read_text(path), Path(path).name)
+
+
+# interpolation
+
+def value_at(x, y, point):
+    if not x[0] <= point <= x[-1]:
+        raise MeasureError(f"{point:.5g} lies outside the data ({x[0]:.5g} to {x[-1]:.5g})")
+    return float(np.interp(point, x, y))
+
+
+def first_crossing(x, y, level, start, falling=True, backward=False):
+    """Scale value where y first reaches level, walking from start through the samples."""
+    side = x < start if backward else x > start
+    order = slice(None, None, -1) if backward else slice(None)
+    xs = np.concatenate(([start], x[side][order]))
+    ys = np.concatenate(([value_at(x, y, start)], y[side][order]))
+
+    reached = np.flatnonzero(ys <= level if falling else ys >= level)
+    if reached.size == 0:
+        return None
+    k = reached[0]
+    if k == 0:
+        return float(start)
+    return float(xs[k - 1] + (level - ys[k - 1]) * (xs[k] - xs[k - 1]) / (ys[k] - ys[k - 1]))
+
+
+def log_frequency(frequency):
+    if frequency[0] <= 0:
+        raise MeasureError("frequency must be positive")
+    return np.log10(frequency)
+
+
+def level_db(values):
+    magnitude = np.abs(values)
+    if np.any(magnitude == 0):
+        raise MeasureError("magnitude is zero at some frequency")
+    return 20 * np.log10(magnitude)
+
+
+def trapezoid(x, y):
+    return float(np.sum(np.diff(x) * (y[1:] + y[:-1]) / 2))
+
+
+# figures
+
+def measure_ac(table):
+    log_f = log_frequency(table[:, 0])
+    gain_db = level_db(table[:, 1] + 1j * table[:, 2])
+    reference = math.log10(REFERENCE_HZ)
+
+    reference_db = value_at(log_f, gain_db, reference)
+    target_db = reference_db - HALF_POWER_DB
+    upper = first_crossing(log_f, gain_db, target_db, reference)
+    lower = first_crossing(log_f, gain_db, target_db, reference, backward=True)
+    if upper is None:
+        raise MeasureError("abs(zt) does not fall by 3 dB above 3 MHz within the data")
+    if lower is None:
+        raise MeasureError("abs(zt) does not fall by 3 dB below 3 MHz within the data")
+
+    return {
+        "zt_kohm": 10 ** (reference_db / 20) / 1e3,
+        "bw_mhz": 10 ** upper / 1e6,
+        "f_low_khz": 10 ** lower / 1e3,
+    }
+
+
+def measure_loop(table):
+    log_f = log_frequency(table[:, 0])
+    gain = table[:, 1] + 1j * table[:, 2]
+    gain_db = level_db(gain)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if abs(phase[0]) > 90:
+        raise MeasureError(f"loop gain phase at the lowest frequency is {phase[0]:.1f} deg, "
+                           "more than 90 deg from 0 (feedback sign?)")
+
+    # downward crossings of 0 dB
+    crossings = []
+    for k in np.flatnonzero((gain_db[:-1] > 0) & (gain_db[1:] <= 0)):
+        fraction = gain_db[k] / (gain_db[k] - gain_db[k + 1])
+        log_ugf = log_f[k] + fraction * (log_f[k + 1] - log_f[k])
+        margin = 180 + phase[k] + fraction * (phase[k + 1] - phase[k])
+        crossings.append((margin, log_ugf))
+    if not crossings:
+        raise MeasureError("abs(T) never falls through 1 within the data")
+
+    margin, log_ugf = min(crossings)
+    return {"pm_deg": margin, "ugf_mhz": 10 ** log_ugf / 1e6, "a0_db": float(gain_db[0])}
+
+
+def leading_edge(time, out, start, width):
+    # widen the window by a hair so samples printed on its edges survive rounding
+    slack = 1e-6 * BASELINE_S
+    window = (time >= start - BASELINE_S - slack) & (time <= start + slack)
+    if not window.any():
+        raise MeasureError(f"no samples in the baseline window before {start:.5g} s")
+    if time[-1] < start + max(width, AMPLITUDE_S):
+        raise MeasureError(f"record ends at {time[-1]:.5g} s, before the pulse does")
+
+    baseline = float(np.mean(out[window]))
+    amplitude = baseline - value_at(time, out, start + AMPLITUDE_S)
+    if amplitude <= 0:
+        raise MeasureError(f"amplitude is {1e3 * amplitude:.4g} mV, the echo must be a negative-going pulse")
+
+    t10 = first_crossing(time, out, baseline - 0.1 * amplitude, start)
+    t90 = first_crossing(time, out, baseline - 0.9 * amplitude, start)
+    if t10 is None or t90 is None:
+        raise MeasureError("output does not cross the 10% and 90% levels")
+    return window, baseline, amplitude, t90 - t10
+
+
+def measure_pulse(table, start, width=100e-9):
+    time, out, tiao, tail_vsd, load_vsd = table.T
+    if width <= 0:
+        raise MeasureError("pulse width must be positive")
+
+    window, baseline, amplitude, rise = leading_edge(time, out, start, width)
+    late = baseline - value_at(time, out, start + width)
+    return {
+        "baseline": baseline,
+        "amplitude_mv": 1e3 * amplitude,
+        "rise_ns": 1e9 * rise,
+        "droop_pct": 100 * (amplitude - late) / amplitude,
+        "vq_v": float(np.mean(tiao[window])),
+        "tail_vsd_v": float(tail_vsd.min()),
+        "load_vsd_v": float(load_vsd.min()),
+        "out_min_v": float(out.min()),
+    }
+
+
+def measure_compare(split, conventional, start):
+    rises = []
+    for name, table in (("split", split), ("conventional", conventional)):
+        time, out = table.T
+        try:
+            rises.append(leading_edge(time, out, start, AMPLITUDE_S)[3])
+        except MeasureError as error:
+            raise MeasureError(f"{name}: {error}") from None
+    split_rise, conventional_rise = rises
+    return {
+        "rise_split_ns": 1e9 * split_rise,
+        "rise_conventional_ns": 1e9 * conventional_rise,
+        "rise_gain_pct": 100 * (1 - split_rise / conventional_rise),
+    }
+
+
+def measure_noise(table):
+    frequency, density = table.T
+    low, high = NOISE_BAND_HZ
+    if frequency[0] > low or frequency[-1] < high:
+        raise MeasureError(f"data from {frequency[0]:.5g} to {frequency[-1]:.5g} Hz does not cover 1 to 50 MHz")
+    if np.any(density <= 0):
+        raise MeasureError("noise density must be positive")
+
+    log_f = log_frequency(frequency)
+    log_density = np.log10(density)
+    edges = [10 ** value_at(log_f, log_density, math.log10(edge)) for edge in (low, high)]
+
+    inside = (frequency > low) & (frequency < high)
+    band = np.concatenate(([low], frequency[inside], [high]))
+    power = np.concatenate(([edges[0] ** 2], density[inside] ** 2, [edges[1] ** 2]))
+    return {"in_parthz": 1e12 * math.sqrt(trapezoid(band, power) / (high - low))}
+
+
+def settle_time(table, current, supply):
+    time, vdd, iref = table.T
+    ready = first_crossing(time, vdd, SUPPLY_FRACTION * supply, time[0], falling=False)
+    if ready is None:
+        raise MeasureError(f"vdd never reaches {SUPPLY_FRACTION * supply:.5g} V")
+
+    band = CURRENT_BAND * abs(current)
+    outside = np.abs(iref - current) > band
+    if outside[-1]:
+        raise MeasureError("iref is still outside the 2% band at the end of the record")
+    if not outside.any():
+        return 0.0
+
+    k = np.flatnonzero(outside)[-1]
+    edge = current + band if iref[k] > current else current - band
+    leave = time[k] + (edge - iref[k]) * (time[k + 1] - time[k]) / (iref[k + 1] - iref[k])
+    return max(0.0, float(leave - ready))
+
+
+def startup_stem(name):
+    stem = Path(name).name
+    if stem.startswith("startup_"):
+        stem = stem[len("startup_"):]
+    if stem.endswith(".dat"):
+        stem = stem[:-len(".dat")]
+    return stem
+
+
+def measure_startup(tables, current, supply):
+    if current == 0:
+        raise MeasureError("operating-point current is zero")
+    if supply <= 0:
+        raise MeasureError("supply voltage must be positive")
+
+    settle = {}
+    for stem, table in tables.items():
+        try:
+            settle[stem] = settle_time(table, current, supply)
+        except MeasureError as error:
+            raise MeasureError(f"{stem}: {error}") from None
+
+    figures = {"settle_us": 1e6 * max(settle.values())}
+    figures.update({f"settle_{stem}_us": 1e6 * value for stem, value in settle.items()})
+    return figures
+
+
+# command line
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise MeasureError(message)
+
+
+def finite_float(text):
+    value = float(text)
+    if not math.isfinite(value):
+        raise ValueError(text)
+    return value
+
+
+def build_parser():
+    common = Parser(add_help=False)
+    common.add_argument("--dir", help="run folder with the data files (default: $SIGNOFF_DIR)")
+
+    parser = Parser(prog="measure.py", description="Turn ngspice wrdata files into sign-off figures.")
+    kinds = parser.add_subparsers(dest="kind", required=True, metavar="KIND")
+    kinds.add_parser("ac", parents=[common], help="transimpedance and bandwidth")
+    kinds.add_parser("loop", parents=[common], help="pre-TIA loop phase margin")
+    kinds.add_parser("postloop", parents=[common], help="post-amplifier loop phase margin")
+    kinds.add_parser("noise", parents=[common], help="input-referred noise current")
+
+    pulse = kinds.add_parser("pulse", parents=[common], help="photocurrent pulse response")
+    pulse.add_argument("--start", type=finite_float, required=True, help="start of the input edge (s)")
+    pulse.add_argument("--width", type=finite_float, default=100e-9, help="pulse width (s)")
+
+    compare = kinds.add_parser("compare", parents=[common], help="split against conventional feedback")
+    compare.add_argument("--start", type=finite_float, required=True, help="start of the input edge (s)")
+
+    startup = kinds.add_parser("startup", parents=[common], help="bias start-up time")
+    startup.add_argument("files", nargs="*", default=["startup_fast.dat", "startup_slow.dat"])
+    startup.add_argument("--op", default="startup_op.dat", help="operating-point file")
+    startup.add_argument("--vdd", type=finite_float, required=True, help="final supply voltage (V)")
+    return parser
+
+
+def run(argv=None):
+    args = build_parser().parse_args(argv)
+    folder = args.dir or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("no run folder, give --dir or set SIGNOFF_DIR")
+    folder = Path(folder)
+
+    try:
+        if args.kind == "ac":
+            figures = measure_ac(read_table(folder / "ac.dat", COLUMNS["ac"]))
+        elif args.kind in ("loop", "postloop"):
+            figures = measure_loop(read_table(folder / f"{args.kind}.dat", COLUMNS["loop"]))
+        elif args.kind == "pulse":
+            figures = measure_pulse(read_table(folder / "pulse.dat", COLUMNS["pulse"]), args.start, args.width)
+        elif args.kind == "noise":
+            figures = measure_noise(read_table(folder / "noise.dat", COLUMNS["noise"]))
+        elif args.kind == "compare":
+            split = read_table(folder / "compare_split.dat", COLUMNS["compare"])
+            conventional = read_table(folder / "compare_conv.dat", COLUMNS["compare"])
+            figures = measure_compare(split, conventional, args.start)
+        else:
+            if len(args.files) < 2:
+                raise MeasureError("give two or more start-up files")
+            stems = [startup_stem(name) for name in args.files]
+            if "" in stems or len(set(stems)) != len(stems):
+                raise MeasureError("start-up file stems must be distinct and not empty")
+            tables = {stem: read_table(folder / name, COLUMNS["startup"]) for stem, name in zip(stems, args.files)}
+            current = read_operating_point(folder / args.op)
+            figures = measure_startup(tables, current, args.vdd)
+    except MeasureError as error:
+        raise MeasureError(f"{args.kind}: {error}") from None
+
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{args.kind}: {name} is not finite")
+    return figures
+
+
+def main(argv=None):
+    try:
+        figures = run(argv)
+    except MeasureError as error:
+        reason = " ".join(str(error).split())
+        print(f"measure.py: {reason}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.5g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,35 @@
+post-amplifier loop gain, broken between OUT and FB
+.include ../circuits/doctia.spice
+
+vdd vdd 0 {vdd}
+
+* the chain of doctia with the post-amplifier loop opened at OUT
+xpre in tiao tiao vdd 0 pretia
+xpost tiao out fb vb0 vb1 vb2 vdd 0 postamp
+xref ib vdd 0 bias_ref
+xdist ib vb0 vb1 vb2 vdd 0 bias_dist
+cpd in vdd 2p
+rpd in vdd 100meg
+cload out 0 100f
+
+* double injection: series voltage, then shunt current
+vinj fb out dc 0 ac 0
+iinj 0 fb dc 0 ac 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+alter vinj ac = 1
+ac dec 50 1k 10g
+let tv = -v(out)/v(fb)
+alter vinj ac = 0
+alter iinj ac = 1
+ac dec 50 1k 10g
+let ti = i(vinj)/(1 - i(vinj))
+let tv2 = ac1.tv
+let t = (tv2*ti - 1)/(tv2 + ti + 2)
+wrdata postloop.dat t
+.endc
+.end

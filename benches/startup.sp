@@ -1,0 +1,35 @@
+bias start-up from a supply ramped from 0 V
+.include ../circuits/doctia.spice
+
+.param ramp=100n
+vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+
+* the chain of doctia with an ammeter in IB
+xpre in tiao tiao vdd 0 pretia
+xpost tiao out out vb0 vb1 vb2 vdd 0 postamp
+xref ibref vdd 0 bias_ref
+vsense ibref ib 0
+xdist ib vb0 vb1 vb2 vdd 0 bias_dist
+cpd in vdd 2p
+rpd in vdd 100meg
+cload out 0 100f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+
+* forced operating point
+op
+wrdata startup_op.dat i(vsense)
+
+tran 2n 8u 0 5n uic
+wrdata startup_fast.dat v(vdd) i(vsense)
+
+alterparam ramp=20u
+reset
+tran 10n 30u 0 20n uic
+wrdata startup_slow.dat v(vdd) i(vsense)
+.endc
+.end

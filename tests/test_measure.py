@@ -1,0 +1,667 @@
+import importlib.util
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "benches" / "measure.py"
+CASES = Path(__file__).resolve().parent / "cases"
+
+spec = importlib.util.spec_from_file_location("measure", SCRIPT)
+measure = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(measure)
+
+FIGURE_LINE = re.compile(r"^[a-z0-9_]+ = [-+]?[0-9.]+(e[-+][0-9]+)?$")
+
+
+# data files in the deck format
+
+def write_dat(path, names, *vectors):
+    header, columns = [], []
+    for name, vector in zip(names, vectors):
+        vector = np.asarray(vector)
+        if np.iscomplexobj(vector):
+            header += [name, name]
+            columns += [vector.real, vector.imag]
+        else:
+            header.append(name)
+            columns.append(vector.astype(float))
+    lines = [" " + " ".join(f"{name:<14}" for name in header).rstrip()]
+    lines += [" ".join(f"{value: .7e}" for value in row) for row in zip(*columns)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def write_op(path, current):
+    path.write_text(" v(ib)          i(vref)\n 7.4812000e-01 " + f"{current: .7e}\n")
+    return path
+
+
+def piecewise(time, corners):
+    x, y = zip(*corners)
+    return np.interp(time, x, y)
+
+
+def time_grid(stop, step, corners):
+    points = np.concatenate((np.arange(0, stop, step), [x for x, _ in corners if x < stop], [stop]))
+    return np.unique(np.round(points / step * 1e3) * step / 1e3)
+
+
+def bisect(function, low, high):
+    f_low = function(low)
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if (function(middle) > 0) == (f_low > 0):
+            low, f_low = middle, function(middle)
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+# ac
+
+def tia_response(frequency):
+    low_pass = 100e3 / (1 + 1j * frequency / 60e6)
+    shelf = (0.1 + 1j * frequency / 20e3) / (1 + 1j * frequency / 20e3)
+    return low_pass * shelf
+
+
+def write_ac(folder, frequency=None):
+    frequency = np.logspace(2, 10, 801) if frequency is None else frequency
+    return write_dat(folder / "ac.dat", ["frequency", "zt"], frequency, tia_response(frequency))
+
+
+def test_ac_tia(tmp_path):
+    figures = measure.measure_ac(measure.read_table(write_ac(tmp_path), 3))
+
+    reference = abs(tia_response(3e6))
+    edge = lambda log_f: abs(tia_response(10 ** log_f)) - reference / math.sqrt(2)
+    upper = 10 ** bisect(edge, math.log10(3e6), 10)
+    lower = 10 ** bisect(edge, 2, math.log10(3e6))
+
+    assert figures["zt_kohm"] == pytest.approx(reference / 1e3, rel=1e-4)
+    assert figures["bw_mhz"] == pytest.approx(upper / 1e6, rel=2e-3)
+    assert figures["f_low_khz"] == pytest.approx(lower / 1e3, rel=2e-3)
+
+    # closed-form sanity
+    assert figures["zt_kohm"] == pytest.approx(99.87, abs=0.01)
+    assert 55 < figures["bw_mhz"] < 65
+    assert 18 < figures["f_low_khz"] < 22
+
+
+def test_ac_no_upper_crossing(tmp_path):
+    table = measure.read_table(write_ac(tmp_path, np.logspace(2, 7.5, 300)), 3)
+    with pytest.raises(measure.MeasureError, match="above 3 MHz"):
+        measure.measure_ac(table)
+
+
+def test_ac_no_lower_crossing(tmp_path):
+    table = measure.read_table(write_ac(tmp_path, np.logspace(5, 10, 300)), 3)
+    with pytest.raises(measure.MeasureError, match="below 3 MHz"):
+        measure.measure_ac(table)
+
+
+def test_ac_reference_outside_data(tmp_path):
+    table = measure.read_table(write_ac(tmp_path, np.logspace(7, 10, 300)), 3)
+    with pytest.raises(measure.MeasureError, match="outside the data"):
+        measure.measure_ac(table)
+
+
+# loop
+
+def two_pole(frequency, a0=1000.0, f1=10e3, f2=20e6):
+    return a0 / ((1 + 1j * frequency / f1) * (1 + 1j * frequency / f2))
+
+
+def two_pole_margin(a0=1000.0, f1=10e3, f2=20e6):
+    # (1 + x/f1^2)(1 + x/f2^2) = a0^2 with x = f^2
+    a, b = f1 ** 2, f2 ** 2
+    x = max(np.roots([1 / (a * b), 1 / a + 1 / b, 1 - a0 ** 2]).real)
+    ugf = math.sqrt(x)
+    return ugf, 180 - math.degrees(math.atan(ugf / f1) + math.atan(ugf / f2))
+
+
+def resonant_loop(frequency):
+    # one pole at 1 kHz, then a Q = 5 peak at 3 MHz that lifts abs(T) above 1 again
+    u = frequency / 3e6
+    return 1000 / (1 + 1j * frequency / 1e3) / (1 - u ** 2 + 1j * u / 5)
+
+
+def write_loop(path, response, frequency=None):
+    frequency = np.logspace(0, 10, 1001) if frequency is None else frequency
+    return write_dat(path, ["frequency", "t"], frequency, response(frequency))
+
+
+def test_loop_two_pole(tmp_path):
+    figures = measure.measure_loop(measure.read_table(write_loop(tmp_path / "loop.dat", two_pole), 3))
+    ugf, margin = two_pole_margin()
+    assert figures["pm_deg"] == pytest.approx(margin, abs=0.05)
+    assert figures["ugf_mhz"] == pytest.approx(ugf / 1e6, rel=2e-3)
+    assert figures["a0_db"] == pytest.approx(60.0, abs=1e-3)
+    assert 60 < figures["pm_deg"] < 75
+
+
+def test_loop_worst_of_several_crossings(tmp_path):
+    frequency = np.logspace(0, 9, 3601)
+    table = measure.read_table(write_loop(tmp_path / "loop.dat", resonant_loop, frequency), 3)
+    figures = measure.measure_loop(table)
+
+    # analytic crossings, phase kept continuous through the peak
+    def phase(f):
+        u = f / 3e6
+        return -math.degrees(math.atan(f / 1e3)) - math.degrees(math.atan2(u / 5, 1 - u ** 2))
+
+    def level(log_f):
+        return 20 * math.log10(abs(resonant_loop(10 ** log_f)))
+
+    grid = np.linspace(0, 9, 9001)
+    levels = np.array([level(x) for x in grid])
+    falls = np.flatnonzero((levels[:-1] > 0) & (levels[1:] <= 0))
+    crossings = [10 ** bisect(level, grid[k], grid[k + 1]) for k in falls]
+    assert len(crossings) == 2
+    margins = [180 + phase(f) for f in crossings]
+
+    assert margins[1] < 0 < margins[0]
+    assert figures["pm_deg"] == pytest.approx(margins[1], abs=0.2)
+    assert figures["ugf_mhz"] == pytest.approx(crossings[1] / 1e6, rel=2e-3)
+
+
+def test_loop_inverted_sign(tmp_path):
+    table = measure.read_table(write_loop(tmp_path / "loop.dat", lambda f: -two_pole(f)), 3)
+    with pytest.raises(measure.MeasureError, match="feedback sign"):
+        measure.measure_loop(table)
+
+
+def test_loop_no_crossing(tmp_path):
+    table = measure.read_table(write_loop(tmp_path / "loop.dat", two_pole, np.logspace(0, 5, 200)), 3)
+    with pytest.raises(measure.MeasureError, match="never falls"):
+        measure.measure_loop(table)
+
+
+# pulse
+
+START = 50e-9
+WIDTH = 100e-9
+TOP = 0.2 + 0.01 * 20 / 70  # 200 mV at 30 ns and 190 mV at 100 ns
+
+
+def pulse_corners(polarity=1):
+    sag = lambda depth: 0.6 - polarity * depth
+    return [(0, 0.9), (20e-9, 0.6), (START, 0.6), (START + 10e-9, sag(TOP)),
+            (START + WIDTH, sag(0.19)), (START + WIDTH + 5e-9, 0.6), (250e-9, 0.6)]
+
+
+def write_pulse(folder, polarity=1, stop=250e-9):
+    corners = pulse_corners(polarity)
+    time = time_grid(stop, 0.1e-9, corners)
+    out = piecewise(time, corners)
+    tiao = piecewise(time, [(0, 0.4), (25e-9, 0.55), (START, 0.55), (START + 10e-9, 0.58), (1, 0.58)])
+    tail_vsd = 0.35 - 0.5 * (0.6 - out)
+    load_vsd = 0.3 - 0.25 * (0.6 - out)
+    names = ["time", "v(out)", "v(tiao)", "v(tail_vsd)", "v(load_vsd)"]
+    return write_dat(folder / "pulse.dat", names, time, out, tiao, tail_vsd, load_vsd)
+
+
+def test_pulse_ramps(tmp_path):
+    figures = measure.measure_pulse(measure.read_table(write_pulse(tmp_path), 5), START, WIDTH)
+    assert figures["baseline"] == pytest.approx(0.6, abs=1e-6)
+    assert figures["amplitude_mv"] == pytest.approx(200.0, rel=1e-5)
+    assert figures["rise_ns"] == pytest.approx(0.8 * 0.2 / TOP * 10, rel=1e-5)
+    assert figures["droop_pct"] == pytest.approx(5.0, rel=1e-4)
+    assert figures["vq_v"] == pytest.approx(0.55, abs=1e-6)
+    assert figures["tail_vsd_v"] == pytest.approx(0.35 - 0.5 * TOP, abs=1e-6)
+    assert figures["load_vsd_v"] == pytest.approx(0.3 - 0.25 * TOP, abs=1e-6)
+    assert figures["out_min_v"] == pytest.approx(0.6 - TOP, abs=1e-6)
+
+
+def test_pulse_shorter_width(tmp_path):
+    figures = measure.measure_pulse(measure.read_table(write_pulse(tmp_path), 5), START, 65e-9)
+    assert figures["droop_pct"] == pytest.approx(2.5, rel=1e-4)
+
+
+def test_pulse_positive_going_fails(tmp_path):
+    table = measure.read_table(write_pulse(tmp_path, polarity=-1), 5)
+    with pytest.raises(measure.MeasureError, match="negative-going"):
+        measure.measure_pulse(table, START, WIDTH)
+
+
+def test_pulse_record_too_short(tmp_path):
+    table = measure.read_table(write_pulse(tmp_path, stop=START + 80e-9), 5)
+    with pytest.raises(measure.MeasureError, match="record ends"):
+        measure.measure_pulse(table, START, WIDTH)
+
+
+def test_pulse_no_baseline_samples(tmp_path):
+    table = measure.read_table(write_pulse(tmp_path), 5)
+    late = table[table[:, 0] > 40e-9]
+    with pytest.raises(measure.MeasureError, match="baseline"):
+        measure.measure_pulse(late, 15e-9, WIDTH)
+
+
+# noise
+
+def write_noise(folder, frequency, density):
+    return write_dat(folder / "noise.dat", ["frequency", "inoise_spectrum"], frequency, density)
+
+
+def test_noise_flat(tmp_path):
+    frequency = np.logspace(5, 9, 401)
+    table = measure.read_table(write_noise(tmp_path, frequency, np.full(frequency.size, 2e-12)), 2)
+    assert measure.measure_noise(table)["in_parthz"] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_noise_flicker_corner(tmp_path):
+    # 1 pA white with a 10 MHz 1/f corner integrates to 1 + (10/49) ln 50 times the white power
+    frequency = np.logspace(5, 9, 401)
+    density = 1e-12 * np.sqrt(1 + 10e6 / frequency)
+    table = measure.read_table(write_noise(tmp_path, frequency, density), 2)
+    expected = math.sqrt(1 + 10 / 49 * math.log(50))
+    assert measure.measure_noise(table)["in_parthz"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_noise_band_edges_between_samples(tmp_path):
+    # a power law is exact under log-log edge interpolation and its square is linear in f
+    frequency = np.array([0.5e6, 2e6, 8e6, 32e6, 64e6, 100e6])
+    density = 3e-12 * np.sqrt(frequency / 1e6)
+    table = measure.read_table(write_noise(tmp_path, frequency, density), 2)
+    power = 9e-24 / 1e6 * (50e6 ** 2 - 1e6 ** 2) / 2
+    expected = 1e12 * math.sqrt(power / 49e6)
+    assert measure.measure_noise(table)["in_parthz"] == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("low, high", [(2e6, 1e8), (1e5, 40e6)])
+def test_noise_band_not_covered(tmp_path, low, high):
+    frequency = np.geomspace(low, high, 50)
+    table = measure.read_table(write_noise(tmp_path, frequency, np.full(50, 2e-12)), 2)
+    with pytest.raises(measure.MeasureError, match="does not cover"):
+        measure.measure_noise(table)
+
+
+# startup
+
+I_OP = 20e-6
+
+
+def write_startup(path, ramp, current_corners, stop):
+    corners = [(0, 0), (ramp, 1.2), (stop, 1.2)]
+    time = time_grid(stop, stop / 2000, corners + current_corners)
+    vdd = piecewise(time, corners)
+    iref = piecewise(time, current_corners)
+    return write_dat(path, ["time", "v(vdd)", "i(vref)"], time, vdd, iref)
+
+
+def write_startup_pair(folder):
+    # fast: t95 = 0.095 us, iref back inside 2% at 2.6 us
+    # slow: t95 = 19 us, iref back inside 2% at 23.2 us
+    write_startup(folder / "startup_fast.dat", 0.1e-6,
+                  [(0, 0), (0.05e-6, 0), (1e-6, 1.1 * I_OP), (3e-6, I_OP), (40e-6, I_OP)], 40e-6)
+    write_startup(folder / "startup_slow.dat", 20e-6,
+                  [(0, 0), (5e-6, 0), (20e-6, 1.1 * I_OP), (24e-6, I_OP), (40e-6, I_OP)], 40e-6)
+    write_op(folder / "startup_op.dat", I_OP)
+
+
+def startup_tables(folder, names):
+    return {measure.startup_stem(name): measure.read_table(folder / name, 3) for name in names}
+
+
+@pytest.mark.parametrize("names", [["startup_fast.dat", "startup_slow.dat"],
+                                   ["startup_slow.dat", "startup_fast.dat"]])
+def test_startup_worst_of_two(tmp_path, names):
+    write_startup_pair(tmp_path)
+    current = measure.read_operating_point(tmp_path / "startup_op.dat")
+    figures = measure.measure_startup(startup_tables(tmp_path, names), current, 1.2)
+    assert current == pytest.approx(I_OP)
+    assert figures["settle_fast_us"] == pytest.approx(2.6 - 0.095, rel=1e-5)
+    assert figures["settle_slow_us"] == pytest.approx(23.2 - 19, rel=1e-5)
+    assert figures["settle_us"] == pytest.approx(4.2, rel=1e-5)
+
+
+def test_startup_settled_before_supply(tmp_path):
+    write_startup(tmp_path / "startup_early.dat", 20e-6,
+                  [(0, 0), (2e-6, 1.1 * I_OP), (10e-6, I_OP), (40e-6, I_OP)], 40e-6)
+    table = measure.read_table(tmp_path / "startup_early.dat", 3)
+    assert measure.settle_time(table, I_OP, 1.2) == 0.0
+
+
+def test_startup_negative_current(tmp_path):
+    write_startup(tmp_path / "startup_sink.dat", 0.1e-6,
+                  [(0, 0), (1e-6, -1.1 * I_OP), (3e-6, -I_OP), (40e-6, -I_OP)], 40e-6)
+    table = measure.read_table(tmp_path / "startup_sink.dat", 3)
+    assert measure.settle_time(table, -I_OP, 1.2) == pytest.approx(2.6e-6 - 0.095e-6, rel=1e-5)
+
+
+def test_startup_never_settles(tmp_path):
+    write_startup(tmp_path / "startup_stuck.dat", 0.1e-6,
+                  [(0, 0), (1e-6, 0.9 * I_OP), (40e-6, 0.95 * I_OP)], 40e-6)
+    table = measure.read_table(tmp_path / "startup_stuck.dat", 3)
+    with pytest.raises(measure.MeasureError, match="still outside"):
+        measure.settle_time(table, I_OP, 1.2)
+
+
+def test_startup_supply_too_low(tmp_path):
+    write_startup_pair(tmp_path)
+    table = measure.read_table(tmp_path / "startup_fast.dat", 3)
+    with pytest.raises(measure.MeasureError, match="never reaches"):
+        measure.settle_time(table, I_OP, 1.32)
+
+
+def test_startup_stems():
+    assert measure.startup_stem("startup_fast.dat") == "fast"
+    assert measure.startup_stem("runs/startup_slow.dat") == "slow"
+    assert measure.startup_stem("ramp20u.dat") == "ramp20u"
+
+
+# reading
+
+def test_table_reads_deck_format(tmp_path):
+    path = tmp_path / "ac.dat"
+    path.write_text(" frequency      zt             zt\n"
+                    " 1.0000000e+03  9.9996052e+04 -6.2829373e+02\n"
+                    " 2.0000000e+03  9.9984210e+04 -1.2564881e+03\n"
+                    " 4.0000000e+03  9.9936868e+04 -2.5121203e+03\n")
+    table = measure.read_table(path, 3)
+    assert table.shape == (3, 3)
+    assert table[0, 2] == -628.29373
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("", "empty"),
+    (" 1.0 2.0\n 2.0 3.0\n 3.0 4.0\n", "header"),
+    (" f n\n 1.0 2.0\n 2.0\n 3.0 4.0\n", "columns"),
+    (" f n\n 1.0 2.0\n 2.0 3.0 4.0\n 3.0 4.0\n", "columns"),
+    (" f n\n 1.0 2.0\n 2.0 3.0x\n 3.0 4.0\n", "not a number"),
+    (" f n\n 1.0 2.0\n 2.0 1_0\n 3.0 4.0\n", "not a number"),
+    (" f n\n 1.0 2.0\n 2.0 nan\n 3.0 4.0\n", "not finite"),
+    (" f n\n 1.0 2.0\n 2.0 -inf\n 3.0 4.0\n", "not finite"),
+    (" f n\n 1.0 2.0\n 2.0 1e999\n 3.0 4.0\n", "not finite"),
+    (" f n\n 1.0 2.0\n 1.0 3.0\n 3.0 4.0\n", "line 3: scale does not increase"),
+    (" f n\n 1.0 2.0\n 2.0 3.0\n", "at least 3"),
+])
+def test_table_rejects(text, reason):
+    with pytest.raises(measure.MeasureError, match=reason):
+        measure.parse_table(text, 2, "x.dat")
+
+
+@pytest.mark.parametrize("text, reason", [
+    (" 7.4812000e-01  2.0000000e-05\n", "header"),
+    (" v(ib) i(vref)\n", "one data line"),
+    (" v(ib) i(vref)\n 7.4812000e-01  2.0e-05x\n", "not a number"),
+])
+def test_operating_point_rejects(text, reason):
+    with pytest.raises(measure.MeasureError, match=reason):
+        measure.parse_operating_point(text, "startup_op.dat")
+
+
+# every kind against missing and garbled input, in process
+
+def setup_ac(folder):
+    write_ac(folder)
+    return ["ac"], "ac.dat"
+
+
+def setup_loop(folder):
+    write_loop(folder / "loop.dat", two_pole)
+    return ["loop"], "loop.dat"
+
+
+def setup_postloop(folder):
+    write_loop(folder / "postloop.dat", two_pole)
+    return ["postloop"], "postloop.dat"
+
+
+def setup_pulse(folder):
+    write_pulse(folder)
+    return ["pulse", "--start", "50e-9"], "pulse.dat"
+
+
+def setup_noise(folder):
+    frequency = np.logspace(5, 9, 401)
+    write_noise(folder, frequency, np.full(frequency.size, 2e-12))
+    return ["noise"], "noise.dat"
+
+
+def setup_startup(folder):
+    write_startup_pair(folder)
+    return ["startup", "--vdd", "1.2"], "startup_slow.dat"
+
+
+SETUPS = {"ac": setup_ac, "loop": setup_loop, "postloop": setup_postloop,
+          "pulse": setup_pulse, "noise": setup_noise, "startup": setup_startup}
+
+
+def garble(path, how):
+    lines = path.read_text().splitlines()
+    if how == "missing":
+        path.unlink()
+        return
+    if how == "truncated row":
+        lines[3] = lines[3].rsplit(None, 1)[0]
+    elif how == "text in number":
+        tokens = lines[3].split()
+        tokens[1] = tokens[1].replace("e", "q")
+        lines[3] = " ".join(tokens)
+    elif how == "missing header":
+        lines = lines[1:]
+    elif how == "nan":
+        lines[3] = lines[3].rsplit(None, 1)[0] + " nan"
+    elif how == "scale reversed":
+        lines[2], lines[3] = lines[3], lines[2]
+    elif how == "two rows":
+        lines = lines[:3]
+    path.write_text("\n".join(lines) + "\n")
+
+
+GARBLES = {"missing": "no such file", "truncated row": "columns", "text in number": "not a number",
+           "missing header": "missing header", "nan": "not finite", "scale reversed": "does not increase",
+           "two rows": "at least 3"}
+
+
+@pytest.mark.parametrize("kind", SETUPS)
+def test_main_good(tmp_path, capsys, kind):
+    argv, _ = SETUPS[kind](tmp_path)
+    assert measure.main(argv + ["--dir", str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines and all(FIGURE_LINE.match(line) for line in lines)
+
+
+@pytest.mark.parametrize("how", GARBLES)
+@pytest.mark.parametrize("kind", SETUPS)
+def test_main_garbled(tmp_path, capsys, kind, how):
+    argv, name = SETUPS[kind](tmp_path)
+    garble(tmp_path / name, how)
+    assert measure.main(argv + ["--dir", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert len(captured.err.splitlines()) == 1
+    assert GARBLES[how] in captured.err
+
+
+@pytest.mark.parametrize("how", ["missing", "truncated row"])
+def test_main_garbled_operating_point(tmp_path, capsys, how):
+    argv, _ = setup_startup(tmp_path)
+    path = tmp_path / "startup_op.dat"
+    if how == "missing":
+        path.unlink()
+    else:
+        path.write_text(" v(ib) i(vref)\n 7.4812000e-01  2.0e-05 x\n")
+    assert measure.main(argv + ["--dir", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("argv, reason", [
+    (["pulse"], "--start"),
+    (["pulse", "--start", "abc"], "--start"),
+    (["pulse", "--start", "nan"], "--start"),
+    (["startup"], "--vdd"),
+    (["startup", "--vdd", "1.2", "startup_fast.dat"], "two or more"),
+    (["startup", "--vdd", "1.2", "startup_fast.dat", "startup_fast.dat"], "distinct"),
+    (["gain"], "invalid choice"),
+    ([], "required"),
+])
+def test_main_bad_options(tmp_path, capsys, argv, reason):
+    write_startup_pair(tmp_path)
+    write_pulse(tmp_path)
+    assert measure.main(argv + (["--dir", str(tmp_path)] if argv else [])) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert reason in captured.err
+
+
+def test_main_without_folder(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert measure.main(["ac"]) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+# command line end to end
+
+def run_cli(folder, *args, environment=True):
+    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    if environment:
+        env["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run([sys.executable, str(SCRIPT), *args], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=30)
+
+
+def figures_of(result):
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+    lines = result.stdout.splitlines()
+    assert all(FIGURE_LINE.match(line) for line in lines), result.stdout
+    return {name: float(value) for name, value in (line.split(" = ") for line in lines)}
+
+
+def assert_fails(result, reason):
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert len(result.stderr.splitlines()) == 1
+    assert reason in result.stderr
+
+
+def copy_case(case, folder, name):
+    shutil.copy(CASES / case, folder / name)
+
+
+def test_cli_ac(tmp_path):
+    write_ac(tmp_path)
+    figures = figures_of(run_cli(tmp_path, "ac"))
+    assert set(figures) == {"zt_kohm", "bw_mhz", "f_low_khz"}
+    assert figures["zt_kohm"] == pytest.approx(99.87, abs=0.01)
+
+    (tmp_path / "ac.dat").unlink()
+    assert_fails(run_cli(tmp_path, "ac"), "no such file")
+
+    copy_case("ac_truncated_row.dat", tmp_path, "ac.dat")
+    assert_fails(run_cli(tmp_path, "ac"), "ac.dat line 4: expected 3 columns")
+
+
+@pytest.mark.parametrize("kind", ["loop", "postloop"])
+def test_cli_loop(tmp_path, kind):
+    write_loop(tmp_path / f"{kind}.dat", two_pole)
+    figures = figures_of(run_cli(tmp_path, kind))
+    assert set(figures) == {"pm_deg", "ugf_mhz", "a0_db"}
+    assert figures["pm_deg"] == pytest.approx(two_pole_margin()[1], abs=0.01)
+
+    copy_case("loop_text_in_number.dat", tmp_path, f"{kind}.dat")
+    assert_fails(run_cli(tmp_path, kind), "not a number")
+
+
+def test_cli_pulse(tmp_path):
+    write_pulse(tmp_path)
+    figures = figures_of(run_cli(None, "pulse", "--start", "50e-9", "--dir", str(tmp_path), environment=False))
+    assert set(figures) == {"baseline", "amplitude_mv", "rise_ns", "droop_pct", "vq_v",
+                            "tail_vsd_v", "load_vsd_v", "out_min_v"}
+    assert figures["amplitude_mv"] == pytest.approx(200.0, rel=1e-4)
+    assert figures["droop_pct"] == pytest.approx(5.0, rel=1e-4)
+
+    assert_fails(run_cli(tmp_path, "pulse"), "--start")
+
+    copy_case("pulse_infinite_value.dat", tmp_path, "pulse.dat")
+    assert_fails(run_cli(tmp_path, "pulse", "--start", "20e-9", "--width", "5e-9"), "not finite")
+
+
+def test_cli_noise(tmp_path):
+    frequency = np.logspace(5, 9, 401)
+    write_noise(tmp_path, frequency, np.full(frequency.size, 2e-12))
+    assert figures_of(run_cli(tmp_path, "noise")) == {"in_parthz": pytest.approx(2.0, rel=1e-4)}
+
+    copy_case("noise_missing_header.dat", tmp_path, "noise.dat")
+    assert_fails(run_cli(tmp_path, "noise"), "missing header")
+
+    assert_fails(run_cli(tmp_path, "noise", environment=False), "SIGNOFF_DIR")
+
+
+def test_cli_startup(tmp_path):
+    write_startup_pair(tmp_path)
+    figures = figures_of(run_cli(tmp_path, "startup", "--vdd", "1.2"))
+    assert figures == {"settle_us": pytest.approx(4.2, rel=1e-4),
+                       "settle_fast_us": pytest.approx(2.505, rel=1e-4),
+                       "settle_slow_us": pytest.approx(4.2, rel=1e-4)}
+
+    reversed_order = figures_of(run_cli(tmp_path, "startup", "startup_slow.dat", "startup_fast.dat",
+                                        "--vdd", "1.2"))
+    assert reversed_order["settle_us"] == pytest.approx(4.2, rel=1e-4)
+
+    result = run_cli(tmp_path, "startup", "startup_fast.dat", str(CASES / "startup_time_reversed.dat"),
+                     "--vdd", "1.2")
+    assert_fails(result, "startup_time_reversed.dat line 5: scale does not increase")
+
+    assert_fails(run_cli(tmp_path, "startup", "--vdd", "1.2", "--op", str(CASES / "startup_op_two_rows.dat")),
+                 "one data line")
+
+    assert_fails(run_cli(tmp_path, "startup"), "--vdd")
+
+
+# compare
+
+def write_edge(path, rise):
+    # output falls 200 mV on a linear edge of 1.25 x rise, so its 10-90% time is exactly rise
+    edge = 1.25 * rise
+    corners = [(0, 0.5), (START, 0.5), (START + edge, 0.3), (250e-9, 0.3)]
+    time = time_grid(250e-9, 0.05e-9, corners)
+    return write_dat(path, ["time", "v(out)"], time, piecewise(time, corners))
+
+
+def compare_tables(folder, split_rise, conventional_rise):
+    split = measure.read_table(write_edge(folder / "compare_split.dat", split_rise), 2)
+    conventional = measure.read_table(write_edge(folder / "compare_conv.dat", conventional_rise), 2)
+    return split, conventional
+
+
+def test_compare_known_gain(tmp_path):
+    figures = measure.measure_compare(*compare_tables(tmp_path, 4e-9, 8e-9), START)
+    assert figures["rise_split_ns"] == pytest.approx(4.0, rel=1e-3)
+    assert figures["rise_conventional_ns"] == pytest.approx(8.0, rel=1e-3)
+    assert figures["rise_gain_pct"] == pytest.approx(50.0, abs=0.1)
+
+
+def test_compare_slower_split_is_negative(tmp_path):
+    figures = measure.measure_compare(*compare_tables(tmp_path, 8e-9, 4e-9), START)
+    assert figures["rise_gain_pct"] == pytest.approx(-100.0, abs=0.2)
+
+
+def test_compare_positive_going_fails(tmp_path):
+    split, conventional = compare_tables(tmp_path, 4e-9, 8e-9)
+    conventional[:, 1] = 1.0 - conventional[:, 1]
+    with pytest.raises(measure.MeasureError, match="conventional"):
+        measure.measure_compare(split, conventional, START)
+
+
+def test_cli_compare(tmp_path):
+    compare_tables(tmp_path, 5e-9, 7e-9)
+    figures = figures_of(run_cli(tmp_path, "compare", "--start", "50e-9"))
+    assert set(figures) == {"rise_split_ns", "rise_conventional_ns", "rise_gain_pct"}
+    assert figures["rise_gain_pct"] == pytest.approx(100 * (1 - 5 / 7), abs=0.1)
+
+    (tmp_path / "compare_conv.dat").unlink()
+    assert_fails(run_cli(tmp_path, "compare", "--start", "50e-9"), "no such file")
+
+    copy_case("ac_truncated_row.dat", tmp_path, "compare_conv.dat")
+    assert_fails(run_cli(tmp_path, "compare", "--start", "50e-9"), "expected 2 columns")
