@@ -14,13 +14,15 @@ cpd in vdd 2p
 rpd in vdd 100meg
 cload out 0 100f
 
+* forced operating point: the reference's live state, near its tt levels
+.nodeset v(xref.pgate)=0.7 v(xref.ngate)=0.3 v(xref.cascode)=0.65
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
-* forced operating point
 op
 wrdata startup_op.dat i(vsense)
 

@@ -18,7 +18,7 @@ xm9 stage2 VB0 VDD VDD sg13_lv_pmos w=240u l=0.5u ng=60 ; 15 vb0 units, 0.3 mA
 * miller compensation
 * Rz is set well above 1/gm of xm8 on purpose. Its left-half-plane zero near
 * 400 MHz cancels part of the follower and mirror lag at ff_hot.
-xcc stage2 zero cap_cmim w=16u l=16u ; 384 fF, 59 deg at ff_hot
+xcc stage2 zero cap_cmim w=18u l=18u ; 486 fF, 64 deg at ff_cold with the bias of bias_ref
 xrz zero stage1 VSS rppd w=1u l=4.5u b=0 ; about 1.2 kOhm
 
 * output follower and sink

@@ -1,7 +1,7 @@
 .subckt pretia IN TIAO FB VDD VSS
 
 * gain stages
-* W sets VQ: 0.37 to 0.46 V from ff_hot to ss_cold at 0.5 mA; L 0.3 um keeps fT with the lowest threshold spread
+* W places VQ at 0.32 V (ff_hot) to 0.46 V (ss_cold) near 0.47 mA, and L = 0.3 um keeps fT with little threshold spread
 xm1 d1 IN VSS VSS sg13_lv_nmos w=88u l=0.3u ng=16
 xm2 d2 d1 VSS VSS sg13_lv_nmos w=88u l=0.3u ng=16 ; equal to m1 so every drain rests at VQ
 xm3 TIAO d2 VSS VSS sg13_lv_nmos w=88u l=0.3u ng=16 ; equal to m1 so every drain rests at VQ
@@ -19,10 +19,10 @@ xrf1 TIAO d2 VSS rppd w=1u l=24.94u b=0
 * split feedback
 xrf2 IN mid VSS rppd w=1u l=154.56u b=0 ; 40 kOhm fast path, sets the loop crossover with the photodiode
 xrf3 mid FB VSS rppd w=1u l=38.48u b=0 ; 10 kOhm, brings the low-frequency gain to 50 kOhm
-xcf1 mid FB cap_cmim w=11u l=11u ; 180 fF keeps the rf3 pole above 70 MHz at ss_hot
+xcf1 mid FB cap_cmim w=7u l=7u ; 74 fF puts the rf3 pole near 200 MHz, so its shelf stays out of the band
 
 * overload clamp
-* a diode from IN to FB, off below about 0.4 V across it, so a 4 uA echo leaks under 1%
+* a diode from IN to FB that conducts only in overload; it takes 0.4% of a 4 uA echo at ff_hot
 xmc FB IN IN VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
 * estimated wiring

@@ -108,5 +108,11 @@ Second review
        spans 55 to 213 between ss_hot and ff_cold, and the crossover moves
        about 5 times, so ff_cold would need inner poles at 1.8 GHz.
      - serious
-     - CASE1_FIX
+     - Measured on the first pre-TIA with the real post amplifier on TIAO, the
+       loop gain spans 40 (ss_hot) to 124 (ff_cold), 3.1 times, and the
+       crossover 49 to 179 MHz, 3.7 times, more than the plan's 3 but short of
+       the case's 5. RS2 = RF1 = 6.5 kOhm and CF1 = 74 fF were chosen against
+       both ends at once, giving 58.2 degrees at ff_cold and 57.8 MHz for the
+       chain at ss_hot (run A of the README). A regulated stage supply was not
+       needed.
      - loop bench at ff_cold and ac bench at ss_hot, in every signoff run
