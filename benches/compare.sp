@@ -36,8 +36,8 @@ option numdgt=7
 * loop state lives in the const plot, because every analysis starts a plot of its own
 setplot const
 let pm_conv = 0
-let low = 1
-let high = 30
+let low = ln(1)
+let high = ln(30)
 let steps = 0
 
 * phase margin of the split loop
@@ -58,10 +58,10 @@ set run = "$curplot"
 setplot const
 let pm_split = 180 + {$run}.ph
 
-* conventional capacitor bisected to the same margin, side 1 to 30 um
+* conventional capacitor bisected to the same margin, side 1 to 30 um on a log scale
 * a larger capacitor lifts the loop gain above the input pole, so the margin falls as it grows
-while steps < 8
-  let side = (low + high) / 2
+while steps < 12
+  let side = exp((low + high) / 2)
   set sideval = "$&side"
   alterparam cfw = $sideval
   reset
@@ -82,9 +82,9 @@ while steps < 8
   setplot const
   let pm_conv = 180 + {$run}.phc
   if pm_conv < pm_split
-    let high = side
+    let high = ln(side)
   else
-    let low = side
+    let low = ln(side)
   end
   let steps = steps + 1
 end

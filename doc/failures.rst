@@ -60,8 +60,10 @@ Cause: the bisection assumed that the margin rises with the feedback capacitor. 
 capacitor across the whole feedback resistor lifts the loop gain above the input
 pole, so the margin falls as it grows.
 
-Fix: the bisection direction was reversed and the range starts at 1 um (1.5 fF).
-The matched capacitor is 37 to 74 fF over the corners (run A).
+Fix: the bisection direction was reversed, the range starts at 1 um (1.5 fF), and
+the side is bisected on a log scale in 12 steps. The matched capacitor is 36 to
+76 fF over the corners, with its margin within 0.2 degrees of the split design's
+(run A).
 
 ngspice control loops
 ---------------------
