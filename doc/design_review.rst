@@ -115,4 +115,6 @@ Second review
        both ends at once, giving 58.2 degrees at ff_cold and 57.8 MHz for the
        chain at ss_hot (run A of the README). A regulated stage supply was not
        needed.
-     - loop bench at ff_cold and ac bench at ss_hot, in every signoff run
+     - loop bench at ff_cold (pretia_phase_margin, and the project row
+       pretia_crossover, at most 200 MHz there) and ac bench at ss_hot
+       (bandwidth)

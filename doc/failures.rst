@@ -44,8 +44,9 @@ Post-amplifier margin with the real reference
 Failure: the post amplifier met 63.5 degrees at ff_cold with an ideal 20 uA bias
 (hand runs), and 53.5 degrees in the first whole sign-off run.
 
-Cause: bias_ref is a PTAT reference, so IB is 17.5 uA at ff_cold, not 20 uA, and
-TIAO is a real source rather than a 300 Ohm resistor.
+Cause: bias_ref is a PTAT reference, so IB is 17.5 uA at ff_cold (hand runs of
+bias_ref), not the 20 uA of the post amplifier's own hand runs. The post amplifier's
+currents scale with IB, and its second pole moves in with them.
 
 Fix: the Miller capacitor went from 384 fF to 486 fF. The margin is 64.4 degrees
 at ff_cold and at least 65 degrees elsewhere (run A).
@@ -86,6 +87,6 @@ Open
 ----
 
 The overload recovery (stretch row) is 30 to 52.5 ns over the corners against 30 ns
-(run A). The clamp holds IN to 0.69 V at most, so the lv gate limit is safe, but the
-post amplifier's AC coupling still carries the tail of the overload. It gates
-nothing and stays open.
+(run A). The clamp holds IN to 0.69 V at most (in_peak_v, same run), well under the
+gate limit of the lv devices. What sets the remaining recovery time has not been
+analysed yet. The row gates nothing and stays open.

@@ -27,7 +27,7 @@ sg13_lv MOS, rppd resistors and cap_cmim capacitors only.
 
 Every figure below comes from run A: `signoff run signoff/doctia.toml` on the
 schematic netlists with estimated wire loads (no layout is drawn yet), verdict
-SIGNOFF OPEN. Run A took 72 s of wall time on two cores (`taskset -c 0,1`).
+SIGNOFF OPEN. Run A took about 70 s of wall time on two cores (`taskset -c 0,1`).
 Corners are tt (1.20 V, 27 °C), ss_cold and ss_hot (ss, 1.08 V, -40 and 125 °C,
 passives wcs) and ff_cold and ff_hot (ff, 1.32 V, -40 and 125 °C, passives bcs).
 
@@ -47,6 +47,7 @@ passives wcs) and ff_cold and ff_hot (ff, 1.32 V, -40 and 125 °C, passives bcs)
 | overload_recovery (stretch) | at most 30 ns | 37.5 | ss_hot | 52.5, missed |
 | split_feedback_rise_gain (stretch) | at least 30% | 48.5 | ff_cold | 34.5 |
 | low_corner (project row) | at most 100 kHz | 70.1 | ff_cold | 88.2 |
+| pretia_crossover (project row, ff_cold only) | at most 200 MHz | | ff_cold | 179 |
 
 At ff_cold, where the loop gains are highest, the pre-TIA margin is 58.2° and the
 post amplifier's 64.4°. At ss_hot, where the pre-TIA loop gain is lowest, the chain
