@@ -4,10 +4,10 @@ pre-TIA loop gain, broken between TIAO and FB
 vdd vdd 0 {vdd}
 
 * the chain of doctia with the pre-TIA loop opened at TIAO
-xpre in tiao fb vdd 0 pretia
+xpre in tiao fb vb3 vdd 0 pretia
 xpost tiao out out vb0 vb1 vb2 vdd 0 postamp
 xref ib vdd 0 bias_ref
-xdist ib vb0 vb1 vb2 vdd 0 bias_dist
+xdist ib vb0 vb1 vb2 vb3 vdd 0 bias_dist
 cpd in vdd 2p
 rpd in vdd 100meg
 cload out 0 100f

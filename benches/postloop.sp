@@ -4,10 +4,10 @@ post-amplifier loop gain, broken between OUT and FB
 vdd vdd 0 {vdd}
 
 * the chain of doctia with the post-amplifier loop opened at OUT
-xpre in tiao tiao vdd 0 pretia
+xpre in tiao tiao vb3 vdd 0 pretia
 xpost tiao out fb vb0 vb1 vb2 vdd 0 postamp
 xref ib vdd 0 bias_ref
-xdist ib vb0 vb1 vb2 vdd 0 bias_dist
+xdist ib vb0 vb1 vb2 vb3 vdd 0 bias_dist
 cpd in vdd 2p
 rpd in vdd 100meg
 cload out 0 100f

@@ -5,11 +5,11 @@ bias start-up from a supply ramped from 0 V
 vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 
 * the chain of doctia with an ammeter in IB
-xpre in tiao tiao vdd 0 pretia
+xpre in tiao tiao vb3 vdd 0 pretia
 xpost tiao out out vb0 vb1 vb2 vdd 0 postamp
 xref ibref vdd 0 bias_ref
 vsense ibref ib 0
-xdist ib vb0 vb1 vb2 vdd 0 bias_dist
+xdist ib vb0 vb1 vb2 vb3 vdd 0 bias_dist
 cpd in vdd 2p
 rpd in vdd 100meg
 cload out 0 100f

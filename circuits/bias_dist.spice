@@ -1,4 +1,4 @@
-.subckt bias_dist IB VB0 VB1 VB2 VDD VSS
+.subckt bias_dist IB VB0 VB1 VB2 VB3 VDD VSS
 
 * reference input
 xm1 IB IB VSS VSS sg13_lv_nmos w=2u l=1u ng=1 ; holds ib at 0.38 to 0.6 V over corners and current
@@ -18,5 +18,10 @@ xm5 VB2 VB2 VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 ; vb2 unit, postamp sink is 15
 * mirror bottoms' vds to about 0.15 to 0.2 V.
 xm6 VB1 VB0 VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4 ; one vb0 unit
 xm7 VB1 VB1 VSS VSS sg13_lv_nmos w=1.1u l=0.5u ng=1 ; narrow diode, same l as the cascodes
+
+* pre-TIA bleed gate
+xm8 VB3 IB VSS VSS sg13_lv_nmos w=2u l=1u ng=1 ; 1:1 copy of xm1
+xm9 VB3 VB3 VDD VDD sg13_lv_pmos w=4u l=2u ng=1 ; vb3 unit, long for low noise and drain capacitance in the bleeds
+xc3 VB3 VDD cap_cmim w=20u l=20u ; 600 fF holds vsg of the bleeds through supply steps and drain kicks
 
 .ends bias_dist

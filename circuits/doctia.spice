@@ -1,8 +1,8 @@
 .subckt doctia IN OUT VDD VSS
-xpre IN TIAO TIAO VDD VSS pretia
+xpre IN TIAO TIAO VB3 VDD VSS pretia
 xpost TIAO OUT OUT VB0 VB1 VB2 VDD VSS postamp
 xref IB VDD VSS bias_ref
-xdist IB VB0 VB1 VB2 VDD VSS bias_dist
+xdist IB VB0 VB1 VB2 VB3 VDD VSS bias_dist
 .ends
 
 .include pretia.spice

@@ -1,4 +1,4 @@
-.subckt pretia IN TIAO FB VDD VSS
+.subckt pretia IN TIAO FB VB VDD VSS
 
 * gain stages
 * W places VQ at 0.32 V (ff_hot) to 0.46 V (ss_cold) near 0.47 mA, and L = 0.3 um keeps fT with little threshold spread
@@ -11,10 +11,19 @@ xr1 VDD d1 VSS rppd w=4u l=26.75u b=0 ; 4 um wide for matching between stages
 xr2 VDD d2 VSS rppd w=4u l=26.75u b=0
 xr3 VDD TIAO VSS rppd w=4u l=26.75u b=0
 
+* bleed current sources
+* Each adds about 0.12 mA of stage current that the load does not carry, so gm
+* rises with little change of VQ. VB follows the PTAT reference, so the bleed is
+* largest at 125 C, where the stage gain falls. Long and narrow on purpose:
+* wide short devices couple the three drains through VB and hide a second loop.
+xmp1 d1 VB VDD VDD sg13_lv_pmos w=24u l=2u ng=6 ; 6 copies of the vb3 diode
+xmp2 d2 VB VDD VDD sg13_lv_pmos w=24u l=2u ng=6
+xmp3 TIAO VB VDD VDD sg13_lv_pmos w=24u l=2u ng=6
+
 * local feedback
-* 6.5 kOhm trades ss_hot bandwidth against ff_cold margin, and lowers the drain impedance of d1 and d2
-xrs2 d2 d1 VSS rppd w=1u l=24.94u b=0
-xrf1 TIAO d2 VSS rppd w=1u l=24.94u b=0
+* 5.4 kOhm trades ss_hot bandwidth against ff_cold margin, and lowers the drain impedance of d1 and d2
+xrs2 d2 d1 VSS rppd w=1u l=20.74u b=0
+xrf1 TIAO d2 VSS rppd w=1u l=20.74u b=0
 
 * split feedback
 xrf2 IN mid VSS rppd w=1u l=154.56u b=0 ; 40 kOhm fast path, sets the loop crossover with the photodiode
