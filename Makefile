@@ -11,19 +11,24 @@ corner_ff      := ff_cold
 corner_fast    := ff_cold
 signoff_corner  = $(corner_$(CORNER))
 
-.PHONY: sim noise check test signoff pending layout drc lvs pex model datasheet kit
+.PHONY: sim noise check test signoff pending layout drc lvs pex crossings model datasheet kit
+
+KLAYOUT ?= klayout
+GDS     := build/gds/pretia.gds
+CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+CROSSINGS := ss_hv_cold,ss_hv_hot,ff_lv_hot,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
 
 kit:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2"; exit 1; }
 	@test -d "$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models" || { echo "no ihp-sg13g2 models under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
 
 # whole chain at one process corner and temperature
-sim: kit benches/pretia_conventional.spice
+sim: kit layout benches/pretia_conventional.spice
 	@test -n "$(signoff_corner)" || { echo "unknown CORNER '$(CORNER)': use tt, ss or ff (typical, slow, fast)"; exit 1; }
 	$(SIGNOFF) sim $(CONFIG) ac --corner $(signoff_corner) --at temp=$(TEMP)
 	$(SIGNOFF) sim $(CONFIG) pulse --corner $(signoff_corner) --at temp=$(TEMP)
 
-noise: kit
+noise: kit layout
 	$(SIGNOFF) sim $(CONFIG) noise --corner tt
 
 # the conventional pre-TIA of the compare bench: CF1 moved across RF2 and RF3
@@ -33,7 +38,7 @@ benches/pretia_conventional.spice: circuits/pretia.spice tools/conventional.sh
 test:
 	python3 -m pytest -q tests
 
-signoff: kit
+signoff: kit layout
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== $(SIGNOFF) run $$config"; \
@@ -45,5 +50,31 @@ pending:
 
 check: kit test signoff pending
 
-layout drc lvs pex model datasheet:
+# drawn pre-TIA
+layout: kit $(GDS)
+
+$(GDS): layout/pretia.py
+	@mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/pretia.py
+
+# committed picture of the drawn pre-TIA
+doc/pretia_layout.png: $(GDS) layout/plot.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/plot.py
+
+drc: layout
+	$(SIGNOFF) run signoff/pretia.toml --only drc
+
+lvs: layout
+	$(SIGNOFF) run signoff/pretia.toml --only lvs
+
+# chain benches with the extracted pre-TIA
+pex: layout
+	$(SIGNOFF) extract signoff/pretia.toml pretia
+	$(SIGNOFF) sim signoff/doctia.toml ac pulse loop postloop --corner $(CORNERS) --samples 0 --out build/signoff/pex
+
+# off-corner crossings, outside CI
+crossings: layout
+	$(SIGNOFF) sim signoff/crossings/crossings.toml loop postloop startup ac --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
+
+model datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1

@@ -181,6 +181,8 @@ def measure_loop(table):
         fraction = gain_db[k] / (gain_db[k] - gain_db[k + 1])
         log_ugf = log_f[k] + fraction * (log_f[k + 1] - log_f[k])
         margin = 180 + phase[k] + fraction * (phase[k + 1] - phase[k])
+        # a phase that climbs (open-loop poles in the right half plane) reads as its negative turn
+        margin = (margin + 180) % 360 - 180
         crossings.append((margin, log_ugf))
     if not crossings:
         raise MeasureError("abs(T) never falls through 1 within the data")

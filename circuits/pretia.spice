@@ -26,18 +26,18 @@ xrs2 d2 d1 VSS rppd w=1u l=20.74u b=0
 xrf1 TIAO d2 VSS rppd w=1u l=20.74u b=0
 
 * split feedback
-xrf2 IN mid VSS rppd w=1u l=154.56u b=0 ; 40 kOhm fast path, sets the loop crossover with the photodiode
-xrf3 mid FB VSS rppd w=1u l=38.48u b=0 ; 10 kOhm, brings the low-frequency gain to 50 kOhm
+* rf2 is four 10 kOhm units in series, drawn as one column with rf3. At 0.5 um
+* wide its body capacitance is a quarter of a 1 um resistor's, and its
+* distributed delay costs about 1 degree at ff_cold instead of 6.
+xrf2a IN rf2_1 VSS rppd w=0.5u l=19.3u b=0 ; 40 kOhm fast path, sets the loop crossover with the photodiode
+xrf2b rf2_1 rf2_2 VSS rppd w=0.5u l=19.3u b=0
+xrf2c rf2_2 rf2_3 VSS rppd w=0.5u l=19.3u b=0
+xrf2d rf2_3 mid VSS rppd w=0.5u l=19.3u b=0
+xrf3 mid FB VSS rppd w=0.5u l=19.3u b=0 ; 10 kOhm, brings the low-frequency gain to 50 kOhm
 xcf1 mid FB cap_cmim w=7u l=7u ; 74 fF puts the rf3 pole near 200 MHz, so its shelf stays out of the band
 
 * overload clamp
 * a diode from IN to FB that conducts only in overload; it takes 0.4% of a 4 uA echo at ff_hot
 xmc FB IN IN VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
-* estimated wiring
-cw1 d1 VSS 10f
-cw2 d2 VSS 10f
-cw3 TIAO VSS 15f
-cwin IN VSS 10f
-cwm mid VSS 5f
 .ends

@@ -66,6 +66,55 @@ the side is bisected on a log scale in 12 steps. The matched capacitor is 36 to
 76 fF over the corners, with its margin within 0.2 degrees of the split design's
 (run A).
 
+Margin before layout
+--------------------
+
+Failure: the first cut met every row, but with thin margins for a layout still to
+be drawn: 58.2 degrees at ff_cold, 56.1 degrees with ff transistors and wcs
+passives at -40 C, and 57.8 MHz for the chain at ss_hot (run A). The aim was at
+least 60 degrees at every corner and crossing and at least 65 MHz at ss_hot.
+
+Cause: the crossover moves 3.7 times between ss_hot and ff_cold. At 1.2 V it still
+moves 2.6 times, so the supply gives the smaller part. Temperature gives the
+larger, because the stage gain follows the square root of the mobility in each of
+the three stages and the crossover halves from -40 C to 125 C at ss.
+
+Three attempts were made, each with `signoff sim` of the loop and ac benches on a
+copy of the project (the variant runs below; the figures are margin at ff_cold and
+at the ff/wcs/-40 C crossing, and chain bandwidth at ss_hot).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 40
+
+   * - attempt
+     - change
+     - result
+   * - 1
+     - Stage length 0.2 um at equal W/L (58.56 um), for inner poles further
+       out, then RS2 and RF1 raised to 9 to 15 kOhm to win the gain back.
+     - 61.8, 59.9 degrees and 62.1 MHz at 9 kOhm; 58.0, 55.9 and 67.5 MHz
+       at 10 kOhm. A 5 MHz better trade than run A, and VQ rises at ss_cold
+       because the shorter device has the higher threshold.
+   * - 2
+     - A PMOS bleed source into each drain, 80 um by 0.5 um (4 copies of the
+       20 uA unit) on a new gate line VB3 from the PTAT reference, so gm rises
+       without more drop on the loads, most at 125 C.
+     - 65.9, 65.3 degrees and 71.4 MHz. Rejected: the fresh review doubted
+       the margin gained, and with VB3 held stiff (two 19 pF capacitors) the
+       margin fell to 52.6 degrees. The wide devices couple the three drains
+       through VB3 and form a second loop that did the compensating.
+   * - 3
+     - The bleed kept, but long and narrow (24 um by 2 um, 6 copies of a
+       4 um by 2 um diode, about 0.12 mA at 27 C), so the coupling through
+       VB3 is small, and RS2 = RF1 lowered to 5.4 kOhm.
+     - 61.9, 60.2 degrees and 64.9 MHz (run C for the corners, run D for
+       the crossing). With VB3 held stiff the margin moves 1.3 degrees, so no
+       second loop carries it. Noise is unchanged at 0.897 pA/rtHz.
+
+Fix: attempt 3 is the design. It meets 60 degrees everywhere and falls 0.1 MHz
+short of the 65 MHz aim at ss_hot. The layout was drawn on it.
+
 ngspice control loops
 ---------------------
 

@@ -173,6 +173,18 @@ def test_loop_worst_of_several_crossings(tmp_path):
     assert figures["ugf_mhz"] == pytest.approx(crossings[1] / 1e6, rel=2e-3)
 
 
+def test_loop_rising_phase_reads_negative(tmp_path):
+    # 100 / (1 + j f/1 MHz) crosses 0 dB at 99.99 MHz, where this phase is +155 deg
+    def rising(f):
+        phase = 155 * np.log10(f / 1e3) / 5
+        return 100 / np.abs(1 + 1j * f / 1e6) * np.exp(1j * np.radians(phase))
+
+    frequency = np.logspace(3, 9, 1201)
+    figures = measure.measure_loop(measure.read_table(write_loop(tmp_path / "loop.dat", rising, frequency), 3))
+    assert figures["pm_deg"] == pytest.approx(-25.0, abs=0.1)
+    assert figures["ugf_mhz"] == pytest.approx(99.99, rel=2e-3)
+
+
 def test_loop_inverted_sign(tmp_path):
     table = measure.read_table(write_loop(tmp_path / "loop.dat", lambda f: -two_pole(f)), 3)
     with pytest.raises(measure.MeasureError, match="feedback sign"):
