@@ -18,7 +18,7 @@ NOISE_BAND_HZ = (1e6, 50e6)
 SUPPLY_FRACTION = 0.95
 CURRENT_BAND = 0.02
 
-COLUMNS = {"ac": 3, "loop": 3, "postloop": 3, "pulse": 5, "noise": 2, "startup": 3, "compare": 2}
+COLUMNS = {"ac": 3, "loop": 3, "postloop": 3, "pulse": 9, "noise": 2, "startup": 3, "compare": 2}
 
 
 class MeasureError(Exception):
@@ -213,21 +213,27 @@ def leading_edge(time, out, start, width):
 
 
 def measure_pulse(table, start, width=100e-9):
-    time, out, tiao, tail_vsd, load_vsd = table.T
+    time, out, tiao, tail_vsd, load_vsd, *mirror = table.T
     if width <= 0:
         raise MeasureError("pulse width must be positive")
 
     window, baseline, amplitude, rise = leading_edge(time, out, start, width)
     late = baseline - value_at(time, out, start + width)
+    vq = float(np.mean(tiao[window]))
+
+    # rest window onwards, so the settling at time zero is left out
+    settled = time >= time[window][0]
     return {
         "baseline": baseline,
         "amplitude_mv": 1e3 * amplitude,
         "rise_ns": 1e9 * rise,
         "droop_pct": 100 * (amplitude - late) / amplitude,
-        "vq_v": float(np.mean(tiao[window])),
+        "vq_v": vq,
         "tail_vsd_v": float(tail_vsd.min()),
         "load_vsd_v": float(load_vsd.min()),
         "out_min_v": float(out.min()),
+        "offset_mv": 1e3 * (baseline - vq),
+        "mirror_margin_mv": 1e3 * float(np.min(np.array(mirror)[:, settled])),
     }
 
 

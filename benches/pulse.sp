@@ -18,9 +18,23 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(out) v(vdd) v(xdut.tiao) v(xdut.xpost.tail) v(xdut.xpost.stage2)
+
+* post-amplifier cascode mirror
+* The kit's sg13_lv_nmos is a subcircuit around a psp instance named
+* nsg13_lv_nmos, so its operating point is read as @n.<path>.nsg13_lv_nmos[...].
+save @n.xdut.xpost.xm4.nsg13_lv_nmos[vds] @n.xdut.xpost.xm4.nsg13_lv_nmos[vdss]
+save @n.xdut.xpost.xm5.nsg13_lv_nmos[vds] @n.xdut.xpost.xm5.nsg13_lv_nmos[vdss]
+save @n.xdut.xpost.xm6.nsg13_lv_nmos[vds] @n.xdut.xpost.xm6.nsg13_lv_nmos[vdss]
+save @n.xdut.xpost.xm7.nsg13_lv_nmos[vds] @n.xdut.xpost.xm7.nsg13_lv_nmos[vdss]
+
 tran 0.05n 260n 0 0.1n
+
 let tail_vsd = v(vdd) - v(xdut.xpost.tail)
 let load_vsd = v(vdd) - v(xdut.xpost.stage2)
-wrdata pulse.dat v(out) v(xdut.tiao) tail_vsd load_vsd
+let margin_xm4 = @n.xdut.xpost.xm4.nsg13_lv_nmos[vds] - @n.xdut.xpost.xm4.nsg13_lv_nmos[vdss]
+let margin_xm5 = @n.xdut.xpost.xm5.nsg13_lv_nmos[vds] - @n.xdut.xpost.xm5.nsg13_lv_nmos[vdss]
+let margin_xm6 = @n.xdut.xpost.xm6.nsg13_lv_nmos[vds] - @n.xdut.xpost.xm6.nsg13_lv_nmos[vdss]
+let margin_xm7 = @n.xdut.xpost.xm7.nsg13_lv_nmos[vds] - @n.xdut.xpost.xm7.nsg13_lv_nmos[vdss]
+wrdata pulse.dat v(out) v(xdut.tiao) tail_vsd load_vsd margin_xm4 margin_xm5 margin_xm6 margin_xm7
 .endc
 .end

@@ -15,9 +15,11 @@ xm5 VB2 VB2 VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 ; vb2 unit, postamp sink is 15
 
 * cascode gate
 * xm7 runs about 7 times denser than the postamp cascodes, which sets the
-* mirror bottoms' vds to about 0.15 to 0.2 V.
+* mirror bottoms' vds to about 0.17 to 0.22 V. Its short l makes VB1 fall
+* with temperature like the mirror's vgs; at l = 0.5 um VB1 rose by 90 mV
+* from ff_cold to ff_hot and pushed the cascodes out of saturation.
 xm6 VB1 VB0 VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4 ; one vb0 unit
-xm7 VB1 VB1 VSS VSS sg13_lv_nmos w=1.1u l=0.5u ng=1 ; narrow diode, same l as the cascodes
+xm7 VB1 VB1 VSS VSS sg13_lv_nmos w=2.4u l=0.2u ng=1 ; narrow diode
 
 * pre-TIA bleed gate
 xm8 VB3 IB VSS VSS sg13_lv_nmos w=2u l=1u ng=1 ; 1:1 copy of xm1

@@ -6,19 +6,21 @@ xm2 diode inn tail tail sg13_lv_pmos w=144u l=0.5u ng=16 ; matched to xm1
 xm3 tail VB0 VDD VDD sg13_lv_pmos w=160u l=0.5u ng=40 ; 10 vb0 units, 0.2 mA
 
 * low-voltage cascode mirror
-xm4 foot1 diode VSS VSS sg13_lv_nmos w=12u l=0.3u ng=3 ; short l lifts vgs so the cascode fits under it
-xm5 foot2 diode VSS VSS sg13_lv_nmos w=12u l=0.3u ng=3 ; matched to xm4
-xm6 diode VB1 foot1 VSS sg13_lv_nmos w=40u l=0.5u ng=8 ; wide for a low vdsat
-xm7 stage1 VB1 foot2 VSS sg13_lv_nmos w=40u l=0.5u ng=8 ; matched to xm6
+* At ff_hot each bottom and cascode pair keeps only about 22 mV over its two
+* vdsat (pulse bench, mirror_margin_mv), so resize the four with VB1 in bias_dist.
+xm4 foot1 diode VSS VSS sg13_lv_nmos w=17u l=0.2u ng=4 ; short l lifts vgs and lowers vdsat so the cascode fits under it
+xm5 foot2 diode VSS VSS sg13_lv_nmos w=17u l=0.2u ng=4 ; matched to xm4
+xm6 diode VB1 foot1 VSS sg13_lv_nmos w=200u l=0.5u ng=40 ; wide for a low vdsat, in saturation at ff_hot
+xm7 stage1 VB1 foot2 VSS sg13_lv_nmos w=200u l=0.5u ng=40 ; matched to xm6
 
 * second stage
-xm8 stage2 stage1 VSS VSS sg13_lv_nmos w=36u l=0.3u ng=9 ; 3 x xm4 at 3 x its current, so stage1 rests at the diode level
+xm8 stage2 stage1 VSS VSS sg13_lv_nmos w=36u l=0.3u ng=9 ; stage1 rests 0 to 46 mV under the diode level
 xm9 stage2 VB0 VDD VDD sg13_lv_pmos w=240u l=0.5u ng=60 ; 15 vb0 units, 0.3 mA
 
 * miller compensation
 * Rz is set well above 1/gm of xm8 on purpose. Its left-half-plane zero near
 * 400 MHz cancels part of the follower and mirror lag at ff_hot.
-xcc stage2 zero cap_cmim w=18u l=18u ; 486 fF, 64 deg at ff_cold with the bias of bias_ref
+xcc stage2 zero cap_cmim w=18u l=18u ; 486 fF, 60 deg at ff_cold with the bias of bias_ref and the wide cascodes
 xrz zero stage1 VSS rppd w=1u l=4.5u b=0 ; about 1.2 kOhm
 
 * output follower and sink

@@ -118,3 +118,121 @@ Second review
      - loop bench at ff_cold (pretia_phase_margin, and the project row
        pretia_crossover, at most 200 MHz there) and ac bench at ss_hot
        (bandwidth)
+
+Review of the bleed sources
+---------------------------
+
+The bleed sources of attempt 2 (doc/failures.rst, margin before layout) were shown
+to a fresh reviewer who read only the specification and the plan. The review held
+the change until the margin gained was explained, and asked for long, narrow
+sources on a quiet gate line. Each finding below names the run that answers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - 1
+     - The margin at ff_cold rose by 9 degrees although the bleed adds gain at
+       every corner, which does not fit the stated mechanism.
+     - serious
+     - With VB3 held by two 19 pF capacitors the margin fell to 52.6 degrees.
+       The 80 um sources coupled the three drains through VB3 and formed a
+       second loop. The sources are now 24 um by 2 um, where a stiff VB3
+       moves the margin by 1.3 degrees only, and RS2 = RF1 = 5.4 kOhm takes
+       the margin back.
+     - variant runs in doc/failures.rst; loop bench at ff_cold (run E)
+   * - 2
+     - Drain capacitance of the sources pulls the inner poles in.
+     - moderate
+     - The narrow sources add about a fifth of the first ones' capacitance.
+       The extracted wiring on d1, d2 and TIAO is 23, 26 and 17 fF.
+     - pretia_loop on the extracted block; loop bench (run E)
+   * - 3
+     - Noise of the sources and of the VB3 line.
+     - moderate
+     - Long devices with low gm. The input noise is 0.896 pA/√Hz against
+       0.894 before the change.
+     - noise bench at tt (run E)
+   * - 4
+     - VB3 is shared by the three stages and can carry a loop of its own, and
+       its kicks can reach the other bias lines.
+     - moderate
+     - 600 fF from VB3 to VDD, narrow sources, and VB3 made by its own diode
+       in bias_dist, apart from VB0 to VB2.
+     - loop bench with a stiff VB3 (variant run); pulse and overload benches
+   * - 5
+     - VQ rises at ss_cold and takes headroom from the pair's tail.
+     - moderate
+     - VQ is 0.464 V at ss_cold against 0.455 V before (5 mV over the plan's
+       0.45 V), with 0.134 V left for the tail.
+     - pulse bench headroom figures (run E)
+   * - 6
+     - Overload drives a drain up and the source into triode.
+     - low
+     - The overload bench keeps its figure at every corner.
+     - overload bench (run E)
+   * - 7
+     - Before IB is up the bleeds must stay off.
+     - low
+     - The capacitor goes from VB3 to VDD, so VSG is zero during the ramp.
+     - startup bench, both ramps (run E)
+   * - 8
+     - The specification lists bias lines VB0 to VB2 only.
+     - low
+     - VB3 is an added line of the bias distribution, named in the README's
+       block table.
+     - none needed
+
+Repairs before drawing
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - 1
+     - Margins thin before layout: 58.2 degrees at ff_cold, 56.1 at the
+       ff/wcs/-40 C crossing, 57.8 MHz at ss_hot (run A).
+     - serious
+     - Bleed sources and RS2 = RF1 = 5.4 kOhm (attempt 3 in
+       doc/failures.rst). Extracted: 59.9 degrees at ff_cold, 56.9 at the
+       crossing, 63.9 MHz at ss_hot.
+     - loop and ac benches at every corner (run E), crossings (run G)
+   * - 2
+     - The crossings of process, supply and passives were never run.
+     - moderate
+     - signoff/crossings/crossings.toml and `make crossings`, outside CI.
+     - doc/crossings.rst (run G)
+   * - 3
+     - Findings from sizing stood in the pending list as if they were unmet
+       rows.
+     - low
+     - Moved to doc/failures.rst, each closed with a figure.
+     - pulse bench (mirror_margin_mv), pmos_fingers bench
+   * - 4
+     - The overload recovery had no cause.
+     - moderate
+     - See doc/failures.rst, overload recovery.
+     - overload bench
+   * - 5
+     - The output offset was not known, so the comparator threshold could not
+       be set.
+     - moderate
+     - The pulse bench prints offset_mv, OUT at rest minus TIAO at rest.
+     - pulse bench, 16 mismatch samples at tt
+   * - 6
+     - RF2 drawn as one 155 um device hid its distributed capacitance, worth
+       6 degrees at ff_cold.
+     - serious
+     - RF2 and RF3 are five 0.5 um by 19.3 um units.
+     - pretia_loop on the extracted block (pretia configuration)

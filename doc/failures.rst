@@ -51,6 +51,25 @@ currents scale with IB, and its second pole moves in with them.
 Fix: the Miller capacitor went from 384 fF to 486 fF. The margin is 64.4 degrees
 at ff_cold and at least 65 degrees elsewhere (run A).
 
+Cascode mirror headroom at ff_hot
+---------------------------------
+
+Failure: with 12 um / 0.3 um bottoms, 40 um / 0.5 um cascodes and a 1.1 um / 0.5 um
+VB1 diode, the post amplifier's cascodes sat 37 mV (xm6) and 63 mV (xm7) under
+their vdsat at rest at ff_hot, and mirror_margin_mv was -4 to -15 mV at the other
+corners, where the bottoms dipped under vdsat at the pulse edges (pulse bench,
+signoff sim at each corner).
+
+Cause: at ff_hot the diode level is 0.41 V and the bottoms and cascodes needed
+0.44 V of vdsat between them, so no VB1 could hold both. VB1 also rose by 90 mV
+from ff_cold to ff_hot, while the mirror's vgs fell.
+
+Fix: bottoms 17 um / 0.2 um, cascodes 200 um / 0.5 um and a 2.4 um / 0.2 um VB1
+diode. VB1 now falls with temperature, and mirror_margin_mv is 1.2 mV at ff_hot
+and at least 18.5 mV elsewhere. The wider cascodes cost 4 to 5 degrees of post
+amplifier margin (60.8 degrees at ff_cold), and the shorter bottoms raise the
+sigma of offset_mv over the 16 mismatch samples from 2.5 to 3.2 mV.
+
 Compare bench bisection direction
 ---------------------------------
 
@@ -115,6 +134,38 @@ at the ff/wcs/-40 C crossing, and chain bandwidth at ss_hot).
 Fix: attempt 3 is the design. It meets 60 degrees everywhere and falls 0.1 MHz
 short of the 65 MHz aim at ss_hot. The layout was drawn on it.
 
+RF2 drawn as one device
+-----------------------
+
+Failure: drawn in four series segments of 1 um by 38.64 um, RF2 cost 6.3 degrees at
+ff_cold in the pretia_loop bench, against 1.8 degrees for all of the drawn wiring
+(extraction experiments while drawing, on the schematic of commit 1e944e7).
+
+Cause: the rppd model puts half of a resistor's body capacitance at each end. One
+155 um device therefore hides the delay that its body capacitance spreads along
+the fast feedback path. The segments show it, and so does the silicon.
+
+Fix: RF2 and RF3 are five identical 10 kOhm units, 0.5 um by 19.3 um (the kit's
+narrowest rppd), four in series for RF2 and one for RF3. For the same resistance
+their body capacitance is a quarter of that of 1 um wide units. The segmented
+schematic loses 1.1 degrees at ff_cold instead of 6.5 (variant runs of the loop
+bench), and the extracted chain keeps 59.9 degrees at ff_cold (run E).
+
+Loop margin read past 180 degrees
+---------------------------------
+
+Failure: with the post amplifier's Miller capacitor planted ten times too small,
+the postloop bench printed a margin of 334.9 degrees at tt, so the planted fault
+passed.
+
+Cause: the loop gain of that amplifier has poles in the right half plane, and its
+phase climbs from 0 to +216 degrees before the crossover. The margin was read as
+180 degrees plus the unwrapped phase, with no wrap.
+
+Fix: the margin is wrapped into -180 to 180 degrees, so that case reads -25.1
+degrees and the fault is caught (tests/test_measure.py holds a loop whose phase
+climbs to +155 degrees at the crossover).
+
 ngspice control loops
 ---------------------
 
@@ -137,5 +188,25 @@ Open
 
 The overload recovery (stretch row) is 30 to 52.5 ns over the corners against 30 ns
 (run A). The clamp holds IN to 0.69 V at most (in_peak_v, same run), well under the
-gate limit of the lv devices. What sets the remaining recovery time has not been
-analysed yet. The row gates nothing and stays open.
+gate limit of the lv devices. The row gates nothing and stays open.
+
+Both amplifiers sit on a rail when the overload ends (hand runs at tt, ss_cold
+and ss_hot, drawn pre-TIA). The clamp holds IN 0.21 to 0.24 V above its rest, so
+the first stage is in triode, the second cut off and the third in triode. With the
+loop open, only the fading clamp current and RF2 with RF3 to a TIAO near 0 V
+discharge the 2 pF, and TIAO comes back only once IN is within a few mV of rest:
+about 29 ns after the overload at tt, 34 ns at ss_cold and 39 ns at ss_hot, with a
+slow tail at ss_hot. In the post amplifier, OUT at 0 V pulls inn down to about
+0.2 V through R8, xm1 is in triode and stage2 is on the ground rail. Once TIAO is
+back, xm1 is cut off and xm2 takes the whole tail until stage1 has fallen and
+stage2 has risen 0.85 V at about 0.14 V/ns, which costs about 6 ns at ss_cold,
+2 to 3 ns at tt and almost nothing at ss_hot. A probe read at TIAO recovers at
+37.5 ns at ss_cold against 45 ns at OUT, and at the same step as OUT at ss_hot.
+Holding VB0 to VB3 with 10 nF changes nothing, and CBP drifts 0.3 mV in the 30 ns
+window.
+
+A wider clamp lowers IN during the overload and shortens both parts (schematic
+pre-TIA): at 6 um the row is met at every corner (26.25 ns at ss_cold), but the
+clamp's capacitance across the whole feedback lowers split_feedback_rise_gain at
+ff_cold from 29.5% to 24.4% and the ss_hot bandwidth from 62.3 to 59.1 MHz. That
+trade belongs to the pre-TIA sizing.

@@ -210,19 +210,26 @@ def pulse_corners(polarity=1):
             (START + WIDTH, sag(0.19)), (START + WIDTH + 5e-9, 0.6), (250e-9, 0.6)]
 
 
-def write_pulse(folder, polarity=1, stop=250e-9):
+def default_mirror(time, out):
+    # xm6 starts at -200 mV, a settling dip before the rest window that the figure must skip
+    return [0.03 - 0.1 * (0.6 - out), np.full(time.size, 0.02),
+            piecewise(time, [(0, -0.2), (10e-9, 0.15), (1, 0.15)]), np.full(time.size, 0.12)]
+
+
+def write_pulse(folder, polarity=1, stop=250e-9, tiao_rest=0.55, mirror=default_mirror):
     corners = pulse_corners(polarity)
     time = time_grid(stop, 0.1e-9, corners)
     out = piecewise(time, corners)
-    tiao = piecewise(time, [(0, 0.4), (25e-9, 0.55), (START, 0.55), (START + 10e-9, 0.58), (1, 0.58)])
+    tiao = piecewise(time, [(0, 0.4), (25e-9, tiao_rest), (START, tiao_rest), (START + 10e-9, 0.58), (1, 0.58)])
     tail_vsd = 0.35 - 0.5 * (0.6 - out)
     load_vsd = 0.3 - 0.25 * (0.6 - out)
-    names = ["time", "v(out)", "v(tiao)", "v(tail_vsd)", "v(load_vsd)"]
-    return write_dat(folder / "pulse.dat", names, time, out, tiao, tail_vsd, load_vsd)
+    names = ["time", "v(out)", "v(tiao)", "v(tail_vsd)", "v(load_vsd)",
+             "margin_xm4", "margin_xm5", "margin_xm6", "margin_xm7"]
+    return write_dat(folder / "pulse.dat", names, time, out, tiao, tail_vsd, load_vsd, *mirror(time, out))
 
 
 def test_pulse_ramps(tmp_path):
-    figures = measure.measure_pulse(measure.read_table(write_pulse(tmp_path), 5), START, WIDTH)
+    figures = measure.measure_pulse(measure.read_table(write_pulse(tmp_path), 9), START, WIDTH)
     assert figures["baseline"] == pytest.approx(0.6, abs=1e-6)
     assert figures["amplitude_mv"] == pytest.approx(200.0, rel=1e-5)
     assert figures["rise_ns"] == pytest.approx(0.8 * 0.2 / TOP * 10, rel=1e-5)
@@ -231,27 +238,54 @@ def test_pulse_ramps(tmp_path):
     assert figures["tail_vsd_v"] == pytest.approx(0.35 - 0.5 * TOP, abs=1e-6)
     assert figures["load_vsd_v"] == pytest.approx(0.3 - 0.25 * TOP, abs=1e-6)
     assert figures["out_min_v"] == pytest.approx(0.6 - TOP, abs=1e-6)
+    assert figures["offset_mv"] == pytest.approx(50.0, abs=1e-3)
+    assert figures["mirror_margin_mv"] == pytest.approx(30 - 100 * TOP, abs=1e-3)
+
+
+def test_pulse_offset_negative(tmp_path):
+    figures = measure.measure_pulse(measure.read_table(write_pulse(tmp_path, tiao_rest=0.62), 9), START, WIDTH)
+    assert figures["offset_mv"] == pytest.approx(-20.0, abs=1e-3)
+
+
+def dip_in_pulse(time, out):
+    # 15 mV at rest, -12 mV at the bottom of the pulse, against -4 mV throughout
+    return [0.015 - 0.027 / TOP * (0.6 - out), np.full(time.size, -0.004),
+            np.full(time.size, 0.1), np.full(time.size, 0.2)]
+
+
+def low_at_rest(time, out):
+    # -9 mV before the pulse and 10 mV from its first 10 ns on, against 20 mV that dips to 5 mV
+    return [piecewise(time, [(0, -0.009), (START, -0.009), (START + 10e-9, 0.01), (1, 0.01)]),
+            0.02 - 0.015 / TOP * (0.6 - out), np.full(time.size, 0.1), np.full(time.size, 0.2)]
+
+
+@pytest.mark.parametrize("mirror, worst", [(dip_in_pulse, -12.0), (low_at_rest, -9.0)])
+@pytest.mark.parametrize("order", [1, -1])
+def test_pulse_mirror_worst(tmp_path, mirror, worst, order):
+    path = write_pulse(tmp_path, mirror=lambda time, out: mirror(time, out)[::order])
+    figures = measure.measure_pulse(measure.read_table(path, 9), START, WIDTH)
+    assert figures["mirror_margin_mv"] == pytest.approx(worst, abs=1e-3)
 
 
 def test_pulse_shorter_width(tmp_path):
-    figures = measure.measure_pulse(measure.read_table(write_pulse(tmp_path), 5), START, 65e-9)
+    figures = measure.measure_pulse(measure.read_table(write_pulse(tmp_path), 9), START, 65e-9)
     assert figures["droop_pct"] == pytest.approx(2.5, rel=1e-4)
 
 
 def test_pulse_positive_going_fails(tmp_path):
-    table = measure.read_table(write_pulse(tmp_path, polarity=-1), 5)
+    table = measure.read_table(write_pulse(tmp_path, polarity=-1), 9)
     with pytest.raises(measure.MeasureError, match="negative-going"):
         measure.measure_pulse(table, START, WIDTH)
 
 
 def test_pulse_record_too_short(tmp_path):
-    table = measure.read_table(write_pulse(tmp_path, stop=START + 80e-9), 5)
+    table = measure.read_table(write_pulse(tmp_path, stop=START + 80e-9), 9)
     with pytest.raises(measure.MeasureError, match="record ends"):
         measure.measure_pulse(table, START, WIDTH)
 
 
 def test_pulse_no_baseline_samples(tmp_path):
-    table = measure.read_table(write_pulse(tmp_path), 5)
+    table = measure.read_table(write_pulse(tmp_path), 9)
     late = table[table[:, 0] > 40e-9]
     with pytest.raises(measure.MeasureError, match="baseline"):
         measure.measure_pulse(late, 15e-9, WIDTH)
@@ -589,11 +623,16 @@ def test_cli_pulse(tmp_path):
     write_pulse(tmp_path)
     figures = figures_of(run_cli(None, "pulse", "--start", "50e-9", "--dir", str(tmp_path), environment=False))
     assert set(figures) == {"baseline", "amplitude_mv", "rise_ns", "droop_pct", "vq_v",
-                            "tail_vsd_v", "load_vsd_v", "out_min_v"}
+                            "tail_vsd_v", "load_vsd_v", "out_min_v", "offset_mv", "mirror_margin_mv"}
     assert figures["amplitude_mv"] == pytest.approx(200.0, rel=1e-4)
     assert figures["droop_pct"] == pytest.approx(5.0, rel=1e-4)
+    assert figures["offset_mv"] == pytest.approx(50.0, abs=1e-3)
+    assert figures["mirror_margin_mv"] == pytest.approx(30 - 100 * TOP, abs=1e-3)
 
     assert_fails(run_cli(tmp_path, "pulse"), "--start")
+
+    copy_case("pulse_without_mirror.dat", tmp_path, "pulse.dat")
+    assert_fails(run_cli(tmp_path, "pulse", "--start", "20e-9", "--width", "5e-9"), "expected 9 columns")
 
     copy_case("pulse_infinite_value.dat", tmp_path, "pulse.dat")
     assert_fails(run_cli(tmp_path, "pulse", "--start", "20e-9", "--width", "5e-9"), "not finite")

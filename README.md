@@ -107,7 +107,7 @@ tests.
 | bench | figures |
 |---|---|
 | ac | zt_kohm at 3 MHz, bw_mhz, f_low_khz |
-| pulse | amplitude_mv, rise_ns, droop_pct, vq_v, tail_vsd_v, load_vsd_v, out_min_v |
+| pulse | amplitude_mv, rise_ns, droop_pct, vq_v, tail_vsd_v, load_vsd_v, out_min_v, offset_mv, mirror_margin_mv |
 | loop | pm_deg, ugf_mhz, a0_db of the pre-TIA, by double injection between TIAO and FB |
 | postloop | pm_deg, ugf_mhz, a0_db of the post amplifier, by double injection between OUT and FB |
 | startup | settle_us, worst of 0.1 µs and 20 µs supply ramps from 0 V, against a forced operating point |
@@ -119,6 +119,11 @@ tests.
 The figures of idle, overload and compare that the decks compute themselves (an
 average, the probe amplitude and the margin match of the bisections) have no tests
 of their own. Only benches/measure.py is tested.
+
+In the pulse bench, offset_mv is OUT minus TIAO at rest, and mirror_margin_mv is
+the least VDS minus VDSAT of the post amplifier's cascode mirror (xm4 to xm7), from
+the rest window before the pulse to the end of the record. The deck reads VDS and
+VDSAT from the kit's PSP instances, so it needs the schematic device names.
 
 When overload prints recovered_in_range = 0, the probe had not recovered at the
 largest gap of 120 ns, and recovery_ns is a lower bound.
