@@ -74,7 +74,7 @@ pex: layout
 
 # off-corner crossings, outside CI
 crossings: layout
-	$(SIGNOFF) sim signoff/crossings/crossings.toml loop postloop startup ac --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
+	$(SIGNOFF) sim signoff/crossings/crossings.toml loop postloop startup ac pulse --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
 
 model datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1

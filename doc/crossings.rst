@@ -6,8 +6,8 @@ wcs passives, ff with 1.32 V and bcs passives). The specification also asks for
 the crossings, where one of them moves against the others. Each crossing below is
 a corner of signoff/crossings/crossings.toml, which includes the chain's own
 configuration and adds seven corners. They run outside CI with `make crossings`
-(the loop, postloop, startup and ac benches, one for each block and one for the
-chain).
+(the loop, postloop and startup benches, the shortest of each block, and the ac and
+pulse benches of the chain).
 
 .. list-table::
    :header-rows: 1
@@ -57,13 +57,12 @@ chain).
 Results
 -------
 
-Run G is `make crossings` on commit 556074f, with the extracted pre-TIA. Run D is
-the same benches on the schematic of commit 1e944e7, before RF2 and RF3 became
-0.5 um units and before the layout, kept for comparison.
+Run I is `make crossings` on commit ac59672, with the extracted pre-TIA and the
+schematic post amplifier and bias blocks.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 12 12 12 12 12 12
+   :widths: 14 9 10 10 10 10 9 10 10
 
    * - crossing
      - Zt (kOhm)
@@ -72,67 +71,90 @@ the same benches on the schematic of commit 1e944e7, before RF2 and RF3 became
      - pre-TIA crossover (MHz)
      - post-amplifier margin (°)
      - start-up (µs)
+     - pulse amplitude (mV)
+     - mirror margin (mV)
    * - ss_hv_cold
      - 105.7
-     - 171.5
-     - 59.1
-     - 160.1
-     - 74.1
+     - 203.5
+     - 58.8
+     - 160.6
+     - 69.5
      - 1.17
+     - 208.2
+     - 36.3
    * - ss_hv_hot
-     - 107.7
-     - 86.7
+     - 107.6
+     - 89.5
      - 76.0
      - 79.7
-     - 73.2
+     - 69.1
      - 1.77
+     - 211.9
+     - 17.0
    * - ff_lv_hot
-     - 88.2
-     - 85.9
+     - 88.0
+     - 87.2
      - 80.1
      - 65.0
-     - 65.9
+     - 62.1
      - 1.47
+     - 172.3
+     - -1.5
    * - ss_bcs_cold
      - 87.3
-     - 159.2
-     - 69.4
-     - 121.1
-     - 66.9
+     - 172.0
+     - 69.3
+     - 121.4
+     - 62.6
      - 0.18
+     - 171.7
+     - 44.2
    * - ss_bcs_hot
-     - 88.2
-     - 76.9
+     - 88.1
+     - 78.1
      - 81.1
      - 57.9
-     - 66.4
+     - 62.6
      - 1.78
+     - 173.7
+     - 25.2
    * - ff_wcs_cold
      - 105.8
-     - 202.0
-     - 56.9
-     - 171.9
-     - 73.8
+     - 246.1
+     - 56.6
+     - 172.5
+     - 69.1
      - 0.84
+     - 208.6
+     - 19.8
    * - ff_wcs_hot
-     - 107.6
-     - 89.7
+     - 107.5
+     - 92.4
      - 75.7
-     - 81.7
-     - 73.3
+     - 81.8
+     - 69.4
      - 1.53
+     - 209.6
+     - -15.6
 
-Every locked row that these benches carry is met at every crossing (run G). The
+Every locked row that these benches carry is met at every crossing (run I): the
+transimpedance, bandwidth, rise time, both margins, start-up and droop. The
 start-up figure is the worse of the 0.1 µs and 20 µs ramps. The 20 µs ramp reads
 0 at every crossing, because IB is already within 2% of its final value when the
-supply reaches 95%.
+supply reaches 95%. The pulse amplitude row is judged at tt only, and the figures
+above are for reading.
 
-The pre-TIA margin is lowest with ff transistors and wcs passives at -40 °C:
-56.9° extracted (run G) against 60.2° on the schematic (run D). The wcs resistors
-raise the loop gain of the three stages while the ff transistors keep their inner
-poles, so this crossing sits 3° under the ff_cold corner (59.9°, run E). It is
-above the 55° limit but under the 60° aim of the schematic sizing, and stays
-recorded here with doc/failures.rst.
+The project row mirror_headroom is missed at two crossings, ff with wcs passives
+at 125 °C (-15.6 mV) and ff at 1.08 V and 125 °C (-1.5 mV). The case is listed in
+signoff/pending and doc/failures.rst, with the attempts to mend it. `make crossings`
+exits with an error while it stands.
 
-The lowest chain bandwidth of the crossings is 76.9 MHz at ss_bcs_hot, above the
-63.9 MHz of the ss_hot corner (run E), so the locked corner stays the worst.
+The pre-TIA margin is lowest with ff transistors and wcs passives at -40 °C, 56.6°
+extracted. The wcs resistors raise the loop gain of the three stages while the ff
+transistors keep their inner poles, so this crossing sits 3° under the ff_cold
+corner (59.7°, run H of the README). It is above the 55° limit but under the 60°
+aim of the schematic sizing. The same crossing gave 60.2° on the schematic before
+the layout (run D, commit 1e944e7).
+
+The lowest chain bandwidth of the crossings is 78.1 MHz at ss_bcs_hot, above the
+65.1 MHz of the ss_hot corner (run H), so the locked corner stays the worst.

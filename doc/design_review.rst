@@ -145,19 +145,19 @@ sources on a quiet gate line. Each finding below names the run that answers it.
        second loop. The sources are now 24 um by 2 um, where a stiff VB3
        moves the margin by 1.3 degrees only, and RS2 = RF1 = 5.4 kOhm takes
        the margin back.
-     - variant runs in doc/failures.rst; loop bench at ff_cold (run E)
+     - variant runs in doc/failures.rst; loop bench at ff_cold (run H)
    * - 2
      - Drain capacitance of the sources pulls the inner poles in.
      - moderate
      - The narrow sources add about a fifth of the first ones' capacitance.
        The extracted wiring on d1, d2 and TIAO is 23, 26 and 17 fF.
-     - pretia_loop on the extracted block; loop bench (run E)
+     - pretia_loop on the extracted block; loop bench (run H)
    * - 3
      - Noise of the sources and of the VB3 line.
      - moderate
-     - Long devices with low gm. The input noise is 0.896 pA/√Hz against
+     - Long devices with low gm. The input noise is 0.898 pA/√Hz against
        0.894 before the change.
-     - noise bench at tt (run E)
+     - noise bench at tt (run H)
    * - 4
      - VB3 is shared by the three stages and can carry a loop of its own, and
        its kicks can reach the other bias lines.
@@ -170,17 +170,17 @@ sources on a quiet gate line. Each finding below names the run that answers it.
      - moderate
      - VQ is 0.464 V at ss_cold against 0.455 V before (5 mV over the plan's
        0.45 V), with 0.134 V left for the tail.
-     - pulse bench headroom figures (run E)
+     - pulse bench headroom figures (run H)
    * - 6
      - Overload drives a drain up and the source into triode.
      - low
      - The overload bench keeps its figure at every corner.
-     - overload bench (run E)
+     - overload bench (run H)
    * - 7
      - Before IB is up the bleeds must stay off.
      - low
      - The capacitor goes from VB3 to VDD, so VSG is zero during the ramp.
-     - startup bench, both ramps (run E)
+     - startup bench, both ramps (run H)
    * - 8
      - The specification lists bias lines VB0 to VB2 only.
      - low
@@ -205,14 +205,14 @@ Repairs before drawing
        ff/wcs/-40 C crossing, 57.8 MHz at ss_hot (run A).
      - serious
      - Bleed sources and RS2 = RF1 = 5.4 kOhm (attempt 3 in
-       doc/failures.rst). Extracted: 59.9 degrees at ff_cold, 56.9 at the
-       crossing, 63.9 MHz at ss_hot.
-     - loop and ac benches at every corner (run E), crossings (run G)
+       doc/failures.rst). Extracted: 59.7 degrees at ff_cold, 56.6 at the
+       crossing, 65.1 MHz at ss_hot.
+     - loop and ac benches at every corner (run H), crossings (run I)
    * - 2
      - The crossings of process, supply and passives were never run.
      - moderate
      - signoff/crossings/crossings.toml and `make crossings`, outside CI.
-     - doc/crossings.rst (run G)
+     - doc/crossings.rst (run I)
    * - 3
      - Findings from sizing stood in the pending list as if they were unmet
        rows.

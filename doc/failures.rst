@@ -19,7 +19,8 @@ The final stage is 88 um wide with a 1.75 kOhm load, chosen for the loop. In the
 chain VQ is 0.455 V at ss_cold and 0.315 V at ff_hot (pulse bench, vq_v, run A of
 the README). That is 5 mV over the plan's 0.45 V at ss_cold. The headroom that the
 window protects still holds there: the pair's tail has 0.143 V and the second
-stage's load 0.201 V (same run).
+stage's load 0.201 V (same run). With the bleed sources added later, VQ is 0.464 V
+at ss_cold, with 0.134 V for the tail and 0.190 V for the load (run H).
 
 Pre-TIA margin with the real post amplifier
 -------------------------------------------
@@ -149,7 +150,7 @@ Fix: RF2 and RF3 are five identical 10 kOhm units, 0.5 um by 19.3 um (the kit's
 narrowest rppd), four in series for RF2 and one for RF3. For the same resistance
 their body capacitance is a quarter of that of 1 um wide units. The segmented
 schematic loses 1.1 degrees at ff_cold instead of 6.5 (variant runs of the loop
-bench), and the extracted chain keeps 59.9 degrees at ff_cold (run E).
+bench), and the extracted chain keeps 59.7 degrees at ff_cold (run H).
 
 Loop margin read past 180 degrees
 ---------------------------------
@@ -183,30 +184,114 @@ Cause: a one-point .noise sweep returns scalars, which cannot be indexed.
 
 Fix: the check sweeps two points and reads the first.
 
-Open
-----
+Mirror headroom at the hot crossings
+------------------------------------
 
-The overload recovery (stretch row) is 30 to 52.5 ns over the corners against 30 ns
-(run A). The clamp holds IN to 0.69 V at most (in_peak_v, same run), well under the
-gate limit of the lv devices. The row gates nothing and stays open.
+Failure: the resized mirror keeps mirror_margin_mv positive at the five corners
+(1.24 mV at ff_hot, run H), but not at two crossings: -15.6 mV with ff transistors
+and wcs passives at 125 C (xm7, at the trailing edge of the pulse, and -3.8 mV at
+rest) and -1.5 mV with ff at 1.08 V and 125 C (run I). The pulse amplitude and
+the post amplifier's margin hold there.
 
-Both amplifiers sit on a rail when the overload ends (hand runs at tt, ss_cold
-and ss_hot, drawn pre-TIA). The clamp holds IN 0.21 to 0.24 V above its rest, so
-the first stage is in triode, the second cut off and the third in triode. With the
-loop open, only the fading clamp current and RF2 with RF3 to a TIAO near 0 V
-discharge the 2 pF, and TIAO comes back only once IN is within a few mV of rest:
-about 29 ns after the overload at tt, 34 ns at ss_cold and 39 ns at ss_hot, with a
-slow tail at ss_hot. In the post amplifier, OUT at 0 V pulls inn down to about
-0.2 V through R8, xm1 is in triode and stage2 is on the ground rail. Once TIAO is
-back, xm1 is cut off and xm2 takes the whole tail until stage1 has fallen and
-stage2 has risen 0.85 V at about 0.14 V/ns, which costs about 6 ns at ss_cold,
-2 to 3 ns at tt and almost nothing at ss_hot. A probe read at TIAO recovers at
-37.5 ns at ss_cold against 45 ns at OUT, and at the same step as OUT at ss_hot.
-Holding VB0 to VB3 with 10 nF changes nothing, and CBP drifts 0.3 mV in the 30 ns
-window.
+Cause: the low-voltage cascode mirror needs the diode level, which is the bottoms'
+VGS, to cover the vdsat of a bottom and of a cascode. At 125 C with ff transistors
+the threshold is lowest and VGS leaves about 0.41 V for both, and VB1 has to sit in
+a window of a few mV.
 
-A wider clamp lowers IN during the overload and shortens both parts (schematic
-pre-TIA): at 6 um the row is met at every corner (26.25 ns at ss_cold), but the
-clamp's capacitance across the whole feedback lowers split_feedback_rise_gain at
-ff_cold from 29.5% to 24.4% and the ss_hot bandwidth from 62.3 to 59.1 MHz. That
-trade belongs to the pre-TIA sizing.
+Attempts, each with the pulse and postloop benches at tt, ff_cold, ff_hot and
+both hot crossings (signoff sim on a copy of commit ac59672, bottoms xm4 and xm5
+only):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - bottoms
+     - mirror_margin_mv at ff_hot, ff/wcs/125 C, ff/1.08 V/125 C
+     - other effect
+   * - 17 um / 0.2 um (the design)
+     - 1.2, -15.6, -1.5
+     - post amplifier margin 60.8 degrees at ff_cold
+   * - 12.76 um / 0.15 um
+     - -4.9, -16.9, -4.9
+     - tt falls to 13.2 mV
+   * - 11.08 um / 0.13 um
+     - -12.2, -24.3, -13.4
+     - pulse amplitude rises to 244 mV at ff/wcs/125 C
+   * - 34 um / 0.2 um
+     - -52.6, -61.9, -54.2
+     - bottoms leave the cascodes too little room
+   * - 25.5 um / 0.3 um
+     - -48.8, -62.1, -51.4
+     - as above
+
+The bottoms were the only devices moved. The row stays listed in signoff/pending
+with its best figure until the mirror and VB1 are sized together, with a VB1 that
+follows the bottoms' threshold.
+
+Findings moved from the pending list
+------------------------------------
+
+Three findings from sizing stood in the pending list. None was an unmet row, so
+they are kept here with the figure that now closes each.
+
+Pair headroom. The plan says that a falling input gives the PMOS pair more
+headroom. That holds on the VDD side only. On the drain side it takes room from the
+cascode mirror, which sat under saturation at ff_hot. The mirror was resized (see
+cascode mirror headroom above), and the pulse bench prints mirror_margin_mv, which
+the project row mirror_headroom holds above zero: 1.24 mV at ff_hot and 18.5 to
+37.1 mV at the other corners (run H of the README). The ff_hot figure is thin, and
+mismatch is run at tt only.
+
+Inverting input. The post amplifier's inverting input carries about 140 fF with
+the resistor ends, not the plan's 100 fF, so CF2 is 603 fF and loads OUT more than
+budgeted. The post amplifier keeps 60.8 degrees at ff_cold (run H).
+
+PMOS fingers. In hand runs sg13_lv_pmos showed a higher VSG for wide fingers, and
+the post amplifier and bias_dist were kept at fingers of 10 um or less. The
+pmos_fingers bench (`signoff sim signoff/doctia.toml pmos_fingers` at the five
+corners, run P) measures diodes at equal current density. At l = 0.5 um, fingers
+of 20 um need 33 to 37 mV more VSG than fingers of 5 um. At l = 6 um, bias_ref's
+18 um fingers need 3.3 to 4.1 mV more than 9 um fingers, which is negligible for a
+mirror whose devices all share that finger width, so bias_ref keeps them. The
+earlier hand-run figure (0.67 V against 0.49 V at ss_cold) is not reproduced by the
+bench. The kit's model file (sg13g2_moslv_mod.lib) hands w and ng to the PSP model
+and derives the junction areas from w/ng. The kit's process specification is a PDF
+whose text could not be extracted with the tools on this machine, so it was not
+checked for a finger-width rule.
+
+Overload recovery
+-----------------
+
+The overload recovery (stretch row) is 26.25 to 45 ns against 30 ns (run H: tt
+37.5, ss_cold 45, ss_hot 45, ff_cold 33.75, ff_hot 26.25). The clamp keeps IN well
+under the gate limit of the lv devices. The row gates nothing and stays missed.
+
+Cause. Both amplifiers sit on a rail when the overload ends (hand runs at tt,
+ss_cold and ss_hot, drawn pre-TIA, with the post amplifier mirror of commit
+556074f). The clamp holds IN 0.21 to 0.24 V above its rest, so the first stage is
+in triode, the second cut off and the third in triode. With the loop open, only
+the fading clamp current and RF2 with RF3 to a TIAO near 0 V discharge the 2 pF,
+and TIAO comes back only once IN is within a few mV of rest: about 29 ns after the
+overload at tt, 34 ns at ss_cold and 39 ns at ss_hot, with a slow tail at ss_hot.
+In the post amplifier, OUT at 0 V pulls inn down to about 0.2 V through R8, xm1 is
+in triode and stage2 is on the ground rail. Once TIAO is back, xm1 is cut off and
+xm2 takes the whole tail until stage1 has fallen and stage2 has risen 0.85 V at
+about 0.14 V/ns, which costs about 6 ns at ss_cold, 2 to 3 ns at tt and almost
+nothing at ss_hot. A probe read at TIAO recovers at 37.5 ns at ss_cold against
+45 ns at OUT, and at the same step as OUT at ss_hot. Holding VB0 to VB3 with 10 nF
+changes nothing, and CBP drifts 0.3 mV in the 30 ns window. The pre-TIA is
+therefore the node that recovers last, and the post amplifier adds its slew at
+ss_cold.
+
+Mend considered. A wider clamp lowers IN during the overload and shortens both
+parts (hand runs on a copy with the schematic pre-TIA). At 6 um the row is met at
+every corner (26.25 ns at ss_cold). The clamp's capacitance sits across the whole
+feedback, as CF does in the conventional TIA, and it lowers split_feedback_rise_gain
+at ff_cold from 29.5% to 24.4% and the ss_hot bandwidth from 62.3 to 59.1 MHz in
+the same runs. The mend would cost the locked stretch row that measures the
+technique itself, so the clamp stays at 2 um.
+
+The bench bisects the gap in steps of 3.75 ns, and the probe's error crosses the
+10% line more than once near the answer (tt: +26% at 32 ns, +17% at 33 ns, +7.6%
+at 34 ns), so a change of under 1 ns can move the figure by a whole step.

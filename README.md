@@ -6,7 +6,9 @@ for a comparator, with 100 kOhm of transimpedance and at least 50 MHz of bandwid
 from a 1.08 to 1.32 V supply over -40 to 125 °C. A split-feedback pre-TIA gives half
 of the gain over a wide band. Its feedback resistor is RF2 in series with RF3, with
 CF1 across RF3 only, so a fast path through RF2 stays open and a weak echo rises
-quickly. RF1 around the third stage pushes the inner poles out. An AC-coupled
+quickly. RF1 around the third stage pushes the inner poles out, and a small PMOS
+bleed source into each stage, biased from the PTAT reference, holds the loop gain
+up at 125 °C. An AC-coupled
 non-inverting post amplifier doubles the gain and drives the load. The chain uses
 sg13_lv MOS, rppd resistors and cap_cmim capacitors only.
 
@@ -19,52 +21,120 @@ sg13_lv MOS, rppd resistors and cap_cmim capacitors only.
                       +-------------------------------------+        |  R7 || C7, CBP      |
                                                                      +---------------------+
   bias_ref (constant-gm beta multiplier, start-up) --IB--> bias_dist --VB0, VB1, VB2--> postamp
+                                                                            --VB3--> pretia bleeds
 
   doctia joins FB to TIAO in the pre-TIA and FB to OUT in the post amplifier.
 ```
 
 ## Results
 
-Every figure below comes from run A: `signoff run signoff/doctia.toml` on the
-schematic netlists with estimated wire loads (no layout is drawn yet), verdict
-SIGNOFF OPEN. Run A took about 70 s of wall time on two cores (`taskset -c 0,1`).
-Corners are tt (1.20 V, 27 °C), ss_cold and ss_hot (ss, 1.08 V, -40 and 125 °C,
-passives wcs) and ff_cold and ff_hot (ff, 1.32 V, -40 and 125 °C, passives bcs).
+Run H is `signoff run signoff/doctia.toml` on commit ac59672, verdict SIGNOFF OPEN
+with only the model row open. Every chain bench of run H simulates the pre-TIA as
+drawn and extracted (build/gds/pretia.gds through Magic), and the post amplifier
+and the bias blocks as schematics with estimated wire loads. Run K is `signoff run
+signoff/pretia.toml` on the same commit, the drawn pre-TIA alone, verdict SIGNOFF
+PASS. Corners are tt (1.20 V, 27 °C), ss_cold and ss_hot (ss, 1.08 V, -40 and
+125 °C, passives wcs) and ff_cold and ff_hot (ff, 1.32 V, -40 and 125 °C, passives
+bcs).
 
-| row | limit | tt | worst corner | worst |
-|---|---|---|---|---|
-| transimpedance | 80 to 125 kOhm | 96.9 | ff_cold | 87.2 |
-| bandwidth | at least 50 MHz | 131.5 | ss_hot | 57.8 |
-| rise_time | at most 9 ns | 3.89 | ss_hot | 6.72 |
-| pretia_phase_margin | at least 55° | 70.7 | ff_cold | 58.2 |
-| bias_startup | at most 5 µs | 1.27 | ss_hot | 1.94 |
-| input_noise (tt only) | at most 3 pA/√Hz | 0.894 | | |
-| power (tt only) | at most 6.5 mW | 2.81 | | |
-| model_bandwidth | at most 10% | not built | | |
-| pulse_amplitude (tt, 16 mismatch samples) | 160 to 250 mV | 190.9 | sample 10 | 190.6 |
-| pulse_droop | at most 7% | 0.76 | ff_hot | 2.05 |
-| postamp_phase_margin | at least 55° | 69.1 | ff_cold | 64.4 |
-| overload_recovery (stretch) | at most 30 ns | 37.5 | ss_hot | 52.5, missed |
-| split_feedback_rise_gain (stretch) | at least 30% | 48.5 | ff_cold | 34.5 |
-| low_corner (project row) | at most 100 kHz | 70.1 | ff_cold | 88.2 |
-| pretia_crossover (project row, ff_cold only) | at most 200 MHz | | ff_cold | 179 |
+| row | limit | netlist | tt | worst corner | worst |
+|---|---|---|---|---|---|
+| transimpedance | 80 to 125 kOhm | chain, pre-TIA extracted | 97.0 | ff_cold | 87.3 |
+| bandwidth | at least 50 MHz | chain, pre-TIA extracted | 139.0 | ss_hot | 65.1 |
+| rise_time | at most 9 ns | chain, pre-TIA extracted | 3.83 | ss_hot | 6.13 |
+| pretia_phase_margin | at least 55° | chain, pre-TIA extracted | 70.6 | ff_cold | 59.7 |
+| pretia_phase_margin (pre-TIA alone, run K) | at least 55° | pre-TIA extracted | 71.9 | ff_cold | 63.1 |
+| bias_startup | at most 5 µs | chain, pre-TIA extracted | 1.27 | ss_hot | 1.94 |
+| input_noise (tt only) | at most 3 pA/√Hz | chain, pre-TIA extracted | 0.898 | | |
+| power (tt only) | at most 6.5 mW | chain, pre-TIA extracted | 3.22 | | |
+| model_bandwidth | at most 10% | not built | | | |
+| pulse_amplitude (tt, 16 mismatch samples) | 160 to 250 mV | chain, pre-TIA extracted | 191.1 | sample 14 | 190.0 |
+| pulse_droop | at most 7% | chain, pre-TIA extracted | 0.78 | ff_hot | 1.78 |
+| postamp_phase_margin | at least 55° | chain, pre-TIA extracted | 65.8 | ff_cold | 60.8 |
+| overload_recovery (stretch) | at most 30 ns | chain, pre-TIA extracted | 37.5 | ss_cold | 45, missed |
+| split_feedback_rise_gain (stretch) | at least 30% | chain, pre-TIA extracted | 45.4 | ff_cold | 34.2 |
+| low_corner (project row) | at most 100 kHz | chain, pre-TIA extracted | 70.1 | ff_cold | 88.2 |
+| pretia_crossover (project row, ff_cold only) | at most 200 MHz | chain, pre-TIA extracted | | ff_cold | 184 |
+| mirror_headroom (project row) | at least 0 mV | chain, pre-TIA extracted | 22.5 | ff_hot | 1.24 |
+| output_offset (project stretch row, tt, 16 samples) | -15 to 15 mV | chain, pre-TIA extracted | -0.52 | sample 15 | 6.77 |
 
-At ff_cold, where the loop gains are highest, the pre-TIA margin is 58.2° and the
-post amplifier's 64.4°. At ss_hot, where the pre-TIA loop gain is lowest, the chain
-keeps 57.8 MHz. The pulse bench gives the headroom of the chain at rest (VQ, the
-pair's tail and the second stage's load) and the lowest OUT during a 2 µA pulse.
+The sign-off tool labels the chain's rows "on the schematic" because three of its
+four blocks have no layout. In the compare bench (split_feedback_rise_gain) the
+split pre-TIA is the extracted one, while the conventional variant is generated
+from the pre-TIA schematic and carries no wiring. That favours the conventional
+variant, so the rise gain is if anything understated.
 
-| corner | VQ (V) | tail VSD (V) | load VSD (V) | lowest OUT (V) |
-|---|---|---|---|---|
-| tt | 0.391 | 0.373 | 0.437 | 0.196 |
-| ss_cold | 0.455 | 0.143 | 0.201 | 0.244 |
-| ss_hot | 0.370 | 0.275 | 0.318 | 0.157 |
-| ff_cold | 0.390 | 0.515 | 0.580 | 0.211 |
-| ff_hot | 0.315 | 0.634 | 0.673 | 0.135 |
+Over the 16 mismatch samples at tt, the output offset (OUT at rest minus TIAO at
+rest) spans -4.71 to 6.77 mV, with a mean of 0.57 mV and a sigma of 3.17 mV (run
+H). A comparator threshold on OUT must sit clear of that spread.
 
-The overload recovery misses its stretch limit at every corner but ff_hot. It gates
-nothing, and doc/failures.rst records it. Items that are not met or not built yet
-are listed in signoff/pending, which `make check` prints.
+The pulse bench gives the headroom of the chain at rest (VQ, the pair's tail and
+the second stage's load), the lowest OUT during a 2 µA pulse and the least VDS
+minus VDSAT of the post amplifier's cascode mirror (run H).
+
+| corner | VQ (V) | tail VSD (V) | load VSD (V) | lowest OUT (V) | mirror margin (mV) |
+|---|---|---|---|---|---|
+| tt | 0.405 | 0.360 | 0.420 | 0.211 | 22.5 |
+| ss_cold | 0.464 | 0.134 | 0.190 | 0.254 | 37.1 |
+| ss_hot | 0.389 | 0.256 | 0.294 | 0.177 | 18.5 |
+| ff_cold | 0.400 | 0.506 | 0.568 | 0.223 | 25.4 |
+| ff_hot | 0.338 | 0.611 | 0.644 | 0.162 | 1.24 |
+
+The crossings of process, supply and passives (doc/crossings.rst, run I) meet
+every locked row. The mirror margin is negative at two hot ff crossings, which is
+listed in signoff/pending. The overload recovery misses its stretch limit at every
+corner but ff_hot, and doc/failures.rst gives its cause. Items that are not met or
+not built yet are listed in signoff/pending, which `make check` prints.
+
+### Runs
+
+| run | command | commit | netlists |
+|---|---|---|---|
+| A | `signoff run signoff/doctia.toml` | a38e252 | schematics, first cut |
+| C | `signoff run signoff/doctia.toml` | 1e944e7 | schematics, bleed sources |
+| D | `signoff sim signoff/crossings/crossings.toml loop postloop startup ac` at the seven crossings | 1e944e7 | schematics |
+| E | `signoff run signoff/doctia.toml` | 556074f | pre-TIA extracted |
+| G | `make crossings` (without pulse) | 556074f | pre-TIA extracted |
+| H | `signoff run signoff/doctia.toml` | ac59672 | pre-TIA extracted |
+| I | `make crossings` | ac59672 | pre-TIA extracted |
+| K | `signoff run signoff/pretia.toml` | ac59672 | pre-TIA extracted |
+| P | `signoff sim signoff/doctia.toml pmos_fingers` at the five corners | 1e944e7 | kit devices only |
+
+Runs C to P were made on a machine with two cores. The whole of CI (`.ci/run` on a
+clean clone) took CITIME.
+
+## Layout
+
+The pre-TIA is drawn by layout/pretia.py, which places the kit's PCells (nmos,
+pmos, rppd, cmim, ptap1, ntap1) one at a time and wires them (`make layout` writes
+build/gds/pretia.gds). It is 80.85 um by 52.04 um (4207 um²) and passes the kit's
+DRC deck and LVS against circuits/pretia.spice (run K). The extraction adds
+217.5 fF of wiring in all. doc/pretia_layout.png is drawn from the GDS by
+layout/plot.py (`make doc/pretia_layout.png`).
+
+![pre-TIA layout](doc/pretia_layout.png)
+
+The three stages are identical cells side by side in one orientation, each with
+its NMOS below and its bleed PMOS above in a shared n-well. The loads and the two
+local feedback resistors form one array (dummy, R1, RS2, R2, RF1, R3, dummy) above
+the stages. RF2 and RF3 are five identical 0.5 um units in a column with a dummy at
+each end, left of the first stage, with CF1 beside them. IN runs about 7 um from
+RF2 to the first gate, with the clamp on it, and TIAO leaves at the far right. FB
+returns around the column and under the ground rail, which lies between it and IN.
+
+| net | extracted wiring (fF) | schematic estimate before drawing (fF) |
+|---|---|---|
+| IN | 10.6 | 10 |
+| d1 | 23.1 | 10 |
+| d2 | 26.0 | 10 |
+| TIAO | 16.9 | 15 |
+| mid | 3.1 | 5 |
+| FB | 8.5 | none |
+| VB | 34.7 | none |
+
+The per-net figures add each net's capacitance to every other net, read from
+build/extracted/pretia.spice (`signoff extract signoff/pretia.toml pretia` on
+commit ac59672). Of VB's 34.7 fF, 27.9 fF is to VDD.
 
 ## Setup
 
@@ -74,27 +144,43 @@ is required. It runs every bench at every corner and judges each figure against 
 specification. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
+The layout needs KLayout (with the kit's PCells under
+`$PDK_ROOT/ihp-sg13g2/libs.tech/klayout`), Magic and Netgen.
+
 ```
 make sim CORNER=tt TEMP=27     # ac and pulse benches of the whole chain at one corner
 make check                     # the test command: own tests, signoff run, pending list
 ```
 
-`make sim` takes CORNER as tt, ss or ff (also typical, slow and fast), each at its
-own supply (1.20, 1.08 or 1.32 V), and TEMP in °C. `make noise` runs the noise
-bench at tt. CI runs `.ci/run`, which installs what it uses and calls `make check`.
+| target | does |
+|---|---|
+| `make sim CORNER=... TEMP=...` | ac and pulse benches of the chain. CORNER is tt, ss or ff (also typical, slow and fast), each at its own supply (1.20, 1.08 or 1.32 V), TEMP in °C |
+| `make noise` | the noise bench at tt |
+| `make layout` | build/gds/pretia.gds from layout/pretia.py |
+| `make drc`, `make lvs` | the kit's DRC deck, and LVS against circuits/pretia.spice, through signoff |
+| `make pex` | extracts the pre-TIA and reruns the ac, pulse, loop and postloop benches of the chain on it at the five corners |
+| `make crossings` | the crossings of doc/crossings.rst, outside CI |
+| `make check` | the own tests, `signoff run` of signoff/doctia.toml and signoff/pretia.toml, and the pending list |
+
+Every chain bench simulates the extracted pre-TIA once the GDS exists, so `make
+sim` and `make noise` build the layout first. CI runs `.ci/run`, which installs
+what it uses and calls `make check`.
 
 ## Blocks
 
 | block | file | ports |
 |---|---|---|
-| pre-TIA | circuits/pretia.spice | IN TIAO FB VDD VSS |
+| pre-TIA | circuits/pretia.spice, layout/pretia.py | IN TIAO FB VB VDD VSS |
 | post amplifier | circuits/postamp.spice | INP OUT FB VB0 VB1 VB2 VDD VSS |
 | bias reference | circuits/bias_ref.spice | IB VDD VSS |
-| bias distribution | circuits/bias_dist.spice | IB VB0 VB1 VB2 VDD VSS |
+| bias distribution | circuits/bias_dist.spice | IB VB0 VB1 VB2 VB3 VDD VSS |
 | top | circuits/doctia.spice | IN OUT VDD VSS |
 
 FB is brought out of each amplifier so that the loop benches can open the loop
-where the specification places it. In doctia FB is joined to TIAO and to OUT.
+where the specification places it. In doctia FB is joined to TIAO and to OUT. VB3,
+the gate line of the pre-TIA's bleed sources, is a fourth line of the bias
+distribution beside VB0 to VB2. It is made by its own PMOS diode and held to VDD by
+600 fF.
 
 ## Benches
 
@@ -115,6 +201,9 @@ tests.
 | idle | power_mw over 8 to 10 µs after a supply ramp |
 | overload | recovery_ns from an in-deck bisection of at most 6 runs, in_peak_v |
 | compare | rise_gain_pct against benches/pretia_conventional.spice, generated by tools/conventional.sh |
+| pretia_loop | pm_deg, ugf_mhz, a0_db of the pre-TIA alone (signoff/pretia.toml), with 190 fF on TIAO |
+| postamp_cin | cin_ff, the post amplifier's input capacitance at 100 MHz (188.6 fF at tt, `signoff sim` on commit ac59672), the load of pretia_loop |
+| pmos_fingers | VSG of sg13_lv_pmos diodes of equal current density and different finger widths |
 
 The figures of idle, overload and compare that the decks compute themselves (an
 average, the probe amplitude and the margin match of the bisections) have no tests
@@ -128,7 +217,12 @@ VDSAT from the kit's PSP instances, so it needs the schematic device names.
 When overload prints recovered_in_range = 0, the probe had not recovered at the
 largest gap of 120 ns, and recovery_ns is a lower bound.
 
+The pretia_loop bench takes its bleed gate from the chain's bias blocks, which it
+simulates as schematics from its own include (the tool notes them as kit devices in
+no layout). postamp_cin and pmos_fingers gate no row and run only by hand.
+
 ## Documents
 
-doc/design_review.rst holds the design review table, and doc/failures.rst the design
-failures met so far with their causes and fixes.
+doc/design_review.rst holds the design review tables, doc/failures.rst the design
+failures met so far with their causes and fixes, and doc/crossings.rst the runs at
+the crossings of process, supply and passives.
