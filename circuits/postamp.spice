@@ -6,8 +6,9 @@ xm2 diode inn tail tail sg13_lv_pmos w=144u l=0.5u ng=16 ; matched to xm1
 xm3 tail VB0 VDD VDD sg13_lv_pmos w=160u l=0.5u ng=40 ; 10 vb0 units, 0.2 mA
 
 * low-voltage cascode mirror
-* At ff_hot each bottom and cascode pair keeps only about 22 mV over its two
-* vdsat (pulse bench, mirror_margin_mv), so resize the four with VB1 in bias_dist.
+* At ff_hot the bottoms' vgs barely covers the vdsat of a bottom and a cascode,
+* so these four are sized together with the VB1 diode in bias_dist (pulse bench,
+* mirror_margin_mv).
 xm4 foot1 diode VSS VSS sg13_lv_nmos w=17u l=0.2u ng=4 ; short l lifts vgs and lowers vdsat so the cascode fits under it
 xm5 foot2 diode VSS VSS sg13_lv_nmos w=17u l=0.2u ng=4 ; matched to xm4
 xm6 diode VB1 foot1 VSS sg13_lv_nmos w=200u l=0.5u ng=40 ; wide for a low vdsat, in saturation at ff_hot
