@@ -149,7 +149,8 @@ sources on a quiet gate line. Each finding below names the run that answers it.
    * - 2
      - Drain capacitance of the sources pulls the inner poles in.
      - moderate
-     - The narrow sources add about a fifth of the first ones' capacitance.
+     - The narrow sources have 0.3 times the width of the first ones, so
+       about a third of their drain and overlap capacitance.
        The extracted wiring on d1, d2 and TIAO is 23, 26 and 17 fF.
      - pretia_loop on the extracted block; loop bench (run H)
    * - 3
@@ -174,7 +175,8 @@ sources on a quiet gate line. Each finding below names the run that answers it.
    * - 6
      - Overload drives a drain up and the source into triode.
      - low
-     - The overload bench keeps its figure at every corner.
+     - The overload recovery is 26.25 to 45 ns over the corners, against 30
+       to 52.5 ns before the change (runs A and H).
      - overload bench (run H)
    * - 7
      - Before IB is up the bleeds must stay off.

@@ -58,8 +58,10 @@ bcs).
 | mirror_headroom (project row) | at least 0 mV | chain, pre-TIA extracted | 22.5 | ff_hot | 1.24 |
 | output_offset (project stretch row, tt, 16 samples) | -15 to 15 mV | chain, pre-TIA extracted | -0.52 | sample 15 | 6.77 |
 
-The sign-off tool labels the chain's rows "on the schematic" because three of its
-four blocks have no layout. In the compare bench (split_feedback_rise_gain) the
+The sign-off tool's table and values.csv label the chain's rows "on the
+schematic", although the pre-TIA in each chain bench is the extracted one (the run
+folders' cells.spice hold Magic's netlist), so the netlist column above is the one
+to read. This is listed in signoff/pending. In the compare bench (split_feedback_rise_gain) the
 split pre-TIA is the extracted one, while the conventional variant is generated
 from the pre-TIA schematic and carries no wiring. That favours the conventional
 variant, so the rise gain is if anything understated.
