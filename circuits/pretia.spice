@@ -1,7 +1,7 @@
 .subckt pretia IN TIAO FB VB VDD VSS
 
 * gain stages
-* W places VQ at 0.32 V (ff_hot) to 0.46 V (ss_cold) near 0.47 mA, and L = 0.3 um keeps fT with little threshold spread
+* W places VQ at 0.34 V (ff_hot) to 0.46 V (ss_cold) with the bleed, and L = 0.3 um keeps fT with little threshold spread
 xm1 d1 IN VSS VSS sg13_lv_nmos w=88u l=0.3u ng=16
 xm2 d2 d1 VSS VSS sg13_lv_nmos w=88u l=0.3u ng=16 ; equal to m1 so every drain rests at VQ
 xm3 TIAO d2 VSS VSS sg13_lv_nmos w=88u l=0.3u ng=16 ; equal to m1 so every drain rests at VQ
