@@ -9,9 +9,13 @@ corner_ss      := ss_cold
 corner_slow    := ss_cold
 corner_ff      := ff_cold
 corner_fast    := ff_cold
+corner_ss_cold := ss_cold
+corner_ss_hot  := ss_hot
+corner_ff_cold := ff_cold
+corner_ff_hot  := ff_hot
 signoff_corner  = $(corner_$(CORNER))
 
-.PHONY: sim noise check test signoff pending layout drc lvs pex crossings model datasheet kit
+.PHONY: sim noise check test signoff pending layout drc lvs pex crossings model records linearity walk datasheet kit
 
 KLAYOUT ?= klayout
 GDS     := build/gds/pretia.gds
@@ -76,5 +80,30 @@ pex: layout
 crossings: layout
 	$(SIGNOFF) sim signoff/crossings/crossings.toml loop postloop startup ac pulse --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
 
-model datasheet:
-	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
+# behavioural model refitted at one corner
+model: kit layout
+	@test -n "$(signoff_corner)" || { echo "unknown CORNER '$(CORNER)': use tt, ss, ff or a corner name"; exit 1; }
+	$(SIGNOFF) sim $(CONFIG) model --corner $(signoff_corner) --samples 0 --out build/model/$(signoff_corner)
+	cp build/model/$(signoff_corner)/spec/model/$(signoff_corner)/doctia_params.svh build/model/$(signoff_corner).svh
+	@echo "fitted parameters: build/model/$(signoff_corner).svh"
+
+# long records of the model, each checked against three transistor points, outside CI
+RECORD_CORNERS := tt,ss_hot,ff_cold
+
+records: linearity walk
+
+linearity walk: kit layout
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(RECORD_CORNERS) --samples 0 --out build/records/$@
+
+# datasheet from the last signoff run and records; RUN names that run
+PLOT_PYTHON := build/venv/bin/python
+
+$(PLOT_PYTHON): doc/requirements-plots.txt
+	python3 -m venv build/venv
+	build/venv/bin/pip install --quiet --disable-pip-version-check -r doc/requirements-plots.txt
+	touch $@
+
+datasheet: $(PLOT_PYTHON)
+	@test -n "$(RUN)" -a -n "$(RECORDS_RUN)" || { echo "name the signoff run and the records run, e.g. make datasheet RUN=L RECORDS_RUN=M"; exit 1; }
+	$(PLOT_PYTHON) doc/plots.py --runs build/signoff/doctia/spec --out doc/plots --label "run $(RUN)"
+	python3 doc/datasheet.py --runs build/signoff/doctia/spec --records build/records --run "$(RUN)" --records-run "$(RECORDS_RUN)" --out doc/datasheet.rst

@@ -17,8 +17,23 @@ AMPLITUDE_S = 30e-9
 NOISE_BAND_HZ = (1e6, 50e6)
 SUPPLY_FRACTION = 0.95
 CURRENT_BAND = 0.02
+SUPPLY_BAND_HZ = (1e6, 100e6)
+STEP_LEAST_V = 1e-4
+STEP_EDGE_FRACTION = 0.01
+SETTLED_FRACTION = 0.1
 
-COLUMNS = {"ac": 3, "loop": 3, "postloop": 3, "pulse": 9, "noise": 2, "startup": 3, "compare": 2}
+COLUMNS = {"ac": 3, "loop": 3, "postloop": 3, "pulse": 9, "noise": 2, "startup": 3, "compare": 2,
+           "psr": 5, "psr_step": 3}
+HEADERS = {"ac": ["frequency", "zt", "zt"],
+           "loop": ["frequency", "t", "t"],
+           "pulse": ["time", "v(out)", "v(xdut.tiao)", "tail_vsd", "load_vsd",
+                     "margin_xm4", "margin_xm5", "margin_xm6", "margin_xm7"],
+           "noise": ["frequency", "inoise_spectrum"],
+           "compare_split": ["time", "v(outs)"],
+           "compare_conv": ["time", "v(outc)"],
+           "startup": ["time", "v(vdd)", "i(vsense)"],
+           "psr": ["frequency", "supply_gain", "supply_gain", "cathode_gain", "cathode_gain"],
+           "psr_step": ["time", "v(out)", "v(vdd)"]}
 
 
 class MeasureError(Exception):
@@ -94,8 +109,18 @@ def read_text(path):
         raise MeasureError(f"{path}: cannot read ({error})") from None
 
 
-def read_table(path, columns):
-    return parse_table(read_text(path), columns, Path(path).name)
+def check_header(text, names, name):
+    header = next(line.split() for line in text.splitlines() if line.strip())
+    if header != names:
+        raise MeasureError(f"{name}: header is '{' '.join(header)}', expected '{' '.join(names)}'")
+
+
+def read_table(path, columns, names=None):
+    text = read_text(path)
+    table = parse_table(text, columns, Path(path).name)
+    if names is not None:
+        check_header(text, names, Path(path).name)
+    return table
 
 
 def read_operating_point(path):
@@ -271,6 +296,62 @@ def measure_noise(table):
     return {"in_parthz": 1e12 * math.sqrt(trapezoid(band, power) / (high - low))}
 
 
+def band_peak(frequency, gain, band):
+    low, high = band
+    if frequency[0] > low or frequency[-1] < high:
+        raise MeasureError(f"data from {frequency[0]:.5g} to {frequency[-1]:.5g} Hz "
+                           f"does not cover {low / 1e6:g} to {high / 1e6:g} MHz")
+
+    log_f = log_frequency(frequency)
+    gain_db = level_db(gain)
+    edges = [value_at(log_f, gain_db, math.log10(edge)) for edge in band]
+
+    inside = (frequency > low) & (frequency < high)
+    band_f = np.concatenate(([low], frequency[inside], [high]))
+    band_db = np.concatenate(([edges[0]], gain_db[inside], [edges[1]]))
+    k = int(np.argmax(band_db))
+    return float(band_db[k]), float(band_f[k])
+
+
+def step_excursion(time, out, vdd):
+    step = vdd[-1] - vdd[0]
+    if abs(step) < STEP_LEAST_V:
+        raise MeasureError(f"no supply step in v(vdd), which moves {1e3 * step:.4g} mV over the record")
+
+    # the step starts at the last sample before v(vdd) leaves its starting value
+    k = int(np.flatnonzero(np.abs(vdd - vdd[0]) > STEP_EDGE_FRACTION * abs(step))[0]) - 1
+    if k < 1:
+        raise MeasureError("the supply steps at the start of the record, with no settled output before it")
+    baseline = out[k]
+
+    excursion = np.abs(out[k:] - baseline)
+    peak = int(np.argmax(excursion))
+    if peak == excursion.size - 1:
+        raise MeasureError("v(out) is still moving away from its baseline at the end of the record")
+
+    drift = float(np.max(np.abs(out[:k] - baseline)))
+    if drift > SETTLED_FRACTION * excursion[peak]:
+        raise MeasureError(f"v(out) moves {1e3 * drift:.4g} mV before the supply step, "
+                           "more than a tenth of the excursion, so the chain has not settled")
+    return float(excursion[peak])
+
+
+def measure_psr(gains, step):
+    frequency = gains[:, 0]
+    supply = gains[:, 1] + 1j * gains[:, 2]
+    cathode = gains[:, 3] + 1j * gains[:, 4]
+    peak_db, peak_hz = band_peak(frequency, supply, SUPPLY_BAND_HZ)
+    cathode_db, _ = band_peak(frequency, cathode, SUPPLY_BAND_HZ)
+
+    time, out, vdd = step.T
+    return {
+        "peak_gain_db": peak_db,
+        "peak_freq_mhz": peak_hz / 1e6,
+        "cathode_gain_db": cathode_db,
+        "step_excursion_mv": 1e3 * step_excursion(time, out, vdd),
+    }
+
+
 def settle_time(table, current, supply):
     time, vdd, iref = table.T
     ready = first_crossing(time, vdd, SUPPLY_FRACTION * supply, time[0], falling=False)
@@ -341,6 +422,7 @@ def build_parser():
     kinds.add_parser("loop", parents=[common], help="pre-TIA loop phase margin")
     kinds.add_parser("postloop", parents=[common], help="post-amplifier loop phase margin")
     kinds.add_parser("noise", parents=[common], help="input-referred noise current")
+    kinds.add_parser("psr", parents=[common], help="supply and cathode coupling to the output")
 
     pulse = kinds.add_parser("pulse", parents=[common], help="photocurrent pulse response")
     pulse.add_argument("--start", type=finite_float, required=True, help="start of the input edge (s)")
@@ -365,16 +447,20 @@ def run(argv=None):
 
     try:
         if args.kind == "ac":
-            figures = measure_ac(read_table(folder / "ac.dat", COLUMNS["ac"]))
+            figures = measure_ac(read_table(folder / "ac.dat", COLUMNS["ac"], HEADERS["ac"]))
         elif args.kind in ("loop", "postloop"):
-            figures = measure_loop(read_table(folder / f"{args.kind}.dat", COLUMNS["loop"]))
+            figures = measure_loop(read_table(folder / f"{args.kind}.dat", COLUMNS["loop"], HEADERS["loop"]))
         elif args.kind == "pulse":
-            figures = measure_pulse(read_table(folder / "pulse.dat", COLUMNS["pulse"]), args.start, args.width)
+            figures = measure_pulse(read_table(folder / "pulse.dat", COLUMNS["pulse"], HEADERS["pulse"]), args.start, args.width)
         elif args.kind == "noise":
-            figures = measure_noise(read_table(folder / "noise.dat", COLUMNS["noise"]))
+            figures = measure_noise(read_table(folder / "noise.dat", COLUMNS["noise"], HEADERS["noise"]))
+        elif args.kind == "psr":
+            gains = read_table(folder / "psr.dat", COLUMNS["psr"], HEADERS["psr"])
+            step = read_table(folder / "psr_step.dat", COLUMNS["psr_step"], HEADERS["psr_step"])
+            figures = measure_psr(gains, step)
         elif args.kind == "compare":
-            split = read_table(folder / "compare_split.dat", COLUMNS["compare"])
-            conventional = read_table(folder / "compare_conv.dat", COLUMNS["compare"])
+            split = read_table(folder / "compare_split.dat", COLUMNS["compare"], HEADERS["compare_split"])
+            conventional = read_table(folder / "compare_conv.dat", COLUMNS["compare"], HEADERS["compare_conv"])
             figures = measure_compare(split, conventional, args.start)
         else:
             if len(args.files) < 2:
@@ -382,7 +468,7 @@ def run(argv=None):
             stems = [startup_stem(name) for name in args.files]
             if "" in stems or len(set(stems)) != len(stems):
                 raise MeasureError("start-up file stems must be distinct and not empty")
-            tables = {stem: read_table(folder / name, COLUMNS["startup"]) for stem, name in zip(stems, args.files)}
+            tables = {stem: read_table(folder / name, COLUMNS["startup"], HEADERS["startup"]) for stem, name in zip(stems, args.files)}
             current = read_operating_point(folder / args.op)
             figures = measure_startup(tables, current, args.vdd)
     except MeasureError as error:

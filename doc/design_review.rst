@@ -68,7 +68,10 @@ what the plan changed, and the bench or run that now covers it. The numbers in t
      - moderate
      - The model carries the closed-loop pole pair times a lag with the pole
        and zero in their right places.
-     - model bench (model_bandwidth), not built yet
+     - model bench (model_bandwidth, and split_feedback_pole on the fitted
+       pole); the fitted zero lies above the pole at every corner, 264
+       against 228 MHz at tt (run L), and tests/test_model.py checks that
+       the fit keeps zero and pole apart in both orders
    * - 8
      - During a 50 uA pulse nothing holds IN, which climbs toward 1.8 V, past
        the gate limit of the lv devices, and needs about 150 ns to recover.

@@ -295,3 +295,68 @@ technique itself, so the clamp stays at 2 um.
 The bench bisects the gap in steps of 3.75 ns, and the probe's error crosses the
 10% line more than once near the answer (tt: +26% at 32 ns, +17% at 33 ns, +7.6%
 at 34 ns), so a change of under 1 ns can move the figure by a whole step.
+
+Model bandwidth fit
+-------------------
+
+The model bench (model/fit.py) fits the pre-TIA as a gain, a pole pair, an inner
+pole and the lag of the split feedback, and the post amplifier as its gain, the
+shelf of R7, R8 and CBP, a real pole and a pole pair. It compares the model's
+bandwidth with the chain's at the same corner. Four versions were tried with
+`signoff sim signoff/doctia.toml model` at the five corners before the kept one.
+
+Attempt 1. The pre-TIA was loaded by 190 fF, the post amplifier's input
+capacitance at 100 MHz, and both blocks were fitted as a pole pair by Levy's
+linear fit. The error reached 14.9% at ss_cold. The product of the two measured
+block responses already missed the chain's bandwidth by 6% there (118.5 against
+126.4 MHz), and the pair fits added the rest.
+
+Attempt 2. The pre-TIA was loaded by a copy of the post amplifier, but the block
+copies shared one bias. The measured product then fell 7% under the chain at tt
+(128.8 against 138.9 MHz). Cause: VB3 carries part of the pre-TIA's loop through
+its bleed sources, and two pre-TIAs on one line change it.
+
+Attempt 3. Each block copy got its own bias. The measured product then equals the
+chain to 0.001%. With a pole pair and a real pole for each block, and the post
+amplifier's fit ending where the pre-TIA's does, the hot corners fitted poles in
+the right half plane (14 MHz + 1.19 GHz j at tt with a zero in the numerator, and
+at ss_hot and ff_hot without it), because the band there ends before the post
+amplifier's upper poles show.
+
+Kept. The post amplifier's fit runs to at least 300 MHz, and the fit fails on a
+pole in the right half plane or one too fast for the model's 20 ps step. The error
+is 0.39% to 5.08% over the five corners, worst at ff_hot (run L).
+
+Model clipping level
+--------------------
+
+Failure: with OUT's low clipping level taken from the post amplifier's static
+transfer, the linearity record at ss_hot gave 87.9 kOhm at 4 uA where the chain
+gives 96.5 kOhm (-8.9%, `make linearity` before run M).
+
+Cause: the static transfer runs at unity gain, so its input pair sits near ground
+when OUT does, and its slope halves at 37 mV. In a pulse the input stays near
+0.2 V and the follower pulls OUT to about 2 mV.
+
+Fix: the block runs step the post amplifier's input down by 0.4 V in 4 ns, and the
+lowest OUT sets the model's floor. The record then agrees within 1% at 1, 4 and
+6 uA at ss_hot (run M).
+
+Supply rejection
+----------------
+
+The stretch rows supply_gain (at most 0 dB from VDD to OUT over 1 to 100 MHz) and
+supply_step (at most 5 mV at OUT for a 10 mV VDD step) are missed at every corner:
+16.2 to 17.8 dB and 51.6 to 76.6 mV (run L).
+
+Cause. With the photodiode's cathode on a quiet supply, IN follows VDD at about
+-23 dB up to 100 MHz (hand run of the psr deck at tt with v(in) saved), because
+the rest level of IN is the first stage's VGS at the current that its load draws
+from VDD. The 2 pF of the photodiode turns that movement into a current, which
+rises with frequency and meets the whole transimpedance. The gain climbs 20 dB per
+decade to its peak between 100 and 300 MHz (psr bench, run L, plotted in the
+datasheet).
+
+No mend was tried. A pre-TIA on a regulated supply of its own would cut the path
+at its source, and is a new block. The datasheet states the coupling and asks for
+a filtered supply.

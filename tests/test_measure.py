@@ -223,8 +223,7 @@ def write_pulse(folder, polarity=1, stop=250e-9, tiao_rest=0.55, mirror=default_
     tiao = piecewise(time, [(0, 0.4), (25e-9, tiao_rest), (START, tiao_rest), (START + 10e-9, 0.58), (1, 0.58)])
     tail_vsd = 0.35 - 0.5 * (0.6 - out)
     load_vsd = 0.3 - 0.25 * (0.6 - out)
-    names = ["time", "v(out)", "v(tiao)", "v(tail_vsd)", "v(load_vsd)",
-             "margin_xm4", "margin_xm5", "margin_xm6", "margin_xm7"]
+    names = measure.HEADERS["pulse"]
     return write_dat(folder / "pulse.dat", names, time, out, tiao, tail_vsd, load_vsd, *mirror(time, out))
 
 
@@ -340,7 +339,7 @@ def write_startup(path, ramp, current_corners, stop):
     time = time_grid(stop, stop / 2000, corners + current_corners)
     vdd = piecewise(time, corners)
     iref = piecewise(time, current_corners)
-    return write_dat(path, ["time", "v(vdd)", "i(vref)"], time, vdd, iref)
+    return write_dat(path, measure.HEADERS["startup"], time, vdd, iref)
 
 
 def write_startup_pair(folder):
@@ -478,8 +477,19 @@ def setup_startup(folder):
     return ["startup", "--vdd", "1.2"], "startup_slow.dat"
 
 
+def setup_psr(folder):
+    write_psr(folder)
+    return ["psr"], "psr.dat"
+
+
+def setup_psr_step(folder):
+    write_psr(folder)
+    return ["psr"], "psr_step.dat"
+
+
 SETUPS = {"ac": setup_ac, "loop": setup_loop, "postloop": setup_postloop,
-          "pulse": setup_pulse, "noise": setup_noise, "startup": setup_startup}
+          "pulse": setup_pulse, "noise": setup_noise, "startup": setup_startup,
+          "psr": setup_psr, "psr_step": setup_psr_step}
 
 
 def garble(path, how):
@@ -677,7 +687,8 @@ def write_edge(path, rise):
     edge = 1.25 * rise
     corners = [(0, 0.5), (START, 0.5), (START + edge, 0.3), (250e-9, 0.3)]
     time = time_grid(250e-9, 0.05e-9, corners)
-    return write_dat(path, ["time", "v(out)"], time, piecewise(time, corners))
+    names = measure.HEADERS["compare_conv" if path.name == "compare_conv.dat" else "compare_split"]
+    return write_dat(path, names, time, piecewise(time, corners))
 
 
 def compare_tables(folder, split_rise, conventional_rise):
@@ -716,3 +727,108 @@ def test_cli_compare(tmp_path):
 
     copy_case("ac_truncated_row.dat", tmp_path, "compare_conv.dat")
     assert_fails(run_cli(tmp_path, "compare", "--start", "50e-9"), "expected 2 columns")
+
+
+# psr
+
+# supply: 6 dB at 20 MHz in the band, against 10 dB at 100 kHz and 15 dB at 300 MHz outside it
+SUPPLY_CORNERS = [(1e3, -20), (1e5, 10), (1e6, -10), (20e6, 6), (100e6, -5), (300e6, 15), (3e9, -10)]
+# cathode: rising 20 dB a decade through 20 dB at the upper band edge
+CATHODE_CORNERS = [(1e3, -80), (3e9, -80 + 20 * math.log10(3e6))]
+
+# 1 mV of drift before the step, a 30 mV spike, a 12 mV undershoot and 1 mV left over
+STEP_SHAPE = [(0, 1e-3), (50e-9, 0), (52e-9, 30e-3), (56e-9, -12e-3), (70e-9, 1e-3), (1, 1e-3)]
+SUPPLY_STEP = [(0, 1.2), (50e-9, 1.2), (51e-9, 1.21), (1, 1.21)]
+
+
+def gain_curve(frequency, corners):
+    # the phase turns, so a figure taken from the real part alone comes out wrong
+    x, level = zip(*corners)
+    magnitude = 10 ** (np.interp(np.log10(frequency), np.log10(x), level) / 20)
+    return magnitude * np.exp(-1j * frequency / 1e8)
+
+
+def write_psr_gains(folder, frequency=None, names=None):
+    if frequency is None:
+        # band edges fall between samples
+        frequency = np.unique(np.concatenate((np.logspace(3.05, 9.45, 65), [1e5, 20e6, 300e6])))
+    names = names or ["frequency", "supply_gain", "cathode_gain"]
+    return write_dat(folder / "psr.dat", names, frequency,
+                     gain_curve(frequency, SUPPLY_CORNERS), gain_curve(frequency, CATHODE_CORNERS))
+
+
+def write_psr_step(folder, polarity=1, stop=100e-9, shape=STEP_SHAPE, supply=SUPPLY_STEP):
+    time = time_grid(stop, 2e-9, shape + supply)
+    out = 0.4 + polarity * piecewise(time, shape)
+    return write_dat(folder / "psr_step.dat", ["time", "v(out)", "v(vdd)"], time, out, piecewise(time, supply))
+
+
+def write_psr(folder, polarity=1):
+    write_psr_gains(folder)
+    write_psr_step(folder, polarity)
+
+
+def psr_tables(folder):
+    return measure.read_table(folder / "psr.dat", 5), measure.read_table(folder / "psr_step.dat", 3)
+
+
+@pytest.mark.parametrize("polarity", [1, -1])
+def test_psr_known_figures(tmp_path, polarity):
+    write_psr(tmp_path, polarity)
+    figures = measure.measure_psr(*psr_tables(tmp_path))
+    assert figures["peak_gain_db"] == pytest.approx(6.0, abs=1e-5)
+    assert figures["peak_freq_mhz"] == pytest.approx(20.0, rel=1e-6)
+    assert figures["cathode_gain_db"] == pytest.approx(20.0, abs=1e-5)
+    assert figures["step_excursion_mv"] == pytest.approx(30.0, rel=1e-6)
+
+
+def test_psr_band_not_covered(tmp_path):
+    write_psr_gains(tmp_path, np.logspace(6.5, 9.5, 31))
+    write_psr_step(tmp_path)
+    with pytest.raises(measure.MeasureError, match="does not cover 1 to 100 MHz"):
+        measure.measure_psr(*psr_tables(tmp_path))
+
+
+def test_psr_columns_swapped(tmp_path):
+    write_psr_gains(tmp_path, names=["frequency", "cathode_gain", "supply_gain"])
+    with pytest.raises(measure.MeasureError, match="expected 'frequency supply_gain"):
+        measure.read_table(tmp_path / "psr.dat", 5, measure.HEADERS["psr"])
+
+
+@pytest.mark.parametrize("options, reason", [
+    ({"stop": 51.5e-9}, "still moving"),
+    ({"supply": [(0, 1.2), (1, 1.2)]}, "no supply step"),
+    ({"supply": [(0, 1.2), (1e-9, 1.21), (1, 1.21)]}, "at the start of the record"),
+    ({"shape": [(0, 10e-3)] + STEP_SHAPE[1:]}, "not settled"),
+])
+def test_psr_step_rejects(tmp_path, options, reason):
+    write_psr_gains(tmp_path)
+    write_psr_step(tmp_path, **options)
+    with pytest.raises(measure.MeasureError, match=reason):
+        measure.measure_psr(*psr_tables(tmp_path))
+
+
+def test_cli_psr(tmp_path):
+    write_psr(tmp_path, polarity=-1)
+    figures = figures_of(run_cli(tmp_path, "psr"))
+    assert figures == {"peak_gain_db": pytest.approx(6.0, abs=1e-4),
+                       "peak_freq_mhz": pytest.approx(20.0, rel=1e-4),
+                       "cathode_gain_db": pytest.approx(20.0, abs=1e-4),
+                       "step_excursion_mv": pytest.approx(30.0, rel=1e-4)}
+
+    (tmp_path / "psr_step.dat").unlink()
+    assert_fails(run_cli(tmp_path, "psr"), "psr_step.dat: no such file")
+
+    write_psr_step(tmp_path)
+    copy_case("psr_missing_column.dat", tmp_path, "psr.dat")
+    assert_fails(run_cli(tmp_path, "psr"), "psr.dat line 2: expected 5 columns")
+
+    write_psr_gains(tmp_path)
+    copy_case("psr_step_time_stalled.dat", tmp_path, "psr_step.dat")
+    assert_fails(run_cli(tmp_path, "psr"), "psr_step.dat line 5: scale does not increase")
+
+
+def test_cli_refuses_columns_of_another_vector(tmp_path):
+    frequency = np.geomspace(1e5, 1e9, 50)
+    write_dat(tmp_path / "ac.dat", ["frequency", "t"], frequency, 1e5 / (1 + 1j * frequency / 100e6))
+    assert_fails(run_cli(tmp_path, "ac"), "header")

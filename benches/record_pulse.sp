@@ -1,0 +1,26 @@
+doctia pulse for the model records, its amplitude set by model/records.py
+.include ../circuits/doctia.spice
+
+.param amplitude=2u
+
+vdd vdd 0 {vdd}
+xdut in out vdd 0 doctia
+
+* photodiode, pulse starts at 50 ns
+ipd vdd in dc 0 pulse(0 {amplitude} 50n 4n 4n 96n 1)
+cpd in vdd 2p
+rpd in vdd 100meg
+
+* comparator input and routing
+cload out 0 100f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save v(out)
+tran 0.02n 200n 0 0.02n
+wrdata record_pulse.dat v(out)
+.endc
+.end

@@ -1,0 +1,235 @@
+import math
+import re
+import subprocess
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+import fit  # noqa: E402
+import records  # noqa: E402
+from fit import FitError, MeasureError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+FREQUENCY = np.geomspace(1e3, 3e9, 261)
+
+
+def pole_pair(frequency, f0, q):
+    s = 2j * np.pi * frequency
+    w0 = 2 * math.pi * f0
+    return 1 / (1 + s / (w0 * q) + (s / w0) ** 2)
+
+
+def real_pole(frequency, hz):
+    return 1 / (1 + 1j * frequency / hz)
+
+
+def write_complex(path, name, frequency, values):
+    rows = "".join(f"{f:.9e} {v.real:.9e} {v.imag:.9e}\n" for f, v in zip(frequency, values))
+    path.write_text(f"frequency {name} {name}\n" + rows)
+
+
+# fits
+
+@pytest.mark.parametrize("zero_hz, pole_hz", [(269e6, 215e6), (50e3, 100e3)])
+def test_lag_fit_recovers_zero_and_pole_in_their_places(zero_hz, pole_hz):
+    tz, tp = 1 / (2 * math.pi * zero_hz), 1 / (2 * math.pi * pole_hz)
+    data = 5e4 * fit.lag(FREQUENCY, tz, tp)
+    resistance, fitted_tz, fitted_tp = fit.fit_lag(FREQUENCY, data)
+    assert resistance == pytest.approx(5e4, rel=1e-6)
+    assert fitted_tz == pytest.approx(tz, rel=1e-6)
+    assert fitted_tp == pytest.approx(tp, rel=1e-6)
+
+
+def test_lag_fit_refuses_an_active_network():
+    with pytest.raises(FitError):
+        fit.fit_lag(FREQUENCY, -5e4 * np.ones_like(FREQUENCY))
+
+
+def test_three_pole_fit_gives_pair_and_inner_pole():
+    band = FREQUENCY[(FREQUENCY > 1e6) & (FREQUENCY < 500e6)]
+    data = 4.9e4 * pole_pair(band, 330e6, 1.0) * real_pole(band, 170e6)
+    zeros, poles = fit.fit_rational(band, data, 0, 3)
+    f0, q, inner = fit.split_poles(poles)
+    assert zeros[0] == pytest.approx(4.9e4, rel=1e-4)
+    assert f0 == pytest.approx(330e6, rel=1e-3)
+    assert q == pytest.approx(1.0, rel=1e-3)
+    assert inner == pytest.approx(170e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [(100e6, 300e6, 900e6), (900e6, 100e6, 300e6)])
+def test_three_real_poles_pair_the_two_lowest(order):
+    band = FREQUENCY[(FREQUENCY > 1e6) & (FREQUENCY < 2e9)]
+    data = np.prod([real_pole(band, hz) for hz in order], axis=0)
+    f0, q, inner = fit.split_poles(fit.fit_rational(band, data, 0, 3)[1])
+    assert f0 == pytest.approx(math.sqrt(100e6 * 300e6), rel=1e-3)
+    assert q == pytest.approx(math.sqrt(100e6 * 300e6) / 400e6, rel=1e-3)
+    assert inner == pytest.approx(900e6, rel=1e-3)
+
+
+def test_right_half_plane_poles_fail():
+    unstable = np.array([1.0, -1e-9, 1e-18, 1e-28])
+    with pytest.raises(FitError, match="right half plane"):
+        fit.split_poles(unstable)
+
+
+def test_clip_level_at_the_knee_both_ways():
+    sweep = np.linspace(0, 1, 1001)
+    level = np.clip(0.4 - (0.4 - sweep), 0.05, 0.8)
+    assert fit.clip_level(sweep, level, 0.4) == pytest.approx(0.05, abs=2e-3)
+    assert fit.clip_level(sweep, level, 0.4, downward=False) == pytest.approx(0.8, abs=2e-3)
+
+
+def test_clip_level_fails_on_a_straight_line():
+    sweep = np.linspace(0, 1, 101)
+    with pytest.raises(FitError):
+        fit.clip_level(sweep, 0.5 * sweep, 0.5)
+
+
+def test_upper_band_needs_a_falling_response():
+    with pytest.raises(FitError):
+        fit.upper_band(FREQUENCY, 5e4 * np.ones_like(FREQUENCY) + 0j)
+
+
+# reading
+
+def test_read_columns_pairs_real_and_imaginary(tmp_path):
+    values = (1 + 2j) * np.ones(5)
+    write_complex(tmp_path / "x.dat", "zt", FREQUENCY[:5], values)
+    frequency, columns = fit.read_columns(tmp_path / "x.dat", ["zt"])
+    assert columns["zt"][0] == 1 + 2j
+    assert frequency[0] == FREQUENCY[0]
+
+
+def test_read_columns_fails_on_a_missing_vector(tmp_path):
+    write_complex(tmp_path / "x.dat", "zt", FREQUENCY[:5], np.ones(5))
+    with pytest.raises(FitError, match="no column hpost"):
+        fit.read_columns(tmp_path / "x.dat", ["hpost"])
+
+
+def test_read_columns_fails_on_a_garbled_value():
+    with pytest.raises(MeasureError):
+        fit.read_columns(CASES / "model_net_garbled.dat", ["ynet"])
+
+
+def test_operating_point_row_needs_every_value():
+    with pytest.raises(FitError, match="out_rest"):
+        fit.read_row(CASES / "model_op_short.dat", ["in_rest", "tiao_rest", "out_rest"])
+
+
+def test_pulse_file_fails_on_a_missing_record(tmp_path):
+    (tmp_path / "pulses.dat").write_text("pulse time out tiao\n" + "".join(f"0 {k}e-9 0.4 0.4\n" for k in range(5)))
+    with pytest.raises(FitError, match="pulse 1"):
+        fit.read_pulses(tmp_path / "pulses.dat", 2)
+
+
+# record measurements
+
+def test_compression_point_interpolates_the_one_db_knee():
+    currents = np.array([1.0, 2.0, 3.0, 4.0])
+    small = 100e3
+    zt = np.array([small, small, small * 10 ** (-0.5 / 20), small * 10 ** (-1.5 / 20)])
+    knee = records.compression_point(currents, zt)
+    assert 3.0 < knee < 4.0
+    assert knee == pytest.approx(3.5, abs=0.01)
+
+
+def test_compression_point_absent_when_flat():
+    assert records.compression_point(np.array([1.0, 2.0]), np.array([1e5, 1e5])) is None
+
+
+@pytest.mark.parametrize("times", [[3e-9, 2e-9, 1e-9], [1e-9, 2e-9, 3e-9]])
+def test_walk_spread_in_both_orders(times):
+    currents = np.array([0.2, 2.0, 50.0])
+    spread, slowest, fastest = records.walk(currents, np.array(times))
+    assert spread == pytest.approx(2e-9)
+    assert slowest == currents[int(np.argmax(times))]
+    assert fastest == currents[int(np.argmin(times))]
+
+
+def test_crossing_of_a_ramp():
+    time = np.linspace(0, 200e-9, 2001)
+    out = 0.4 - np.clip((time - 50e-9) / 10e-9, 0, 1) * 0.1
+    assert records.crossing(time, out) == pytest.approx(1e-9, abs=2e-11)
+    assert records.crossing(time, out, threshold=50e-3) == pytest.approx(5e-9, abs=2e-11)
+
+
+# the model in Icarus
+
+
+FLAT = {
+    "PRE_GAIN_OHM": 5e4, "PRE_PAIR_HZ": 100e6, "PRE_Q": 1 / math.sqrt(2), "PRE_INNER_HZ": 1e12,
+    "LAG_ZERO_HZ": 200e6, "LAG_POLE_HZ": 200e6, "POST_DC_GAIN": 2.0, "SHELF_ZERO_HZ": 50e3,
+    "SHELF_POLE_HZ": 50e3, "POST_POLE_HZ": 1e12, "POST_PAIR_HZ": 1e12, "POST_Q": 0.5,
+    "TIAO_REST_V": 0.4, "TIAO_MIN_V": 0.05, "OUT_REST_V": 0.4, "OUT_MIN_V": 0.02, "OUT_MAX_V": 0.8,
+    "NOISE_A_RTHZ": 1e-12,
+}
+
+
+def build(tmp_path, **changes):
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} is not on PATH"
+    values = dict(FLAT, **changes)
+    text = "".join(f"localparam real {name} = {value!r};\n" for name, value in values.items())
+    return fit.compile_model(tmp_path, text)
+
+
+def test_model_butterworth_bandwidth_and_gain(tmp_path):
+    image = build(tmp_path)
+    result = fit.model_bandwidth(tmp_path, image, 100e6)
+    assert result["bw_model_mhz"] == pytest.approx(100, rel=0.02)
+    assert result["zt_model_kohm"] == pytest.approx(100, rel=0.01)
+
+
+def test_model_lag_lifts_the_edge(tmp_path):
+    image = build(tmp_path, LAG_ZERO_HZ=100e6, LAG_POLE_HZ=200e6)
+    assert fit.model_bandwidth(tmp_path, image, 100e6)["bw_model_mhz"] > 110
+
+
+def test_model_pulse_falls_by_its_transimpedance(tmp_path):
+    image = build(tmp_path)
+    (time, out, tiao), = fit.model_pulses(tmp_path, image, [1e-6])
+    assert records.amplitude(time, out) == pytest.approx(0.1, rel=0.02)
+    assert tiao.min() == pytest.approx(0.35, abs=2e-3)
+
+
+def test_model_clips_at_its_levels(tmp_path):
+    image = build(tmp_path)
+    (_, out, tiao), = fit.model_pulses(tmp_path, image, [20e-6])
+    assert out.min() == pytest.approx(0.02, abs=1e-9)
+    assert tiao.min() == pytest.approx(0.05, abs=1e-9)
+
+
+def test_model_noise_matches_its_density(tmp_path):
+    image = build(tmp_path)
+    (time, out, _), = fit.model_pulses(tmp_path, image, [0.0], noise=True)
+    settled = time > 20e-9
+    rms = np.std(out[settled])
+    # Butterworth pair: noise bandwidth pi / (2 n sin(pi / 2n)) times f0, n = 2
+    expected = 1e-12 * 1e5 * math.sqrt(math.pi / (4 * math.sin(math.pi / 4)) * 100e6)
+    assert rms == pytest.approx(expected, rel=0.25)
+
+
+def test_model_run_fails_on_an_empty_list(tmp_path):
+    image = build(tmp_path)
+    (tmp_path / "empty.txt").write_text("")
+    with pytest.raises(FitError):
+        fit.run_model(tmp_path, image, ["mode=sweep", "list=empty.txt", "result=out.dat"])
+
+
+def test_model_step_agrees_with_the_fit():
+    text = (ROOT / "model" / "doctia_model_tb.sv").read_text()
+    match = re.search(r"localparam real STEP_S = (\S+);", text)
+    assert match and float(match.group(1)) == fit.MODEL_STEP_S
+
+
+def test_model_lints_in_verilator():
+    assert shutil.which("verilator"), "verilator is not on PATH"
+    result = subprocess.run(["verilator", "--lint-only", "--timing", str(ROOT / "model" / "doctia_model.sv")],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
