@@ -151,7 +151,7 @@ def model_section(runs):
              ("post_dc_gain", "post-amplifier DC gain"), ("shelf_zero_khz", "CBP shelf zero (kHz)"),
              ("shelf_pole_khz", "CBP shelf pole (kHz)"), ("post_pole_mhz", "post-amplifier pole (MHz)"),
              ("post_pair_mhz", "post-amplifier pole pair (MHz)"), ("post_q", "post-amplifier pair Q"),
-             ("tiao_min_v", "TIAO floor, static (V)"), ("out_min_v", "OUT floor after a fast input step (V)"),
+             ("tiao_min_v", "TIAO floor, static (V)"), ("out_min_v", "OUT floor after a fast input step (mV)"),
              ("out_max_v", "OUT ceiling, static (V)"), ("noise_parthz", "input noise (pA/rtHz)"),
              ("bw_transistor_mhz", "chain bandwidth, transistors (MHz)"),
              ("bw_model_mhz", "chain bandwidth, model (MHz)"), ("bw_error_pct", "bandwidth error (%)")]
@@ -160,7 +160,8 @@ def model_section(runs):
     for name, label in names:
         if any(name not in fitted[corner] for corner in CORNERS):
             raise DatasheetError(f"model figure {name} is missing from a corner")
-        lines.append([label] + [number(fitted[corner][name]) for corner in CORNERS])
+        scale = 1e3 if label.endswith("(mV)") else 1
+        lines.append([label] + [number(scale * fitted[corner][name]) for corner in CORNERS])
     return table(["parameter"] + list(CORNERS), lines)
 
 
