@@ -270,8 +270,10 @@ model/records.py carries the records that CI does not run. linearity reads the
 model's transimpedance for 0.1 to 8 uA pulses (reported to 4 uA) and its 1 dB
 compression point, and walk the time at which OUT crosses 10 mV under its baseline
 for pulses of 0.2 to 50 uA. Each record reruns the fit, then checks the model
-against three pulses of the chain (1, 4 and 6 uA; 0.2, 2 and 50 uA). The results
-are in doc/datasheet.rst.
+against three pulses of the chain (1, 4 and 6 uA; 0.2, 2 and 50 uA). The records
+run with the noise source off, so they give the mean response. The results are in
+doc/datasheet.rst (run M): the checks agree within 1.8% in transimpedance and
+38 ps in crossing time.
 
 tests/test_model.py checks the fits on responses of known poles, the reading of
 every file, and the model itself in Icarus: the bandwidth and gain of a
