@@ -111,8 +111,9 @@ signoff/pending, which `make check` prints.
 | N | `signoff run signoff/pretia.toml` | f09c2c4 | pre-TIA extracted |
 | P | `signoff sim signoff/doctia.toml pmos_fingers` at the five corners | 1e944e7 | kit devices only |
 
-The whole of CI (`.ci/run` on a clean clone of commit 91c3494 with an empty HOME)
-took 71 s of wall time and 318 s of CPU on an 8-core machine.
+The whole of CI (`.ci/run` on a clean clone of commit a70b9b6 with an empty HOME)
+took 169 s of wall time and 710 s of CPU on an 8-core machine. Spread over two
+cores that CPU time would be about 6 minutes, an estimate that was not timed.
 
 ## Layout
 
