@@ -166,12 +166,6 @@ def lag(frequency, tz, tp):
     return (1 + s * tz) / (1 + s * tp)
 
 
-def pair(frequency, f0, q):
-    s = 2j * np.pi * frequency
-    w0 = 2 * math.pi * f0
-    return 1 / (1 + s / (w0 * q) + (s / w0) ** 2)
-
-
 def fit_blocks(folder):
     folder = Path(folder)
     rest = read_row(folder / "model_op.dat", ["in_rest", "tiao_rest", "out_rest"])
@@ -315,7 +309,6 @@ def model_bandwidth(folder, image, estimate_hz):
     if len(frequency) != len(frequencies):
         raise FitError(f"sweep.dat holds {len(frequency)} of {len(frequencies)} points")
     zt = columns["zt"]
-    table = np.column_stack([frequency, zt.real, zt.imag])
 
     log_f = measure.log_frequency(frequency)
     gain_db = measure.level_db(zt)
@@ -323,7 +316,6 @@ def model_bandwidth(folder, image, estimate_hz):
     upper = measure.first_crossing(log_f, gain_db, reference_db - measure.HALF_POWER_DB, math.log10(measure.REFERENCE_HZ))
     if upper is None:
         raise FitError("the model does not fall by 3 dB within the sweep")
-    del table
     return {"zt_model_kohm": 10 ** (reference_db / 20) / 1e3, "bw_model_mhz": 10 ** upper / 1e6}
 
 
