@@ -23,10 +23,11 @@ class DatasheetError(Exception):
 # reading
 
 def read_rows(config=CONFIG):
-    rows = []
-    for path in (config.parent / "doctia.limits.toml", config):
+    """Rows of the specification, then the project's own rows."""
+    rows = {}
+    for origin, path in (("specification", config.parent / "doctia.limits.toml"), ("project", config)):
         with open(path, "rb") as handle:
-            rows += tomllib.load(handle).get("spec", [])
+            rows[origin] = tomllib.load(handle).get("spec", [])
     return rows
 
 
@@ -125,11 +126,9 @@ def worst(row, found):
 
 # sections
 
-def rows_section(rows, values, stretch):
+def rows_section(rows, values):
     lines = []
     for row in rows:
-        if bool(row.get("stretch")) != stretch:
-            continue
         found = values.get(row["name"])
         if not found:
             raise DatasheetError(f"row {row['name']} has no value in the run")
@@ -139,9 +138,11 @@ def rows_section(rows, values, stretch):
             typical = statistics.median(samples) if samples else None
         where, value = worst(row, found)
         status = "met" if all(meets(row, v) for v in found.values()) else "missed"
-        lines.append([row["name"], limit_text(row), "" if typical is None else number(typical),
-                      f"{number(value)} ({where})", status])
-    return table(["row", "limit", "typical", "worst (where)", "status"], lines)
+        source = "model fit" if row["figure"].startswith("model.") else "chain"
+        kind = "stretch" if row.get("stretch") else "binding"
+        lines.append([row["name"], kind, limit_text(row), "" if typical is None else number(typical),
+                      f"{number(value)} ({where})", source, status])
+    return table(["row", "kind", "limit", "typical", "worst (where)", "from", "status"], lines)
 
 
 def model_section(runs):
@@ -231,7 +232,9 @@ comparator. Its bias comes from an internal constant-gm reference.
 Figures are from run {run} (`signoff run signoff/doctia.toml`), where every chain
 bench simulates the pre-TIA as drawn and extracted and the post amplifier and the
 bias blocks as schematics, and from run {records_run} (`make records`), where the
-behavioural model is fitted at each corner and checked against the chain.
+behavioural model is fitted at each corner and checked against the chain. In the
+tables, "chain" marks a figure of the chain on transistors and "model fit" one of
+the behavioural model, fitted from block runs with the same netlists.
 
 Ports
 -----
@@ -249,9 +252,10 @@ Specification
 -------------
 
 {rows}
-Project rows and rows beyond the specification (stretch rows gate nothing):
+A stretch row is recorded and gates nothing. The project adds rows of its own,
+held in the same sign-off run:
 
-{stretch}
+{project}
 Transimpedance
 --------------
 
@@ -360,7 +364,7 @@ def build(runs, records, run, records_run):
     supply, ripple = supply_section(runs)
     return TEMPLATE.format(
         run=run, records_run=records_run, chain=CHAIN, ports=PORTS, conditions=CONDITIONS,
-        rows=rows_section(rows, values, stretch=False), stretch=rows_section(rows, values, stretch=True),
+        rows=rows_section(rows["specification"], values), project=rows_section(rows["project"], values),
         linearity=linearity, walk=walk, checks=checks, rest=rest, samples=samples,
         rest_low=number(low), rest_high=number(high), rest_sigma=number(1e3 * sigma),
         supply=supply, ripple=number(ripple, 2), model=model_section(runs))

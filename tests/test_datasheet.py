@@ -53,6 +53,6 @@ def test_values_without_a_number_fail(tmp_path):
 
 
 def test_row_without_a_value_fails():
-    rows = [{"name": "bandwidth", "min": 50, "unit": "MHz"}]
+    rows = [{"name": "bandwidth", "figure": "ac.bw_mhz", "min": 50, "unit": "MHz"}]
     with pytest.raises(DatasheetError, match="bandwidth"):
-        datasheet.rows_section(rows, {}, stretch=False)
+        datasheet.rows_section(rows, {})
