@@ -123,6 +123,28 @@ def read_table(path, columns, names=None):
     return table
 
 
+def read_vectors(path, names):
+    """The scale and the named vectors of a wrdata file; a name written twice is a complex vector."""
+    text = read_text(path)
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+    if looks_numeric(lines[0][0]):
+        raise MeasureError(f"{path}: missing header line")
+    header = lines[0]
+    table = parse_table(text, len(header), str(path))
+    vectors = {header[0]: table[:, 0]}
+    for name in names:
+        where = [k for k, label in enumerate(header) if label == name]
+        if len(where) == 1:
+            vectors[name] = table[:, where[0]]
+        elif len(where) == 2 and where[1] == where[0] + 1:
+            vectors[name] = table[:, where[0]] + 1j * table[:, where[1]]
+        else:
+            raise MeasureError(f"{path}: no column '{name}' in the header")
+    return vectors
+
+
 def read_operating_point(path):
     return parse_operating_point(read_text(path), Path(path).name)
 
@@ -170,15 +192,21 @@ def trapezoid(x, y):
 
 # figures
 
-def measure_ac(table):
-    log_f = log_frequency(table[:, 0])
-    gain_db = level_db(table[:, 1] + 1j * table[:, 2])
+def half_power_edges(frequency, response):
+    """Level at 3 MHz in dB, and the frequencies above and below it where abs(response) is 3 dB lower (None if not reached)."""
+    log_f = log_frequency(frequency)
+    gain_db = level_db(response)
     reference = math.log10(REFERENCE_HZ)
 
     reference_db = value_at(log_f, gain_db, reference)
     target_db = reference_db - HALF_POWER_DB
     upper = first_crossing(log_f, gain_db, target_db, reference)
     lower = first_crossing(log_f, gain_db, target_db, reference, backward=True)
+    return reference_db, None if upper is None else 10 ** upper, None if lower is None else 10 ** lower
+
+
+def measure_ac(table):
+    reference_db, upper, lower = half_power_edges(table[:, 0], table[:, 1] + 1j * table[:, 2])
     if upper is None:
         raise MeasureError("abs(zt) does not fall by 3 dB above 3 MHz within the data")
     if lower is None:
@@ -186,8 +214,8 @@ def measure_ac(table):
 
     return {
         "zt_kohm": 10 ** (reference_db / 20) / 1e3,
-        "bw_mhz": 10 ** upper / 1e6,
-        "f_low_khz": 10 ** lower / 1e3,
+        "bw_mhz": upper / 1e6,
+        "f_low_khz": lower / 1e3,
     }
 
 

@@ -37,26 +37,15 @@ DPI = 100
 # reading
 
 def read_vectors(path, scale, real=(), complex_=()):
-    text = measure.read_text(path)
-    header = next((line.split() for line in text.splitlines() if line.strip()), None)
-    if header is None:
-        raise MeasureError(f"{path}: empty file")
-    table = measure.parse_table(text, len(header), str(path))
-    if header[0] != scale:
-        raise MeasureError(f"{path}: first column is '{header[0]}', expected '{scale}'")
-
-    vectors = {scale: table[:, 0]}
+    vectors = measure.read_vectors(path, [*real, *complex_])
+    if next(iter(vectors)) != scale:
+        raise MeasureError(f"{path}: first column is '{next(iter(vectors))}', expected '{scale}'")
     for name in real:
-        if name not in header:
-            raise MeasureError(f"{path}: no column '{name}' in the header")
-        vectors[name] = table[:, header.index(name)]
+        if np.iscomplexobj(vectors[name]):
+            raise MeasureError(f"{path}: '{name}' is complex, expected a real vector")
     for name in complex_:
-        if name not in header:
-            raise MeasureError(f"{path}: no column '{name}' in the header")
-        column = header.index(name)
-        if header[column + 1:column + 2] != [name]:
+        if not np.iscomplexobj(vectors[name]):
             raise MeasureError(f"{path}: '{name}' has no imaginary column, expected a complex vector")
-        vectors[name] = table[:, column] + 1j * table[:, column + 1]
     return vectors
 
 

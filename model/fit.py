@@ -40,23 +40,9 @@ class FitError(Exception):
 # reading
 
 def read_columns(path, names):
-    """Columns of a wrdata file by vector name; a complex vector gives two columns."""
-    text = measure.read_text(path)
-    lines = [line.split() for line in text.splitlines() if line.strip()]
-    if not lines or measure.looks_numeric(lines[0][0]):
-        raise FitError(f"{Path(path).name}: missing header line")
-    header = lines[0]
-    table = measure.parse_table(text, len(header), Path(path).name)
-    columns = {}
-    for name in names:
-        where = [k for k, label in enumerate(header) if label == name]
-        if len(where) == 1:
-            columns[name] = table[:, where[0]]
-        elif len(where) == 2:
-            columns[name] = table[:, where[0]] + 1j * table[:, where[1]]
-        else:
-            raise FitError(f"{Path(path).name}: no column {name}")
-    return table[:, 0], columns
+    vectors = measure.read_vectors(path, names)
+    scale = next(iter(vectors))
+    return vectors[scale], {name: vectors[name] for name in names}
 
 
 def read_row(path, names):
@@ -141,13 +127,10 @@ def split_poles(poles):
 
 def upper_band(frequency, response):
     """From 1 MHz to FIT_SPAN times the frequency where the response has fallen 3 dB under its 3 MHz value."""
-    log_f = measure.log_frequency(frequency)
-    level = measure.level_db(response)
-    start = math.log10(measure.REFERENCE_HZ)
-    edge = measure.first_crossing(log_f, level, measure.value_at(log_f, level, start) - measure.HALF_POWER_DB, start)
+    edge = measure.half_power_edges(frequency, response)[1]
     if edge is None:
         raise FitError("the pre-TIA does not fall by 3 dB within the data")
-    return band(frequency, HIGH_BAND_START_HZ, FIT_SPAN * 10 ** edge)
+    return band(frequency, HIGH_BAND_START_HZ, FIT_SPAN * edge)
 
 
 def clip_level(sweep, level, rest, downward=True):
@@ -185,7 +168,7 @@ def fit_blocks(folder):
     pre_ohm = zeros[0]
     pre_hz, pre_q, inner_hz = split_poles(poles)
 
-    # post amplifier: shelf of R7, R8 and CBP, then its pole pair
+    # post amplifier: shelf of R7, R8 and CBP, then its poles
     frequency, columns = read_columns(folder / "model_post.dat", ["hpost"])
     post = columns["hpost"]
     inside = band(frequency, *POST_LOW_BAND_HZ)
@@ -308,15 +291,10 @@ def model_bandwidth(folder, image, estimate_hz):
     frequency, columns = read_columns(folder / "sweep.dat", ["zt"])
     if len(frequency) != len(frequencies):
         raise FitError(f"sweep.dat holds {len(frequency)} of {len(frequencies)} points")
-    zt = columns["zt"]
-
-    log_f = measure.log_frequency(frequency)
-    gain_db = measure.level_db(zt)
-    reference_db = measure.value_at(log_f, gain_db, math.log10(measure.REFERENCE_HZ))
-    upper = measure.first_crossing(log_f, gain_db, reference_db - measure.HALF_POWER_DB, math.log10(measure.REFERENCE_HZ))
+    reference_db, upper, _ = measure.half_power_edges(frequency, columns["zt"])
     if upper is None:
         raise FitError("the model does not fall by 3 dB within the sweep")
-    return {"zt_model_kohm": 10 ** (reference_db / 20) / 1e3, "bw_model_mhz": 10 ** upper / 1e6}
+    return {"zt_model_kohm": 10 ** (reference_db / 20) / 1e3, "bw_model_mhz": upper / 1e6}
 
 
 def model_pulses(folder, image, amplitudes, noise=False):
@@ -400,7 +378,6 @@ def build_parser():
     parser.add_argument("--header", help="corner header (default $SIGNOFF_HEADER)")
     parser.add_argument("--netlist", help="cell netlists (default $SIGNOFF_NETLIST)")
     parser.add_argument("--corner", help="corner name (default $SIGNOFF_CORNER)")
-    parser.add_argument("--keep", help="copy the fitted parameters into this folder")
     return parser
 
 
@@ -423,12 +400,6 @@ def main(argv=None):
         if not math.isfinite(value):
             print(f"model fit: {name} is not finite", file=sys.stderr)
             return 1
-
-    if args.keep:
-        keep = Path(args.keep)
-        keep.mkdir(parents=True, exist_ok=True)
-        shutil.copy(Path(folder) / "doctia_params.svh", keep / "doctia_params.svh")
-        (keep / "figures.txt").write_text("".join(f"{name} = {value:.6g}\n" for name, value in figures.items()))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -108,7 +108,7 @@ def test_read_columns_pairs_real_and_imaginary(tmp_path):
 
 def test_read_columns_fails_on_a_missing_vector(tmp_path):
     write_complex(tmp_path / "x.dat", "zt", FREQUENCY[:5], np.ones(5))
-    with pytest.raises(FitError, match="no column hpost"):
+    with pytest.raises(MeasureError, match="no column 'hpost'"):
         fit.read_columns(tmp_path / "x.dat", ["hpost"])
 
 
