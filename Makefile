@@ -75,10 +75,12 @@ lvs: layout
 pex: layout
 	$(SIGNOFF) extract signoff/pretia.toml pretia
 	$(SIGNOFF) sim signoff/doctia.toml ac pulse loop postloop --corner $(CORNERS) --samples 0 --out build/signoff/pex
+	$(SIGNOFF) sim signoff/doctia.toml ac loop --corner $(CORNERS) --samples 0 --at low_range=1 --out build/signoff/pex_low
 
 # off-corner crossings, outside CI
 crossings: layout
 	$(SIGNOFF) sim signoff/crossings/crossings.toml loop postloop startup ac pulse --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
+	$(SIGNOFF) sim signoff/crossings/crossings.toml loop ac --corner $(CROSSINGS) --samples 0 --at low_range=1 --out build/signoff/crossings_low
 
 # behavioural model refitted at one corner
 model: kit layout

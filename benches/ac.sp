@@ -2,7 +2,13 @@ doctia transimpedance against frequency
 .include ../circuits/doctia.spice
 
 vdd vdd 0 {vdd}
-xdut in out vdd 0 doctia
+
+* range select through a kit buffer
+.param low_range=0
+vgl glset 0 {low_range*vdd}
+xgl gl glset vdd 0 sg13g2_buf_1
+
+xdut in out gl vdd 0 doctia
 
 * photodiode
 ipd vdd in dc 0 ac 1

@@ -3,7 +3,13 @@ doctia supply power with no photocurrent
 
 * supply ramped from 0 V, so the bias comes up by itself
 vdd vdd 0 pwl(0 0 100n {vdd})
-xdut in out vdd 0 doctia
+
+* range select through a kit buffer
+.param low_range=0
+vgl glset 0 {low_range*vdd}
+xgl gl glset vdd 0 sg13g2_buf_1
+
+xdut in out gl vdd 0 doctia
 cpd in vdd 2p
 rpd in vdd 100meg
 cload out 0 100f

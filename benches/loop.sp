@@ -3,8 +3,13 @@ pre-TIA loop gain, broken between TIAO and FB
 
 vdd vdd 0 {vdd}
 
+* range select through a kit buffer
+.param low_range=0
+vgl glset 0 {low_range*vdd}
+xgl gl glset vdd 0 sg13g2_buf_1
+
 * the chain of doctia with the pre-TIA loop opened at TIAO
-xpre in tiao fb vb3 vdd 0 pretia
+xpre in tiao fb gl vb3 vdd 0 pretia
 xpost tiao out out vb0 vb1 vb2 vdd 0 postamp
 xref ib vdd 0 bias_ref
 xdist ib vb0 vb1 vb2 vb3 vdd 0 bias_dist

@@ -3,13 +3,18 @@ doctia block runs for the behavioural model fit
 
 vdd vdd 0 {vdd}
 
+* range select through a kit buffer
+.param low_range=0
+vgl glset 0 {low_range*vdd}
+xgl gl glset vdd 0 sg13g2_buf_1
+
 * Each copy has a bias of its own. The pre-TIA couples into VB3 through its
 * bleed sources, and a shared line would change its loop.
 
 * pre-TIA closed, photodiode at IN, loaded by a post amplifier
 xref ib vdd 0 bias_ref
 xdist ib vb0 vb1 vb2 vb3 vdd 0 bias_dist
-xpre in tiao tiao vb3 vdd 0 pretia
+xpre in tiao tiao gl vb3 vdd 0 pretia
 ipd vdd in dc 0 ac 0
 cpd in vdd 2p
 rpd in vdd 100meg
@@ -19,7 +24,7 @@ cloadout loadout 0 100f
 * feedback network of a second pre-TIA, IN held at the rest level and FB driven
 xnetref netib vdd 0 bias_ref
 xnetdist netib netvb0 netvb1 netvb2 netvb3 vdd 0 bias_dist
-xnet netin nettiao netfb netvb3 vdd 0 pretia
+xnet netin nettiao netfb gl netvb3 vdd 0 pretia
 vnetin netin 0 dc 0.5
 vnetfb netfb 0 dc 0.5 ac 0
 cnet nettiao 0 190f ; post-amplifier input at 100 MHz, from the postamp_cin bench
@@ -32,7 +37,7 @@ vpostin postin 0 dc 0.4 ac 0 pulse(0.4 0.4 20n 4n 4n 96n 1)
 cout out 0 100f
 
 * whole chain with its own bias, for the transistor bandwidth
-xchain chainin chainout vdd 0 doctia
+xchain chainin chainout gl vdd 0 doctia
 ichain vdd chainin dc 0 ac 0
 cchain chainin vdd 2p
 rchain chainin vdd 100meg

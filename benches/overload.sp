@@ -3,7 +3,13 @@ doctia recovery after a 50 uA, 100 ns overload pulse
 
 .param overload=50u gap=120n
 vdd vdd 0 {vdd}
-xdut in out vdd 0 doctia
+
+* range select through a kit buffer
+.param low_range=0
+vgl glset 0 {low_range*vdd}
+xgl gl glset vdd 0 sg13g2_buf_1
+
+xdut in out gl vdd 0 doctia
 
 * overload from 20 ns to 124 ns, 2 uA probe after the gap
 iovl vdd in dc 0 pulse(0 {overload} 20n 4n 4n 96n 1)

@@ -3,8 +3,13 @@ post-amplifier loop gain, broken between OUT and FB
 
 vdd vdd 0 {vdd}
 
+* range select through a kit buffer
+.param low_range=0
+vgl glset 0 {low_range*vdd}
+xgl gl glset vdd 0 sg13g2_buf_1
+
 * the chain of doctia with the post-amplifier loop opened at OUT
-xpre in tiao tiao vb3 vdd 0 pretia
+xpre in tiao tiao gl vb3 vdd 0 pretia
 xpost tiao out fb vb0 vb1 vb2 vdd 0 postamp
 xref ib vdd 0 bias_ref
 xdist ib vb0 vb1 vb2 vb3 vdd 0 bias_dist

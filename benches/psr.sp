@@ -3,7 +3,13 @@ doctia supply rejection, VDD and the photodiode cathode to OUT
 
 * supply under test, 10 mV step at 50 ns for the transient
 vdd vdd 0 dc {vdd} ac 1 pwl(0 {vdd} 50n {vdd} 51n {vdd+0.01})
-xdut in out vdd 0 doctia
+
+* range select through a kit buffer
+.param low_range=0
+vgl glset 0 {low_range*vdd}
+xgl gl glset vdd 0 sg13g2_buf_1
+
+xdut in out gl vdd 0 doctia
 
 * photodiode, its cathode on a quiet supply of its own so that VDD
 * reaches the chain only through the VDD pin

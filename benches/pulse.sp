@@ -2,10 +2,17 @@ doctia response to a 2 uA, 100 ns photocurrent pulse
 .include ../circuits/doctia.spice
 
 vdd vdd 0 {vdd}
-xdut in out vdd 0 doctia
+
+* range select through a kit buffer
+.param low_range=0
+vgl glset 0 {low_range*vdd}
+xgl gl glset vdd 0 sg13g2_buf_1
+
+xdut in out gl vdd 0 doctia
 
 * photodiode, pulse starts at 50 ns
-ipd vdd in dc 0 pulse(0 2u 50n 4n 4n 96n 1)
+.param photocurrent=2u
+ipd vdd in dc 0 pulse(0 {photocurrent} 50n 4n 4n 96n 1)
 cpd in vdd 2p
 rpd in vdd 100meg
 

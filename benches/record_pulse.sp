@@ -4,7 +4,13 @@ doctia pulse for the model records, its amplitude set by model/records.py
 .param amplitude=2u
 
 vdd vdd 0 {vdd}
-xdut in out vdd 0 doctia
+
+* range select through a kit buffer
+.param low_range=0
+vgl glset 0 {low_range*vdd}
+xgl gl glset vdd 0 sg13g2_buf_1
+
+xdut in out gl vdd 0 doctia
 
 * photodiode, pulse starts at 50 ns
 ipd vdd in dc 0 pulse(0 {amplitude} 50n 4n 4n 96n 1)

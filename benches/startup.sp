@@ -4,8 +4,13 @@ bias start-up from a supply ramped from 0 V
 .param ramp=100n
 vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 
+* range select through a kit buffer
+.param low_range=0
+vgl glset 0 {low_range*vdd}
+xgl gl glset vdd 0 sg13g2_buf_1
+
 * the chain of doctia with an ammeter in IB
-xpre in tiao tiao vb3 vdd 0 pretia
+xpre in tiao tiao gl vb3 vdd 0 pretia
 xpost tiao out out vb0 vb1 vb2 vdd 0 postamp
 xref ibref vdd 0 bias_ref
 vsense ibref ib 0

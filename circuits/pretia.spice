@@ -1,4 +1,4 @@
-.subckt pretia IN TIAO FB VB VDD VSS
+.subckt pretia IN TIAO FB GL VB VDD VSS
 
 * gain stages
 * W places VQ at 0.34 V (ff_hot) to 0.46 V (ss_cold) with the bleed, and L = 0.3 um keeps fT with little threshold spread
@@ -39,5 +39,24 @@ xcf1 mid FB cap_cmim w=7u l=7u ; 74 fF puts the rf3 pole near 200 MHz, so its sh
 * overload clamp
 * a diode from IN to FB that conducts only in overload; it takes 0.4% of a 4 uA echo at ff_hot
 xmc FB IN IN VSS sg13_lv_nmos w=2u l=0.13u ng=1
+
+* low range
+* RL across the feedback network brings the gain to 12.5 kOhm, and RS2L and RF1L
+* cut the loop gain by about as much as the feedback factor rises, so the
+* crossover stays in the high range's window. No switch carries dc, because both
+* ends of each rest at VQ.
+xrla rl_in rl_1 VSS rppd w=0.5u l=17u b=0 ; two units of rf2 width, 17.7 kOhm centres the low range at ff and ss
+xrlb rl_1 FB VSS rppd w=0.5u l=17u b=0
+xsl rl_in lo IN VSS sg13_lv_nmos w=10u l=0.3u ng=2 ; at the IN end, which stays at VQ; 3% of rl at ss_cold
+xrs2l d2 s2_x VSS rppd w=1u l=10.37u b=0 ; 2.7 kOhm, with rf1l cuts the loop gain 3.4 times at ff_cold
+xs2 s2_x lo d1 VSS sg13_lv_nmos w=40u l=0.3u ng=8 ; 5% of rs2l at ss_cold; at the d1 end, whose level falls with the signal
+xrf1l TIAO s3_x VSS rppd w=1u l=10.37u b=0 ; equal to rs2l
+xs3 s3_x lo d2 VSS sg13_lv_nmos w=40u l=0.3u ng=8 ; 5% of rf1l at ss_cold; at the d2 end, off the output node
+
+* range select
+xinv1n lo_b GL VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; the only load on GL
+xinv1p lo_b GL VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xinv2n lo lo_b VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ; about 1 ns edges into the 90 um of switch gates
+xinv2p lo lo_b VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
 
 .ends
