@@ -222,9 +222,10 @@ array_at = {name: (x0, w, l) for name, x0, w, l in loads}
 
 # dummies above the low range resistors fill their columns to the length of rs2 and rf1
 fill_y = ARRAY_Y + um(LOW_LOCAL["l"]) + FILL_GAP
-fill = pcell("rppd", {"w": LOW_LOCAL["w"], "l": f"{um(LOCAL['l']) - um(LOW_LOCAL['l']) - FILL_GAP:.2f}u", "b": 0})
-for name in low_range:
-    place(top, fill, array_at[name][0], fill_y)
+fill_length = um(LOCAL["l"]) - um(LOW_LOCAL["l"]) - FILL_GAP
+filled = low_range if fill_length > 0 else ()
+for name in filled:
+    place(top, pcell("rppd", {"w": LOW_LOCAL["w"], "l": f"{fill_length:.2f}u", "b": 0}), array_at[name][0], fill_y)
 load_heads = (ARRAY_Y - 0.43, ARRAY_Y - 0.13)
 for left, right in (("r1", "rs2"), ("r2", "rf1")):
     box(top, "Metal1", array_at[left][0] + array_at[left][1] - 0.5, load_heads[0], array_at[right][0] + 0.5, load_heads[1])
@@ -304,7 +305,7 @@ for cx in [array_left + 1.0 + 2.0 * i for i in range(int((array_right - array_le
 for name, x0, w, l in loads:
     if name not in ("rs2", "rf1") + low_range and rail_bottom > load_top:
         box(top, "Metal1", x0 + 0.02, load_top, x0 + w - 0.02, rail_bottom)
-for name in low_range:
+for name in filled:
     x0, w, _ = array_at[name]
     box(top, "Metal1", x0 + 0.02, fill_y - 0.43, x0 + w - 0.02, rail_bottom)
 
