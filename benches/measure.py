@@ -21,9 +21,14 @@ SUPPLY_BAND_HZ = (1e6, 100e6)
 STEP_LEAST_V = 1e-4
 STEP_EDGE_FRACTION = 0.01
 SETTLED_FRACTION = 0.1
+SETTLE_BAND_V = 4e-3
+REST_CHECK_S = 1e-6
+GL_LEAST_V = 0.5
+SUPPLY_OFF_FRACTION = 0.05
+BASELINE_SHIFT_FRACTION = 0.005
 
 COLUMNS = {"ac": 3, "loop": 3, "postloop": 3, "pulse": 9, "noise": 2, "startup": 3, "compare": 2,
-           "psr": 5, "psr_step": 3}
+           "psr": 5, "psr_step": 3, "compression": 3, "range_change": 3, "powerup": 3}
 HEADERS = {"ac": ["frequency", "zt", "zt"],
            "loop": ["frequency", "t", "t"],
            "pulse": ["time", "v(out)", "v(xdut.tiao)", "tail_vsd", "load_vsd",
@@ -33,7 +38,10 @@ HEADERS = {"ac": ["frequency", "zt", "zt"],
            "compare_conv": ["time", "v(outc)"],
            "startup": ["time", "v(vdd)", "i(vsense)"],
            "psr": ["frequency", "supply_gain", "supply_gain", "cathode_gain", "cathode_gain"],
-           "psr_step": ["time", "v(out)", "v(vdd)"]}
+           "psr_step": ["time", "v(out)", "v(vdd)"],
+           "compression": ["time", "v(out)", "i(vpd)"],
+           "range_change": ["time", "v(out)", "v(gl)"],
+           "powerup": ["time", "v(out)", "v(vdd)"]}
 
 
 class MeasureError(Exception):
@@ -426,6 +434,135 @@ def measure_startup(tables, current, supply):
     return figures
 
 
+def measure_compression(table, starts, width=100e-9):
+    """Gain of the pulse with the larger current against the smaller one's, each amplitude over its current."""
+    time, out, current = table.T
+    if width <= 0:
+        raise MeasureError("pulse width must be positive")
+    if starts[1] - starts[0] < width + BASELINE_S:
+        raise MeasureError(f"the second pulse at {starts[1]:.5g} s must start after the first at {starts[0]:.5g} s, "
+                           "with its baseline clear of it")
+    pulses = []
+    for start in starts:
+        try:
+            _, baseline, amplitude, _ = leading_edge(time, out, start, width)
+            level = value_at(time, current, start + AMPLITUDE_S)
+        except MeasureError as error:
+            raise MeasureError(f"pulse at {start:.5g} s: {error}") from None
+        if level <= 0:
+            raise MeasureError(f"pulse at {start:.5g} s: photocurrent is {1e6 * level:.4g} uA, it must be positive")
+        pulses.append((level, amplitude, baseline))
+
+    (small, small_amplitude, _), (large, large_amplitude, _) = sorted(pulses)
+    if large == small:
+        raise MeasureError(f"both pulses carry {1e6 * small:.4g} uA, they must differ")
+    # a compressed pulse grows with its headroom, so the earlier pulse's tail must not lift the later baseline
+    shift = pulses[1][2] - pulses[0][2]
+    if abs(shift) > BASELINE_SHIFT_FRACTION * large_amplitude:
+        raise MeasureError(f"the baseline moves {1e3 * shift:.4g} mV from the first pulse to the second, more than "
+                           f"{100 * BASELINE_SHIFT_FRACTION:g}% of {1e3 * large_amplitude:.4g} mV, so the first "
+                           "pulse's tail has not died away")
+    return {
+        "amplitude_small_mv": 1e3 * small_amplitude,
+        "amplitude_large_mv": 1e3 * large_amplitude,
+        "compression_db": 20 * math.log10((large_amplitude / large) / (small_amplitude / small)),
+        "baseline_shift_mv": 1e3 * shift,
+    }
+
+
+def window_mean(time, out, end):
+    """Mean of out over the BASELINE_S before end, on straight lines between the samples, which may be sparse."""
+    start = end - BASELINE_S
+    inside = (time > start) & (time < end)
+    t = np.concatenate(([start], time[inside], [end]))
+    v = np.concatenate(([value_at(time, out, start)], out[inside], [value_at(time, out, end)]))
+    return trapezoid(t, v) / BASELINE_S
+
+
+def settled_after(time, out, rest, start, stop):
+    """Time from which out stays within SETTLE_BAND_V of rest, searched from start to stop; start if it never leaves."""
+    inside = (time >= start) & (time <= stop)
+    t, v = time[inside], out[inside]
+    if t.size < 2:
+        raise MeasureError(f"fewer than two samples from {start:.5g} to {stop:.5g} s")
+    outside = np.abs(v - rest) > SETTLE_BAND_V
+    if outside[-1]:
+        raise MeasureError(f"v(out) is {1e3 * (v[-1] - rest):.4g} mV from its rest level at {t[-1]:.5g} s, "
+                           f"outside the {1e3 * SETTLE_BAND_V:g} mV band")
+    if not outside.any():
+        return float(start)
+
+    k = int(np.flatnonzero(outside)[-1])
+    edge = rest + SETTLE_BAND_V if v[k] > rest else rest - SETTLE_BAND_V
+    return float(t[k] + (edge - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k]))
+
+
+def range_edges(time, gl):
+    """Times where v(gl) crosses halfway between its extremes: a rise to the low range, then a fall back."""
+    low, high = float(gl.min()), float(gl.max())
+    if high - low < GL_LEAST_V:
+        raise MeasureError(f"v(gl) swings {1e3 * (high - low):.4g} mV, it never switches the range")
+    middle = (low + high) / 2
+    above = gl > middle
+    changes = np.flatnonzero(above[1:] != above[:-1])
+    directions = ["rise" if above[k + 1] else "fall" for k in changes]
+    if directions != ["rise", "fall"]:
+        raise MeasureError(f"v(gl) must rise once and then fall once, found {' '.join(directions) or 'neither'}")
+    return [float(time[k] + (middle - gl[k]) * (time[k + 1] - time[k]) / (gl[k + 1] - gl[k])) for k in changes]
+
+
+def measure_range_change(table, starts, width=100e-9):
+    """Settling of OUT after GL switches to the low range and back, with a pulse before each edge and one at the end."""
+    time, out, gl = table.T
+    if width <= 0:
+        raise MeasureError("pulse width must be positive")
+    rise, fall = range_edges(time, gl)
+    first, second, third = starts
+    if not first + width < rise < second < second + width < fall < third:
+        raise MeasureError(f"expected a pulse before the GL rise at {rise:.5g} s, one between it and the "
+                           f"GL fall at {fall:.5g} s and one after it, found pulses at "
+                           f"{first:.5g}, {second:.5g} and {third:.5g} s")
+
+    figures = {}
+    drifts = []
+    for name, edge, before, after in (("low", rise, first, second), ("high", fall, second, third)):
+        # the earlier pulse's tail must have died away, so OUT just before the edge is its rest level
+        check = edge - REST_CHECK_S
+        if check - BASELINE_S < before + width:
+            raise MeasureError(f"the GL edge at {edge:.5g} s comes less than "
+                               f"{1e6 * (REST_CHECK_S + BASELINE_S):g} us after the pulse before it ends")
+        rest = window_mean(time, out, edge)
+        drift = rest - window_mean(time, out, check)
+        if abs(drift) > SETTLE_BAND_V / 4:
+            raise MeasureError(f"v(out) drifts {1e3 * drift:.4g} mV over the {1e6 * REST_CHECK_S:g} us before the "
+                               f"GL edge at {edge:.5g} s, so the earlier pulse's tail has not died away")
+        drifts.append(abs(drift))
+        try:
+            settled = settled_after(time, out, rest, edge, after - BASELINE_S)
+        except MeasureError as error:
+            raise MeasureError(f"after the GL edge at {edge:.5g} s: {error}") from None
+        figures[f"settle_{name}_us"] = 1e6 * (settled - edge)
+    figures["range_settle_us"] = max(figures["settle_low_us"], figures["settle_high_us"])
+    figures["rest_drift_mv"] = 1e3 * max(drifts)
+
+    for name, start in (("high", first), ("low", second), ("return", third)):
+        try:
+            figures[f"amplitude_{name}_mv"] = 1e3 * leading_edge(time, out, start, width)[2]
+        except MeasureError as error:
+            raise MeasureError(f"pulse at {start:.5g} s: {error}") from None
+    return figures
+
+
+def measure_powerup(table, rest):
+    """Time from the start of the supply ramp (time 0) after which OUT stays within the band around rest."""
+    time, out, vdd = table.T
+    if vdd[-1] <= 0:
+        raise MeasureError(f"v(vdd) ends at {vdd[-1]:.5g} V, it must be positive")
+    if vdd[0] > SUPPLY_OFF_FRACTION * vdd[-1]:
+        raise MeasureError(f"v(vdd) starts at {vdd[0]:.5g} V, the record must start with the supply off")
+    return {"powerup_us": 1e6 * settled_after(time, out, rest, time[0], time[-1])}
+
+
 # command line
 
 class Parser(argparse.ArgumentParser):
@@ -459,6 +596,18 @@ def build_parser():
     compare = kinds.add_parser("compare", parents=[common], help="split against conventional feedback")
     compare.add_argument("--start", type=finite_float, required=True, help="start of the input edge (s)")
 
+    compression = kinds.add_parser("compression", parents=[common], help="low-range gain at two photocurrents")
+    compression.add_argument("--start", type=finite_float, nargs=2, required=True, metavar="TIME",
+                             help="start of each pulse's input edge (s)")
+    compression.add_argument("--width", type=finite_float, default=100e-9, help="pulse width (s)")
+
+    range_change = kinds.add_parser("range_change", parents=[common], help="settling after a change of gain range")
+    range_change.add_argument("--start", type=finite_float, nargs=3, required=True, metavar="TIME",
+                              help="start of each pulse's input edge (s): high range, low range, high range again")
+    range_change.add_argument("--width", type=finite_float, default=100e-9, help="pulse width (s)")
+
+    kinds.add_parser("powerup", parents=[common], help="output settling after the supply ramps from 0 V")
+
     startup = kinds.add_parser("startup", parents=[common], help="bias start-up time")
     startup.add_argument("files", nargs="*", default=["startup_fast.dat", "startup_slow.dat"])
     startup.add_argument("--op", default="startup_op.dat", help="operating-point file")
@@ -490,6 +639,13 @@ def run(argv=None):
             split = read_table(folder / "compare_split.dat", COLUMNS["compare"], HEADERS["compare_split"])
             conventional = read_table(folder / "compare_conv.dat", COLUMNS["compare"], HEADERS["compare_conv"])
             figures = measure_compare(split, conventional, args.start)
+        elif args.kind in ("compression", "range_change"):
+            table = read_table(folder / f"{args.kind}.dat", COLUMNS[args.kind], HEADERS[args.kind])
+            measure_kind = measure_compression if args.kind == "compression" else measure_range_change
+            figures = measure_kind(table, args.start, args.width)
+        elif args.kind == "powerup":
+            table = read_table(folder / "powerup.dat", COLUMNS["powerup"], HEADERS["powerup"])
+            figures = measure_powerup(table, read_operating_point(folder / "powerup_op.dat"))
         else:
             if len(args.files) < 2:
                 raise MeasureError("give two or more start-up files")

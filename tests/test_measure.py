@@ -403,6 +403,223 @@ def test_startup_stems():
     assert measure.startup_stem("ramp20u.dat") == "ramp20u"
 
 
+# compression
+
+COMPRESSION_STOP = 800e-9
+
+
+def write_compression(folder, pulses, shift=0.0, stop=COMPRESSION_STOP):
+    """pulses: (start, current, depth) in time order; the baseline moves by shift after the first pulse."""
+    level = 0.4
+    out_corners = [(0, level)]
+    current_corners = [(0, 0)]
+    for k, (start, current, depth) in enumerate(pulses):
+        out_corners += [(start, level), (start + 10e-9, level - depth), (start + WIDTH, level - depth),
+                        (start + WIDTH + 5e-9, level)]
+        current_corners += [(start, 0), (start + 4e-9, current), (start + WIDTH, current), (start + WIDTH + 4e-9, 0)]
+        if k == 0:
+            level += shift
+            out_corners.append((start + WIDTH + 100e-9, level))
+    out_corners.append((stop, level))
+    current_corners.append((stop, 0))
+    time = time_grid(stop, 0.5e-9, out_corners + current_corners)
+    return write_dat(folder / "compression.dat", measure.HEADERS["compression"], time,
+                     piecewise(time, out_corners), piecewise(time, current_corners))
+
+
+COMPRESSION_STARTS = (50e-9, 650e-9)
+
+
+def compression_figures(folder, pulses, shift=0.0):
+    table = measure.read_table(write_compression(folder, pulses, shift), 3)
+    return measure.measure_compression(table, COMPRESSION_STARTS, WIDTH)
+
+
+@pytest.mark.parametrize("currents, depths", [((8e-6, 16e-6), (0.2, 0.36)), ((16e-6, 8e-6), (0.36, 0.2))])
+def test_compression_known(tmp_path, currents, depths):
+    # 360 mV for 16 uA against 200 mV for 8 uA is 0.9 times linear, in either order
+    pulses = list(zip(COMPRESSION_STARTS, currents, depths))
+    figures = compression_figures(tmp_path, pulses)
+    assert figures["amplitude_small_mv"] == pytest.approx(200.0, rel=1e-6)
+    assert figures["amplitude_large_mv"] == pytest.approx(360.0, rel=1e-6)
+    assert figures["compression_db"] == pytest.approx(20 * math.log10(0.9), abs=1e-5)
+    assert figures["baseline_shift_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_compression_expansion_is_positive(tmp_path):
+    figures = compression_figures(tmp_path, [(50e-9, 8e-6, 0.2), (650e-9, 16e-6, 0.44)])
+    assert figures["compression_db"] == pytest.approx(20 * math.log10(1.1), abs=1e-5)
+
+
+@pytest.mark.parametrize("shift", [1e-3, -1e-3])
+def test_compression_baseline_shift(tmp_path, shift):
+    figures = compression_figures(tmp_path, [(50e-9, 8e-6, 0.2), (650e-9, 16e-6, 0.36)], shift)
+    assert figures["baseline_shift_mv"] == pytest.approx(1e3 * shift, abs=1e-6)
+    assert figures["compression_db"] == pytest.approx(20 * math.log10(0.9), abs=1e-5)
+
+
+@pytest.mark.parametrize("pulses, shift, reason", [
+    ([(50e-9, 8e-6, 0.2), (650e-9, 16e-6, 0.36)], 3e-3, "tail has not died away"),
+    ([(50e-9, 8e-6, 0.2), (650e-9, 8e-6, 0.36)], 0.0, "must differ"),
+    ([(50e-9, 8e-6, 0.2), (650e-9, 0.0, 0.36)], 0.0, "must be positive"),
+    ([(50e-9, 8e-6, 0.2), (650e-9, 16e-6, -0.36)], 0.0, "negative-going"),
+])
+def test_compression_rejects(tmp_path, pulses, shift, reason):
+    with pytest.raises(measure.MeasureError, match=reason):
+        compression_figures(tmp_path, pulses, shift)
+
+
+@pytest.mark.parametrize("starts", [(650e-9, 50e-9), (50e-9, 150e-9)])
+def test_compression_pulse_order(tmp_path, starts):
+    table = measure.read_table(write_compression(tmp_path, [(50e-9, 8e-6, 0.2), (650e-9, 16e-6, 0.36)]), 3)
+    with pytest.raises(measure.MeasureError, match="must start after the first"):
+        measure.measure_compression(table, starts, WIDTH)
+
+
+# range change
+
+RISE_EDGE = 5.2005e-6
+FALL_EDGE = 13.3005e-6
+RANGE_STARTS = (50e-9, 8.2e-6, 16.3e-6)
+RANGE_DEPTHS = (0.19, 0.2, 0.18)
+RANGE_STOP = 16.5e-6
+SLOW_TAIL = (12e-3, 1.2e-6)  # back within 4 mV 5 ns + 2/3 x 1.2 us after the edge
+FAST_TAIL = (-10e-3, 0.5e-6)  # back within 4 mV 5 ns + 0.6 x 0.5 us after the edge
+
+
+def edge_tail(time, edge, tail):
+    # a 200 mV glitch for a few ns, then a straight line from the tail's start to the rest level
+    start, span = tail
+    return piecewise(time, [(0, 0), (edge, 0), (edge + 1e-9, -0.2), (edge + 5e-9, start),
+                            (edge + 5e-9 + span, 0), (1, 0)])
+
+
+def drift_before(time, edge, rate):
+    # rate in V/s over the 3 us before the edge, then held
+    return piecewise(time, [(0, 0), (edge - 3e-6, 0), (edge, 3e-6 * rate), (1, 3e-6 * rate)])
+
+
+def gl_steps(low=0.0, high=1.2):
+    return [(0, low), (RISE_EDGE - 0.5e-9, low), (RISE_EDGE + 0.5e-9, high),
+            (FALL_EDGE - 0.5e-9, high), (FALL_EDGE + 0.5e-9, low), (RANGE_STOP, low)]
+
+
+def write_range_change(folder, low_tail=SLOW_TAIL, high_tail=FAST_TAIL, drifts=(0.0, 0.0), gl=None):
+    gl = gl_steps() if gl is None else gl
+    pulses = [(start, 0.0) for start in RANGE_STARTS]
+    pulse_corners = [(0, 0)]
+    for start, depth in zip(RANGE_STARTS, RANGE_DEPTHS):
+        pulse_corners += [(start, 0), (start + 10e-9, -depth), (start + WIDTH, -depth), (start + WIDTH + 5e-9, 0)]
+    tail_corners = [(edge + dt, 0) for edge in (RISE_EDGE, FALL_EDGE) for dt in (-3e-6, 0, 1e-9, 5e-9)]
+    spans = [(RISE_EDGE + 5e-9 + low_tail[1], 0), (FALL_EDGE + 5e-9 + high_tail[1], 0)]
+    time = time_grid(RANGE_STOP, 5e-9, pulse_corners + tail_corners + spans + gl + pulses)
+    out = (0.4 + piecewise(time, pulse_corners) + edge_tail(time, RISE_EDGE, low_tail)
+           + edge_tail(time, FALL_EDGE, high_tail) + drift_before(time, RISE_EDGE, drifts[0])
+           + drift_before(time, FALL_EDGE, drifts[1]))
+    return write_dat(folder / "range_change.dat", measure.HEADERS["range_change"], time, out, piecewise(time, gl))
+
+
+def range_figures(folder, starts=RANGE_STARTS, **options):
+    table = measure.read_table(write_range_change(folder, **options), 3)
+    return measure.measure_range_change(table, starts, WIDTH)
+
+
+@pytest.mark.parametrize("low_tail, high_tail, low, high", [
+    (SLOW_TAIL, FAST_TAIL, 0.805, 0.305),
+    (FAST_TAIL, SLOW_TAIL, 0.305, 0.805),
+])
+def test_range_change_worst_of_two(tmp_path, low_tail, high_tail, low, high):
+    figures = range_figures(tmp_path, low_tail=low_tail, high_tail=high_tail)
+    assert figures["settle_low_us"] == pytest.approx(low, abs=1e-6)
+    assert figures["settle_high_us"] == pytest.approx(high, abs=1e-6)
+    assert figures["range_settle_us"] == pytest.approx(0.805, abs=1e-6)
+    assert figures["rest_drift_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["amplitude_high_mv"] == pytest.approx(190.0, rel=1e-6)
+    assert figures["amplitude_low_mv"] == pytest.approx(200.0, rel=1e-6)
+    assert figures["amplitude_return_mv"] == pytest.approx(180.0, rel=1e-6)
+
+
+def test_range_change_never_leaves_band(tmp_path):
+    figures = range_figures(tmp_path, low_tail=(3e-3, 1e-6), high_tail=(-3e-3, 1e-6))
+    # the 200 mV glitch lasts a few ns
+    assert 0 < figures["settle_low_us"] < 0.005
+    assert 0 < figures["settle_high_us"] < 0.005
+
+
+@pytest.mark.parametrize("drifts", [(500.0, -300.0), (300.0, -500.0)])
+def test_range_change_drift_worst(tmp_path, drifts):
+    # 500 V/s is 0.5 mV over the microsecond before the edge
+    figures = range_figures(tmp_path, drifts=drifts)
+    assert figures["rest_drift_mv"] == pytest.approx(0.5, abs=1e-6)
+    # the rest level is the mean of the ramp over its last 20 ns, 5 uV under where OUT is held
+    assert figures["range_settle_us"] == pytest.approx(0.805, abs=1e-3)
+
+
+@pytest.mark.parametrize("options, starts, reason", [
+    ({"drifts": (0.0, -1500.0)}, RANGE_STARTS, "tail has not died away"),
+    ({"low_tail": (12e-3, 5e-6)}, RANGE_STARTS, "after the GL edge at 5.2005e-06 s: v\\(out\\) is"),
+    ({"gl": [(0, 0.2), (RANGE_STOP, 0.3)]}, RANGE_STARTS, "never switches"),
+    ({"gl": gl_steps(1.2, 0.0)}, RANGE_STARTS, "rise once and then fall once, found fall rise"),
+    ({}, (50e-9, 16.3e-6, 8.2e-6), "expected a pulse before the GL rise"),
+    ({}, (4.5e-6, 8.2e-6, 16.3e-6), "comes less than"),
+])
+def test_range_change_rejects(tmp_path, options, starts, reason):
+    with pytest.raises(measure.MeasureError, match=reason):
+        range_figures(tmp_path, starts, **options)
+
+
+def test_pulse_width_must_be_positive(tmp_path):
+    table = measure.read_table(write_range_change(tmp_path), 3)
+    with pytest.raises(measure.MeasureError, match="width must be positive"):
+        measure.measure_range_change(table, RANGE_STARTS, 0.0)
+    table = measure.read_table(write_compression(tmp_path, [(50e-9, 8e-6, 0.2), (650e-9, 16e-6, 0.36)]), 3)
+    with pytest.raises(measure.MeasureError, match="width must be positive"):
+        measure.measure_compression(table, COMPRESSION_STARTS, -WIDTH)
+
+
+# power-up
+
+POWERUP_REST = 0.4
+
+
+def write_powerup(folder, out_corners, supply_start=0.0, rest=POWERUP_REST, stop=20e-6):
+    supply = [(0, supply_start), (0.1e-6, 1.2), (stop, 1.2)]
+    time = time_grid(stop, 10e-9, out_corners + supply)
+    (folder / "powerup_op.dat").write_text(f" out            v(out)\n {rest: .7e}  {rest: .7e}\n")
+    return write_dat(folder / "powerup.dat", measure.HEADERS["powerup"], time,
+                     piecewise(time, out_corners), piecewise(time, supply))
+
+
+# from above: 150 mV over the rest until 2 us, then a line to 2 mV over it at 8 us
+FROM_ABOVE = [(0, 0), (0.5e-6, POWERUP_REST + 0.15), (2e-6, POWERUP_REST + 0.15), (8e-6, POWERUP_REST + 0.002)]
+# from below: a line from 0 V to 2 mV under the rest at 8 us
+FROM_BELOW = [(0, 0), (8e-6, POWERUP_REST - 0.002)]
+
+
+def powerup_figures(folder):
+    table = measure.read_table(folder / "powerup.dat", 3)
+    return measure.measure_powerup(table, measure.read_operating_point(folder / "powerup_op.dat"))
+
+
+@pytest.mark.parametrize("corners, settled", [
+    (FROM_ABOVE, 2 + 6 * 0.146 / 0.148),
+    (FROM_BELOW, 8 * 0.396 / 0.398),
+])
+def test_powerup_known(tmp_path, corners, settled):
+    write_powerup(tmp_path, corners)
+    assert powerup_figures(tmp_path) == {"powerup_us": pytest.approx(settled, rel=1e-6)}
+
+
+@pytest.mark.parametrize("options, reason", [
+    ({"rest": 0.41}, "outside the 4 mV band"),
+    ({"supply_start": 1.2}, "supply off"),
+])
+def test_powerup_rejects(tmp_path, options, reason):
+    write_powerup(tmp_path, FROM_ABOVE, **options)
+    with pytest.raises(measure.MeasureError, match=reason):
+        powerup_figures(tmp_path)
+
+
 # reading
 
 def test_table_reads_deck_format(tmp_path):
@@ -487,9 +704,25 @@ def setup_psr_step(folder):
     return ["psr"], "psr_step.dat"
 
 
+def setup_compression(folder):
+    write_compression(folder, [(50e-9, 8e-6, 0.2), (650e-9, 16e-6, 0.36)])
+    return ["compression", "--start", "50e-9", "650e-9"], "compression.dat"
+
+
+def setup_range_change(folder):
+    write_range_change(folder)
+    return ["range_change", "--start", "50e-9", "8.2e-6", "16.3e-6"], "range_change.dat"
+
+
+def setup_powerup(folder):
+    write_powerup(folder, FROM_ABOVE)
+    return ["powerup"], "powerup.dat"
+
+
 SETUPS = {"ac": setup_ac, "loop": setup_loop, "postloop": setup_postloop,
           "pulse": setup_pulse, "noise": setup_noise, "startup": setup_startup,
-          "psr": setup_psr, "psr_step": setup_psr_step}
+          "psr": setup_psr, "psr_step": setup_psr_step, "compression": setup_compression,
+          "range_change": setup_range_change, "powerup": setup_powerup}
 
 
 def garble(path, how):
@@ -556,6 +789,10 @@ def test_main_garbled_operating_point(tmp_path, capsys, how):
     (["pulse", "--start", "abc"], "--start"),
     (["pulse", "--start", "nan"], "--start"),
     (["startup"], "--vdd"),
+    (["compression", "--start", "50e-9"], "--start"),
+    (["compression", "--start", "50e-9", "nan"], "--start"),
+    (["range_change", "--start", "50e-9", "8.2e-6"], "--start"),
+    (["range_change"], "--start"),
     (["startup", "--vdd", "1.2", "startup_fast.dat"], "two or more"),
     (["startup", "--vdd", "1.2", "startup_fast.dat", "startup_fast.dat"], "distinct"),
     (["gain"], "invalid choice"),
@@ -678,6 +915,46 @@ def test_cli_startup(tmp_path):
                  "one data line")
 
     assert_fails(run_cli(tmp_path, "startup"), "--vdd")
+
+
+def test_cli_compression(tmp_path):
+    setup_compression(tmp_path)
+    figures = figures_of(run_cli(tmp_path, "compression", "--start", "50e-9", "650e-9"))
+    assert figures == {"amplitude_small_mv": pytest.approx(200.0, rel=1e-4),
+                       "amplitude_large_mv": pytest.approx(360.0, rel=1e-4),
+                       "compression_db": pytest.approx(20 * math.log10(0.9), abs=1e-4),
+                       "baseline_shift_mv": pytest.approx(0.0, abs=1e-4)}
+
+    assert_fails(run_cli(tmp_path, "compression", "--start", "50e-9"), "--start")
+
+    copy_case("compression_columns_swapped.dat", tmp_path, "compression.dat")
+    assert_fails(run_cli(tmp_path, "compression", "--start", "50e-9", "650e-9"), "expected 'time v(out) i(vpd)'")
+
+    (tmp_path / "compression.dat").unlink()
+    assert_fails(run_cli(tmp_path, "compression", "--start", "50e-9", "650e-9"), "no such file")
+
+
+def test_cli_range_change(tmp_path):
+    argv, _ = setup_range_change(tmp_path)
+    figures = figures_of(run_cli(tmp_path, *argv))
+    assert figures["range_settle_us"] == pytest.approx(0.805, abs=1e-4)
+    assert figures["amplitude_low_mv"] == pytest.approx(200.0, rel=1e-4)
+    assert set(figures) == {"settle_low_us", "settle_high_us", "range_settle_us", "rest_drift_mv",
+                            "amplitude_high_mv", "amplitude_low_mv", "amplitude_return_mv"}
+
+    copy_case("range_change_truncated_row.dat", tmp_path, "range_change.dat")
+    assert_fails(run_cli(tmp_path, *argv), "range_change.dat line 4: expected 3 columns")
+
+
+def test_cli_powerup(tmp_path):
+    setup_powerup(tmp_path)
+    assert figures_of(run_cli(tmp_path, "powerup")) == {"powerup_us": pytest.approx(2 + 6 * 0.146 / 0.148, rel=1e-4)}
+
+    copy_case("powerup_op_garbled.dat", tmp_path, "powerup_op.dat")
+    assert_fails(run_cli(tmp_path, "powerup"), "powerup_op.dat line 2: '4.04234q3e-01' is not a number")
+
+    (tmp_path / "powerup_op.dat").unlink()
+    assert_fails(run_cli(tmp_path, "powerup"), "powerup_op.dat: no such file")
 
 
 # compare

@@ -1,0 +1,39 @@
+doctia compression in the low range, an 8 uA and then a 16 uA photocurrent pulse
+.include ../circuits/doctia.spice
+
+vdd vdd 0 {vdd}
+
+* low range, GL high through a kit buffer
+vgl glset 0 {vdd}
+xgl gl glset vdd 0 sg13g2_buf_1
+
+xdut in out gl vdd 0 doctia
+
+* photodiode, 100 ns pulses with 4 ns edges: 8 uA at 50 ns, 16 uA at 5.2 us.
+* The first pulse leaves a tail of about 4.5 mV that decays over 1.6 us; at
+* the corners where the second pulse compresses, its amplitude grows by about
+* as much as its baseline is lifted, so the second pulse waits until the tail
+* is down to a few tenths of a mV. vpd is an ammeter, so the measurement reads
+* each pulse's current from the record; the post line gives it the two starts.
+.param small=8u large=16u second=5.2u
+ipd vdd pd dc 0 pwl(0 0 50n 0 54n {small} 150n {small} 154n 0
++ {second} 0 {second+4n} {large} {second+100n} {large} {second+104n} 0)
+vpd pd in 0
+cpd in vdd 2p
+rpd in vdd 100meg
+
+* comparator input and routing
+cload out 0 100f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save v(out) i(vpd)
+
+* no tmax: the step grows between the pulses, and their breakpoints resolve the edges
+tran 50n 5.35u
+wrdata compression.dat v(out) i(vpd)
+.endc
+.end

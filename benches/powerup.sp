@@ -1,0 +1,37 @@
+doctia output settling after the supply ramps from 0 V
+.include ../circuits/doctia.spice
+
+.param ramp=100n
+vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+
+* high range, GL low through a kit buffer
+vgl glset 0 0
+xgl gl glset vdd 0 sg13g2_buf_1
+
+* no photocurrent
+xdut in out gl vdd 0 doctia
+cpd in vdd 2p
+rpd in vdd 100meg
+cload out 0 100f
+
+* forced operating point: the reference's live state, near its tt levels
+.nodeset v(xdut.xref.pgate)=0.7 v(xdut.xref.ngate)=0.3 v(xdut.xref.cascode)=0.65
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save v(out) v(vdd)
+
+* rest level of OUT, from the forced operating point at the full supply; the
+* measurement fails unless OUT ends the transient within 4 mV of it
+op
+wrdata powerup_op.dat v(out)
+
+* from 0 V on every node, the supply ramp starting at time 0; OUT settles by
+* about 10 us at ss_cold, so 20 us shows it staying there
+tran 20n 20u 0 uic
+wrdata powerup.dat v(out) v(vdd)
+.endc
+.end
