@@ -360,3 +360,97 @@ datasheet).
 No mend was tried. A pre-TIA on a regulated supply of its own would cut the path
 at its source, and is a new block. The datasheet states the coupling and asks for
 a filtered supply.
+
+Range switch on-resistance
+--------------------------
+
+Before any other sizing of the low range, a 10 um sg13_lv_nmos with its gate at
+VDD and 10 mV across it was swept against its source level (a first version of
+the switch_ron bench, at ss_cold, tt and ff_hot). With the source at 0.45 V at
+ss_cold it measured 1.13 kOhm at L = 0.13 um, 573 Ohm at 0.2 um, 471 Ohm at
+0.3 um and 520 Ohm at 0.5 um, rising steeply above 0.5 V (746 Ohm at 0.3 um).
+At tt and ff_hot the lengths of 0.13 to 0.3 um stay under 250 Ohm at 0.45 V. This forced two
+choices. Every switch is 0.3 um long, not the kit's shortest length. S2 and S3
+grew from the 24 um first tried to 40 um, because at 24 um they came to 8% of
+their 2.7 kOhm resistors at rest at ss_cold.
+
+The switch_ron bench now reads the drawn sizes at the corner's VQ and, for S3,
+with its source 45 mV higher, which is where the d2 side of S3 goes at the peak
+of a 16 uA pulse in the low range at ss_cold (a saved node run of the pulse bench
+on the schematic). S2 has its source on d1, which falls with the signal.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - corner
+     - SL at VQ, of RL
+     - S2, S3 at VQ, of 2.7 kOhm
+     - S3 at VQ + 45 mV
+   * - tt
+     - 1.2%
+     - 1.9%
+     - 2.2%
+   * - ss_cold
+     - 2.8%
+     - 4.5%
+     - 7.0%
+   * - ss_hot
+     - 2.2%
+     - 3.5%
+     - 4.2%
+   * - ff_cold
+     - 0.8%
+     - 1.2%
+     - 1.3%
+   * - ff_hot
+     - 1.2%
+     - 1.9%
+     - 2.0%
+
+Every switch meets the 5% budget at rest. S3 misses it at the peak of a 16 uA
+pulse at ss_cold (7.0%). It was not widened further, because S2 and S3 only set
+how far the loop gain is cut, not the transimpedance, which RL and SL set, and at
+ss_cold the loop gain is the lowest of the cold corners. The compression bench
+reads -0.01 dB at ss_cold. The low range compresses most at ss_hot and ff_hot
+(-0.78 and -0.81 dB on the schematic), where OUT runs out of room under its
+rest level, not where the switches are weakest. Figures: `signoff sim
+signoff/doctia.toml switch_ron compression` at the five corners on the schematic
+pre-TIA (the design runs of the low range).
+
+Range select net named like its pin
+-----------------------------------
+
+Failure: in the first low-range netlist the high range fell from 60.5 to -5.1
+degrees at ff_cold and the low range read the high range's loop (loop bench, low
+range on and off, schematic pre-TIA).
+
+Cause: the inverter pair's output was named gl beside the port GL. ngspice does
+not tell case apart, so the inverter's output was tied to its own input, and the
+switches followed neither the pin nor its inverse.
+
+Fix: the inverter nets are lo_b and lo.
+
+Loop gain cut of the low range
+------------------------------
+
+Failure: with RS2L and RF1L equal to RS2 and RF1 (5.4 kOhm), the low range had
+38.6 degrees at ff_cold and crossed at 322 MHz (loop bench, schematic pre-TIA
+with the extracted wire loads of the high range added by hand).
+
+Cause: halving the gain of stages 2 and 3 cut the loop gain by 6.6 dB, while RL
+in parallel with RF2 raises the feedback factor by about 3.4 times (10.6 dB).
+
+Fix: RS2L and RF1L are 2.7 kOhm (10.37 um), which cuts the loop gain by 11.1 dB.
+The low range keeps 65.6 degrees at ff_cold on the schematic without wire loads and 63.9 degrees on
+the extracted pre-TIA, where the high range keeps 59.6 degrees. 7.0 um (1.8 kOhm)
+gave 76.5 degrees and a crossover of 141 MHz at ff_cold, which would cost the low
+range its bandwidth at ss_hot.
+
+Kit PCells
+----------
+
+Found while drawing: the kit's pmos PCell draws some Metal1 strips twice and puts
+a Substrate (40/0) marker on one contact square, and its ntap1 draws nBuLay under
+the tap. layout/pretia.py keeps one copy of each strip, and DRC and LVS of the
+pre-TIA are clean.

@@ -94,6 +94,21 @@ def fit_lag(frequency, impedance):
     return resistance, product / resistance, tp
 
 
+def fit_network(frequency, admittance):
+    """Y = (1 + s tp) / (R (1 + s tz)) + s C, returns R, tz, tp, C."""
+    s = 2j * np.pi * frequency
+    resistance, product, sum_term, cross = solve([admittance, s * admittance, -s, -s * s],
+                                                 np.ones_like(s), np.ones(len(s)))
+    if resistance <= 0 or product <= 0:
+        raise FitError(f"feedback network fit is not passive: R {resistance:.4g}, R tz {product:.4g}")
+    feedthrough = cross / product
+    tp = sum_term - resistance * feedthrough
+    # a network without feedthrough fits a C of rounding size and either sign
+    if tp <= 0 or feedthrough < -1e-3 * tp / resistance:
+        raise FitError(f"feedback network fit is not passive: tp {tp:.4g}, C {feedthrough:.4g}")
+    return resistance, product / resistance, tp, max(feedthrough, 0.0)
+
+
 def fit_rational(frequency, response, numerator, denominator):
     """H = (n0 + n1 s + ...) / (1 + d1 s + ...), by Sanathanan-Koerner iterations of Levy's linear fit."""
     s = 2j * np.pi * frequency
@@ -153,11 +168,12 @@ def fit_blocks(folder):
     folder = Path(folder)
     rest = read_row(folder / "model_op.dat", ["in_rest", "tiao_rest", "out_rest"])
 
-    # feedback network: impedance from FB to IN
+    # feedback network, FB to IN
+    # The off low-range branch (RL into SL's drain, beside IN) couples FB to IN
+    # through under 1 fF, which a bare lag would fold into its pole and zero.
     frequency, columns = read_columns(folder / "model_net.dat", ["ynet"])
-    network = 1 / columns["ynet"]
     inside = band(frequency, *NETWORK_BAND_HZ)
-    network_ohm, tz, tp = fit_lag(frequency[inside], network[inside])
+    network_ohm, tz, tp, feedthrough = fit_network(frequency[inside], columns["ynet"][inside])
 
     # pre-TIA closed loop divided by the lag
     frequency, columns = read_columns(folder / "model_zpre.dat", ["zpre"])
@@ -200,6 +216,7 @@ def fit_blocks(folder):
         "network_kohm": network_ohm / 1e3,
         "lag_zero_mhz": 1e-6 / (2 * math.pi * tz),
         "lag_pole_mhz": 1e-6 / (2 * math.pi * tp),
+        "network_feedthrough_ff": feedthrough * 1e15,
         "pre_gain_kohm": pre_ohm / 1e3,
         "pre_pair_mhz": pre_hz / 1e6,
         "pre_q": pre_q,

@@ -51,6 +51,23 @@ def test_lag_fit_refuses_an_active_network():
         fit.fit_lag(FREQUENCY, -5e4 * np.ones_like(FREQUENCY))
 
 
+@pytest.mark.parametrize("feedthrough", [0.0, 1e-15])
+def test_network_fit_separates_feedthrough_from_the_lag(feedthrough):
+    tz, tp = 1 / (2 * math.pi * 269e6), 1 / (2 * math.pi * 215e6)
+    s = 2j * np.pi * FREQUENCY
+    admittance = 1 / (5e4 * fit.lag(FREQUENCY, tz, tp)) + s * feedthrough
+    resistance, fitted_tz, fitted_tp, fitted_c = fit.fit_network(FREQUENCY, admittance)
+    assert resistance == pytest.approx(5e4, rel=1e-6)
+    assert fitted_tz == pytest.approx(tz, rel=1e-6)
+    assert fitted_tp == pytest.approx(tp, rel=1e-6)
+    assert fitted_c == pytest.approx(feedthrough, abs=1e-20)
+
+
+def test_network_fit_refuses_an_active_network():
+    with pytest.raises(FitError):
+        fit.fit_network(FREQUENCY, -np.ones_like(FREQUENCY) / 5e4)
+
+
 def test_three_pole_fit_gives_pair_and_inner_pole():
     band = FREQUENCY[(FREQUENCY > 1e6) & (FREQUENCY < 500e6)]
     data = 4.9e4 * pole_pair(band, 330e6, 1.0) * real_pole(band, 170e6)
