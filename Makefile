@@ -78,9 +78,12 @@ pex: layout
 	$(SIGNOFF) sim signoff/doctia.toml ac loop --corner $(CORNERS) --samples 0 --at low_range=1 --out build/signoff/pex_low
 
 # off-corner crossings, outside CI
+# both ranges run even when the first misses a row, and the target fails if either did
 crossings: layout
-	$(SIGNOFF) sim signoff/crossings/crossings.toml loop postloop startup ac pulse --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
-	$(SIGNOFF) sim signoff/crossings/crossings.toml loop ac --corner $(CROSSINGS) --samples 0 --at low_range=1 --out build/signoff/crossings_low
+	@status=0; \
+	$(SIGNOFF) sim signoff/crossings/crossings.toml loop postloop startup ac pulse --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings || status=1; \
+	$(SIGNOFF) sim signoff/crossings/crossings.toml loop ac --corner $(CROSSINGS) --samples 0 --at low_range=1 --out build/signoff/crossings_low || status=1; \
+	exit $$status
 
 # behavioural model refitted at one corner
 model: kit layout
