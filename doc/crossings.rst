@@ -7,7 +7,7 @@ the crossings, where one of them moves against the others. Each crossing below i
 a corner of signoff/crossings/crossings.toml, which includes the chain's own
 configuration and adds seven corners. They run outside CI with `make crossings`
 (the loop, postloop and startup benches, the shortest of each block, and the ac and
-pulse benches of the chain).
+pulse benches of the chain, then the loop and ac benches again in the low range).
 
 .. list-table::
    :header-rows: 1
@@ -57,8 +57,8 @@ pulse benches of the chain).
 Results
 -------
 
-Run I is `make crossings` on commit ac59672, with the extracted pre-TIA and the
-schematic post amplifier and bias blocks.
+Run T is `make crossings` on commit b59b357, with the extracted pre-TIA and the
+schematic post amplifier, bias blocks and range select buffer.
 
 .. list-table::
    :header-rows: 1
@@ -75,86 +75,141 @@ schematic post amplifier and bias blocks.
      - mirror margin (mV)
    * - ss_hv_cold
      - 105.7
-     - 203.5
-     - 58.8
-     - 160.6
-     - 69.5
+     - 188.9
+     - 58.5
+     - 160.2
+     - 69.6
      - 1.17
      - 208.2
-     - 36.3
+     - 36.4
    * - ss_hv_hot
      - 107.6
-     - 89.5
-     - 76.0
-     - 79.7
-     - 69.1
+     - 88.4
+     - 75.7
+     - 79.5
+     - 69.2
      - 1.77
      - 211.9
-     - 17.0
+     - 17.1
    * - ff_lv_hot
      - 88.0
-     - 87.2
-     - 80.1
-     - 65.0
-     - 62.1
+     - 86.5
+     - 79.9
+     - 64.8
+     - 62.3
      - 1.47
      - 172.3
-     - -1.5
+     - -1.4
    * - ss_bcs_cold
      - 87.3
-     - 172.0
-     - 69.3
-     - 121.4
-     - 62.6
+     - 168.3
+     - 69.0
+     - 120.9
+     - 62.7
      - 0.18
      - 171.7
      - 44.2
    * - ss_bcs_hot
      - 88.1
-     - 78.1
-     - 81.1
-     - 57.9
-     - 62.6
+     - 77.7
+     - 80.8
+     - 57.7
+     - 62.8
      - 1.78
      - 173.7
      - 25.2
    * - ff_wcs_cold
      - 105.8
-     - 246.1
-     - 56.6
-     - 172.5
-     - 69.1
+     - 223.1
+     - 56.4
+     - 172.2
+     - 69.3
      - 0.84
      - 208.6
-     - 19.8
+     - 19.9
    * - ff_wcs_hot
-     - 107.5
-     - 92.4
-     - 75.7
-     - 81.8
-     - 69.4
+     - 107.4
+     - 91.0
+     - 75.6
+     - 81.6
+     - 69.6
      - 1.53
-     - 209.6
-     - -15.6
+     - 209.5
+     - -15.5
 
-Every locked row that these benches carry is met at every crossing (run I): the
-transimpedance, bandwidth, rise time, both margins, start-up and droop. The
-start-up figure is the worse of the 0.1 µs and 20 µs ramps. The 20 µs ramp reads
-0 at every crossing, because IB is already within 2% of its final value when the
-supply reaches 95%. The pulse amplitude row is judged at tt only, and the figures
-above are for reading.
+The low range (the ac and loop benches with low_range = 1, same run):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 14 14 14
+
+   * - crossing
+     - Zt (kOhm)
+     - bandwidth (MHz)
+     - pre-TIA margin (°)
+     - pre-TIA crossover (MHz)
+   * - ss_hv_cold
+     - 27.2
+     - 188.8
+     - 64.0
+     - 163.4
+   * - ss_hv_hot
+     - 27.3
+     - 96.7
+     - 78.6
+     - 83.2
+   * - ff_lv_hot
+     - 22.0
+     - 95.4
+     - 83.9
+     - 68.0
+   * - ss_bcs_cold
+     - 22.6
+     - 168.8
+     - 73.9
+     - 122.9
+   * - ss_bcs_hot
+     - 21.9
+     - 82.7
+     - 85.8
+     - 58.4
+   * - ff_wcs_cold
+     - 27.2
+     - 236.7
+     - 60.9
+     - 180.2
+   * - ff_wcs_hot
+     - 27.3
+     - 103.7
+     - 77.5
+     - 88.5
+
+Every locked row that these benches carry is met at every crossing in both ranges
+(run T): the transimpedance, bandwidth, rise time, both margins, start-up and
+droop, and the low range's transimpedance, bandwidth and margin. The start-up
+figure is the worse of the 0.1 µs and 20 µs ramps. The 20 µs ramp reads 0 at
+every crossing, because IB is already within 2% of its final value when the supply
+reaches 95%. The pulse amplitude row is judged at tt only, and the figures above
+are for reading.
 
 The project row mirror_headroom is missed at two crossings, ff with wcs passives
-at 125 °C (-15.6 mV) and ff at 1.08 V and 125 °C (-1.5 mV). The case is listed in
+at 125 °C (-15.5 mV) and ff at 1.08 V and 125 °C (-1.4 mV). The case is listed in
 signoff/pending and doc/failures.rst, with the attempts to mend it. `make crossings`
-exits with an error while it stands.
+exits with an error while it stands. The low range's run forces low_range = 1 on
+every row, so it also reports the high range's transimpedance row as missed at
+about 22 to 27 kOhm. That report is expected and is not a miss of the design;
+only the rows named low_range_* are read from that run.
 
-The pre-TIA margin is lowest with ff transistors and wcs passives at -40 °C, 56.6°
-extracted. The wcs resistors raise the loop gain of the three stages while the ff
-transistors keep their inner poles, so this crossing sits 3° under the ff_cold
-corner (59.7°, run H of the README). It is above the 55° limit but under the 60°
-aim of the schematic sizing. The same crossing gave 60.2° on the schematic before
-the layout (run D, commit 1e944e7).
+The pre-TIA margin is lowest with ff transistors and wcs passives at -40 °C, 56.4°
+in the high range and 60.9° in the low range, extracted. The wcs resistors raise
+the loop gain of the three stages while the ff transistors keep their inner poles,
+so this crossing sits about 3° under the ff_cold corner (59.6° and 63.9°, run R of
+the README). It is above the 55° limit but under the 60° aim of the schematic
+sizing. Before the low range was added the same crossing gave 56.6° (run I,
+commit ac59672).
 
-The lowest chain bandwidth of the crossings is 78.1 MHz at ss_bcs_hot, above the
-65.1 MHz of the ss_hot corner (run H), so the locked corner stays the worst.
+The lowest chain bandwidth of the crossings is 77.7 MHz in the high range and
+82.7 MHz in the low range, both at ss_bcs_hot, above the 64.7 and 69.9 MHz of the
+ss_hot corner (run R), so the locked corner stays the worst. The low range's
+transimpedance spans 21.9 to 27.3 kOhm over the crossings, inside its 20 to
+31.25 kOhm.

@@ -241,3 +241,77 @@ Repairs before drawing
      - serious
      - RF2 and RF3 are five 0.5 um by 19.3 um units.
      - pretia_loop on the extracted block (pretia configuration)
+
+Second gain range
+-----------------
+
+The plan's section on the low range and its control logic was reviewed by reading
+and hand calculation before the low range was sized. The cases are the review's
+estimates. The last two columns give what was built and the runs that cover each
+finding (run R of the README unless named otherwise).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - 11
+     - At ss_cold an NMOS switch resting at VQ has VGS of 0.62 V against a
+       threshold near 0.61 V, so a switch sized at ss_hot reaches 29% of its
+       resistor at rest and S2 110% at the peak of a 16 uA pulse. The low
+       range would read 31.5 kOhm and compress 1.4 dB.
+     - serious
+     - The switch was swept first (doc/failures.rst, range switch
+       on-resistance). Every switch is 0.3 um long, SL 10 um at the IN end of
+       RL, S2 and S3 40 um. At ss_cold SL is 2.8% of RL, S2 and S3 4.5% of
+       their resistors at rest, and S3 7.0% at the 16 uA peak. S2 sits at the
+       d1 end, whose level falls with the signal.
+     - switch_ron bench at the five corners; low_range_transimpedance at
+       ss_cold; the project row low_range_compression
+   * - 12
+     - Switches large enough for ss_cold put 55 to 210 fF on d2 and about
+       70 fF on TIAO, and the high range's margin at ff_cold falls from 59.7
+       to about 56.5 degrees.
+     - serious
+     - S3 sits at the d2 end of RF1L, S2 at the d1 end of RS2L, SL at IN, and
+       no switch touches TIAO. The switches' capacitance was carried into the
+       ff_cold loop runs of both ranges before drawing (58.2 degrees high,
+       64.2 low, with 40 um switches and the high range's extracted wire
+       loads added to the schematic by hand). Drawn and extracted, the high range keeps 59.6 degrees at
+       ff_cold and the low range 63.9.
+     - pretia_phase_margin and low_range_phase_margin at ff_cold on the
+       extracted pre-TIA; pretia_loop in the pre-TIA's own configuration
+       (run S)
+   * - 13
+     - With RANGE_REQ 3 ns before a clock edge and WINDOW 1 ns after it, GL
+       changes 19 ns into a shot while READY stays high.
+     - serious
+     - Not built yet. The range control logic, with READY low whenever the
+       synchronised request differs from GL, comes with its own bench.
+     - listed in signoff/pending (gain_ctrl, logic_bench)
+   * - 14
+     - OUT comes within 4 mV of rest about 9 us after power-up at ss_cold,
+       while a 500-cycle hold-off lets READY rise at 5 us.
+     - moderate
+     - The powerup bench prints the settling time at every corner, and the
+       project row powerup_settling holds it under the 11 us of the logic's
+       planned 1,100-cycle hold-off. The hold-off itself comes with the logic.
+     - powerup bench (powerup_settling); the logic's part is listed in
+       signoff/pending
+   * - 15
+     - The low range roughly doubles a whole run's CPU time.
+     - moderate
+     - The range change and the compression pulses run without a maximum
+       time step, so the step relaxes between edges, and compression takes
+       both pulses from one transient. The timed whole run is in the README.
+     - the timed whole run in the README
+   * - 16
+     - The logic bench runs with no corner, so it has no fitted model set.
+     - moderate
+     - Not built yet. The logic bench and the model's low-range fit come with
+       the logic.
+     - listed in signoff/pending (gain_ctrl, model_low_range)

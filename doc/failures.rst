@@ -413,10 +413,9 @@ pulse at ss_cold (7.0%). It was not widened further, because S2 and S3 only set
 how far the loop gain is cut, not the transimpedance, which RL and SL set, and at
 ss_cold the loop gain is the lowest of the cold corners. The compression bench
 reads -0.01 dB at ss_cold. The low range compresses most at ss_hot and ff_hot
-(-0.78 and -0.81 dB on the schematic), where OUT runs out of room under its
-rest level, not where the switches are weakest. Figures: `signoff sim
-signoff/doctia.toml switch_ron compression` at the five corners on the schematic
-pre-TIA (the design runs of the low range).
+(-0.78 and -0.81 dB), where OUT runs out of room under its rest level, not where
+the switches are weakest. The table is run Q of the README and the compression
+figures are run R.
 
 Range select net named like its pin
 -----------------------------------
@@ -446,11 +445,3 @@ The low range keeps 65.6 degrees at ff_cold on the schematic without wire loads 
 the extracted pre-TIA, where the high range keeps 59.6 degrees. 7.0 um (1.8 kOhm)
 gave 76.5 degrees and a crossover of 141 MHz at ff_cold, which would cost the low
 range its bandwidth at ss_hot.
-
-Kit PCells
-----------
-
-Found while drawing: the kit's pmos PCell draws some Metal1 strips twice and puts
-a Substrate (40/0) marker on one contact square, and its ntap1 draws nBuLay under
-the tap. layout/pretia.py keeps one copy of each strip, and DRC and LVS of the
-pre-TIA are clean.

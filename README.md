@@ -12,56 +12,74 @@ up at 125 °C. An AC-coupled
 non-inverting post amplifier doubles the gain and drives the load. The chain uses
 sg13_lv MOS, rppd resistors and cap_cmim capacitors only.
 
+The pin GL selects the gain range. With GL low the chain has 100 kOhm (high
+range). With GL high it has 25 kOhm (low range), for echoes of up to 16 uA from
+near targets. In the low range RL is switched across the feedback network, and
+RS2L and RF1L across RS2 and RF1 cut the loop gain by about as much as the
+feedback factor rises, so the loop crosses over where it does in the high range.
+Each switch is an NMOS driven from GL through an inverter pair inside the
+pre-TIA, and none carries dc.
+
 ```
   VPD                 +-------------- pretia --------------+        +------ postamp ------+
    |                  |                                     |        |  PMOS pair, LV      |
   photodiode  --IN--> | CS1 -> CS2 (RS2) -> CS3 (RF1) ------+-TIAO-> |  cascode mirror,    |--OUT--> comparator
   (I, 2 pF,           | FB -- RF3 || CF1 -- RF2 -- IN       |        |  CS stage, follower |         (100 fF)
-   100 MOhm)          | NMOS clamp IN -> FB                 |        |  R8 || CF2 from FB  |
-                      +-------------------------------------+        |  R7 || C7, CBP      |
-                                                                     +---------------------+
+   100 MOhm)          | FB -- RL -- SL -- IN       (low)    |        |  R8 || CF2 from FB  |
+                      | RS2L + S2, RF1L + S3       (low)    |        |  R7 || C7, CBP      |
+  GL (range) -------> | inverter pair -> switch gates       |        +---------------------+
+                      | NMOS clamp IN -> FB                 |
+                      +-------------------------------------+
   bias_ref (constant-gm beta multiplier, start-up) --IB--> bias_dist --VB0, VB1, VB2--> postamp
                                                                             --VB3--> pretia bleeds
 
   doctia joins FB to TIAO in the pre-TIA and FB to OUT in the post amplifier.
 ```
-
 ## Results
 
-Run L is `signoff run signoff/doctia.toml` on commit f09c2c4, verdict SIGNOFF
-PASS. Every chain bench of run L simulates the pre-TIA as drawn and extracted
-(build/gds/pretia.gds through Magic), and the post amplifier and the bias blocks as
-schematics with estimated wire loads. The model row compares the behavioural model,
-fitted from block runs with the same netlists, with the chain. Run N is `signoff
-run signoff/pretia.toml` on the same commit, the drawn pre-TIA alone, verdict
-SIGNOFF PASS. The circuits are those of run H (commit ac59672), and every row that
-both runs hold gives the same figures to the digits shown. Corners are tt (1.20 V, 27 °C), ss_cold and ss_hot (ss, 1.08 V, -40 and
-125 °C, passives wcs) and ff_cold and ff_hot (ff, 1.32 V, -40 and 125 °C, passives
-bcs).
+Run R is `signoff run signoff/doctia.toml` on commit 0369b42, verdict SIGNOFF
+OPEN. Every row that it judges is met except three stretch rows, and what stays
+open is the range control logic, whose rows and parts stand in signoff/pending as
+not built yet. Every chain bench of run R simulates the pre-TIA as drawn and
+extracted (build/gds/pretia.gds through Magic), and the post amplifier, the bias
+blocks and the range select buffer of the benches (the kit's sg13g2_buf_1) as
+schematics. The model row compares the behavioural model, fitted from block runs
+with the same netlists, with the chain. Run S is `signoff run signoff/pretia.toml`
+on the same commit, the drawn pre-TIA alone, verdict SIGNOFF PASS. Corners are tt
+(1.20 V, 27 °C), ss_cold and ss_hot (ss, 1.08 V, -40 and 125 °C, passives wcs)
+and ff_cold and ff_hot (ff, 1.32 V, -40 and 125 °C, passives bcs).
 
 | row | limit | netlist | tt | worst corner | worst |
 |---|---|---|---|---|---|
 | transimpedance | 80 to 125 kOhm | chain, pre-TIA extracted | 97.0 | ff_cold | 87.3 |
-| bandwidth | at least 50 MHz | chain, pre-TIA extracted | 139.0 | ss_hot | 65.1 |
-| rise_time | at most 9 ns | chain, pre-TIA extracted | 3.83 | ss_hot | 6.13 |
-| pretia_phase_margin | at least 55° | chain, pre-TIA extracted | 70.6 | ff_cold | 59.7 |
-| pretia_phase_margin (pre-TIA alone, run N) | at least 55° | pre-TIA extracted | 71.9 | ff_cold | 63.1 |
+| bandwidth | at least 50 MHz | chain, pre-TIA extracted | 136.0 | ss_hot | 64.7 |
+| rise_time | at most 9 ns | chain, pre-TIA extracted | 3.86 | ss_hot | 6.16 |
+| pretia_phase_margin | at least 55° | chain, pre-TIA extracted | 70.4 | ff_cold | 59.6 |
+| pretia_phase_margin (pre-TIA alone, run S) | at least 55° | pre-TIA extracted | 71.7 | ff_cold | 63.0 |
 | bias_startup | at most 5 µs | chain, pre-TIA extracted | 1.27 | ss_hot | 1.94 |
-| input_noise (tt only) | at most 3 pA/√Hz | chain, pre-TIA extracted | 0.898 | | |
+| input_noise (tt only) | at most 3 pA/√Hz | chain, pre-TIA extracted | 0.899 | | |
 | power (tt only) | at most 6.5 mW | chain, pre-TIA extracted | 3.22 | | |
-| model_bandwidth | at most 10% | model against chain, pre-TIA extracted | 0.83 | ff_hot | 5.08 |
-| pulse_amplitude (tt, 16 mismatch samples) | 160 to 250 mV | chain, pre-TIA extracted | 191.1 | sample 14 | 190.0 |
+| model_bandwidth | at most 10% | model against chain, pre-TIA extracted | 1.14 | ff_hot | 5.13 |
+| pulse_amplitude (tt, 16 mismatch samples) | 160 to 250 mV | chain, pre-TIA extracted | 190.4 to 192.1 | sample 12 | 190.4 |
 | pulse_droop | at most 7% | chain, pre-TIA extracted | 0.78 | ff_hot | 1.78 |
-| postamp_phase_margin | at least 55° | chain, pre-TIA extracted | 65.8 | ff_cold | 60.8 |
+| postamp_phase_margin | at least 55° | chain, pre-TIA extracted | 65.9 | ff_cold | 61.0 |
 | overload_recovery (stretch) | at most 30 ns | chain, pre-TIA extracted | 37.5 | ss_cold | 45, missed |
-| split_feedback_rise_gain (stretch) | at least 30% | chain, pre-TIA extracted | 45.4 | ff_cold | 34.2 |
+| split_feedback_rise_gain (stretch) | at least 30% | chain, pre-TIA extracted | 44.6 | ff_cold | 32.0 |
+| low_range_transimpedance | 20 to 31.25 kOhm | chain, pre-TIA extracted | 24.7 | ff_hot | 22.4 |
+| low_range_bandwidth | at least 50 MHz | chain, pre-TIA extracted | 143.7 | ss_hot | 69.9 |
+| low_range_phase_margin | at least 55° | chain, pre-TIA extracted | 73.9 | ff_cold | 63.9 |
+| low_range_pulse_amplitude (8 µA, tt, 16 mismatch samples) | 160 to 250 mV | chain, pre-TIA extracted | 194.1 to 196.9 | sample 10 | 194.1 |
 | low_corner (project row) | at most 100 kHz | chain, pre-TIA extracted | 70.1 | ff_cold | 88.2 |
 | pretia_crossover (project row, ff_cold only) | at most 200 MHz | chain, pre-TIA extracted | | ff_cold | 184 |
-| mirror_headroom (project row) | at least 0 mV | chain, pre-TIA extracted | 22.5 | ff_hot | 1.24 |
-| output_offset (project stretch row, tt, 16 samples) | -15 to 15 mV | chain, pre-TIA extracted | -0.52 | sample 15 | 6.77 |
-| split_feedback_pole (project row) | 150 to 400 MHz | fitted from the block runs | 228 | ss_hot | 176 |
-| supply_gain (project stretch row) | at most 0 dB | chain, pre-TIA extracted | 17.4 | ss_cold | 17.8, missed |
-| supply_step (project stretch row) | at most 5 mV | chain, pre-TIA extracted | 65.9 | ff_cold | 76.6, missed |
+| mirror_headroom (project row) | at least 0 mV | chain, pre-TIA extracted | 22.5 | ff_hot | 1.32 |
+| output_offset (project stretch row, tt, 16 samples) | -15 to 15 mV | chain, pre-TIA extracted | -8.16 to 2.34 | sample 3 | -8.16 |
+| split_feedback_pole (project row) | 150 to 400 MHz | fitted from the block runs | 242 | ss_hot | 201 |
+| supply_gain (project stretch row) | at most 0 dB | chain, pre-TIA extracted | 17.3 | ss_cold | 17.7, missed |
+| supply_step (project stretch row) | at most 5 mV | chain, pre-TIA extracted | 64.1 | ff_cold | 74.4, missed |
+| low_range_input_noise (project row, tt only) | at most 3 pA/√Hz | chain, pre-TIA extracted | 1.61 | | |
+| low_range_compression (project row) | -1 to 1 dB | chain, pre-TIA extracted | -0.02 | ff_hot | -0.81 |
+| range_change_settling (project row) | at most 2 µs | chain, pre-TIA extracted | 0.016 | ff_cold | 0.019 |
+| powerup_settling (project row) | at most 11 µs | chain, pre-TIA extracted | 7.34 | ss_cold | 9.54 |
 
 The sign-off tool's table and values.csv label the chain's rows "on the
 schematic", although the pre-TIA in each chain bench is the extracted one (the run
@@ -71,28 +89,45 @@ split pre-TIA is the extracted one, while the conventional variant is generated
 from the pre-TIA schematic and carries no wiring. That favours the conventional
 variant, so the rise gain is if anything understated.
 
+The low range compresses most at the hot corners, where OUT runs out of room
+under its rest level (16 µA at 25 kOhm asks for 0.4 V below 0.34 V at ff_hot), not
+where its switches are weakest. Each GL edge kicks OUT by a few hundred mV for
+about 20 ns through the switch gates (-242 mV on the rising edge and +360 mV on the
+falling edge at tt, range_change bench on the schematic pre-TIA), which is larger
+than an echo. The range must therefore change only outside a listening window,
+which is the control logic's rule. CBP is not disturbed by more than 4 mV, so OUT
+is back within 4 mV of rest in under 20 ns.
+
 Over the 16 mismatch samples at tt, the output offset (OUT at rest minus TIAO at
-rest) spans -4.71 to 6.77 mV, with a mean of 0.57 mV and a sigma of 3.17 mV (run
-L). A comparator threshold on OUT must sit clear of that spread.
+rest) spans -8.16 to 2.34 mV, with a mean of -2.37 mV and a sigma of 2.82 mV (run
+R). A comparator threshold on OUT must sit clear of that spread.
 
 The pulse bench gives the headroom of the chain at rest (VQ, the pair's tail and
 the second stage's load), the lowest OUT during a 2 µA pulse and the least VDS
-minus VDSAT of the post amplifier's cascode mirror (run L).
+minus VDSAT of the post amplifier's cascode mirror (run R).
 
 | corner | VQ (V) | tail VSD (V) | load VSD (V) | lowest OUT (V) | mirror margin (mV) |
 |---|---|---|---|---|---|
 | tt | 0.405 | 0.360 | 0.420 | 0.211 | 22.5 |
 | ss_cold | 0.464 | 0.134 | 0.190 | 0.254 | 37.1 |
-| ss_hot | 0.389 | 0.256 | 0.294 | 0.177 | 18.5 |
-| ff_cold | 0.400 | 0.506 | 0.568 | 0.223 | 25.4 |
-| ff_hot | 0.338 | 0.611 | 0.644 | 0.162 | 1.24 |
+| ss_hot | 0.389 | 0.256 | 0.294 | 0.177 | 18.6 |
+| ff_cold | 0.400 | 0.506 | 0.568 | 0.223 | 25.5 |
+| ff_hot | 0.338 | 0.611 | 0.644 | 0.162 | 1.32 |
 
-The crossings of process, supply and passives (doc/crossings.rst, run I) meet
-every locked row. The mirror margin is negative at two hot ff crossings, which is
-listed in signoff/pending. The overload recovery misses its stretch limit at every
-corner but ff_hot, and the supply rows supply_gain and supply_step miss at every
-corner. doc/failures.rst gives the causes. Items that are not met are listed in
-signoff/pending, which `make check` prints.
+The range switches were sized from their on-resistance at each corner's VQ (run
+Q). At ss_cold SL is 2.8% of RL, S2 and S3 are 4.5% of their 2.7 kOhm resistors at
+rest, and S3 is 7.0% at the peak of a 16 µA pulse (doc/failures.rst).
+
+The crossings of process, supply and passives (doc/crossings.rst, run T) meet
+every locked row of both ranges. The mirror margin is negative at two hot ff
+crossings, which is listed in signoff/pending. The overload recovery misses its
+stretch limit at every corner but ff_hot, and the supply rows supply_gain and
+supply_step miss at every corner. doc/failures.rst gives the causes. Items that are
+not met or not built are listed in signoff/pending, which `make check` prints.
+
+The datasheet (doc/datasheet.rst) still describes the high range from runs L and M,
+before the low range was added. Its figures differ from run R by no more than the
+rows above show, and it gains the low range with the model's second parameter set.
 
 ### Runs
 
@@ -110,6 +145,10 @@ signoff/pending, which `make check` prints.
 | M | `make records` | f09c2c4 | model fitted at tt, ss_hot and ff_cold, chain checks with the pre-TIA extracted |
 | N | `signoff run signoff/pretia.toml` | f09c2c4 | pre-TIA extracted |
 | P | `signoff sim signoff/doctia.toml pmos_fingers` at the five corners | 1e944e7 | kit devices only |
+| Q | `signoff sim signoff/doctia.toml switch_ron` at the five corners | b59b357 | kit devices, VQ from the chain with the pre-TIA extracted |
+| R | `signoff run signoff/doctia.toml` | 0369b42 | pre-TIA extracted, both ranges |
+| S | `signoff run signoff/pretia.toml` | 0369b42 | pre-TIA extracted |
+| T | `make crossings` | b59b357 | pre-TIA extracted, both ranges |
 
 The whole of CI (`.ci/run` on a clean clone of commit a70b9b6 with an empty HOME)
 took 169 s of wall time and 710 s of CPU on an 8-core machine. Spread over two
@@ -119,34 +158,54 @@ cores that CPU time would be about 6 minutes, an estimate that was not timed.
 
 The pre-TIA is drawn by layout/pretia.py, which places the kit's PCells (nmos,
 pmos, rppd, cmim, ptap1, ntap1) one at a time and wires them (`make layout` writes
-build/gds/pretia.gds). It is 80.85 um by 52.04 um (4207 um²) and passes the kit's
-DRC deck and LVS against circuits/pretia.spice (run N). The extraction adds
-217.5 fF of wiring in all. doc/pretia_layout.png is drawn from the GDS by
+build/gds/pretia.gds). It is 88.31 um by 58.65 um (5179 um²) and passes the kit's
+DRC deck and LVS against circuits/pretia.spice (run S). The extraction adds
+269.9 fF of wiring in all. doc/pretia_layout.png is drawn from the GDS by
 layout/plot.py (`make doc/pretia_layout.png`).
 
 ![pre-TIA layout](doc/pretia_layout.png)
 
 The three stages are identical cells side by side in one orientation, each with
-its NMOS below and its bleed PMOS above in a shared n-well. The loads and the two
-local feedback resistors form one array (dummy, R1, RS2, R2, RF1, R3, dummy) above
-the stages. RF2 and RF3 are five identical 0.5 um units in a column with a dummy at
-each end, left of the first stage, with CF1 beside them. IN runs about 7 um from
-RF2 to the first gate, with the clamp on it, and TIAO leaves at the far right. FB
-returns around the column and under the ground rail, which lies between it and IN.
+its NMOS below and its bleed PMOS above in a shared n-well. The loads and the four
+local feedback resistors form one array (dummy, R1, RS2, RS2L, R2, RF1, RF1L, R3,
+dummy) above the stages. RS2L and RF1L are half as long as RS2 and RF1, and a
+dummy tied to VDD fills each of their columns to the same length. S2 and S3 stand
+in a row between the drain tracks and the array, S2 between the drops of RS2 and
+R2 and S3 between those of RF1 and R3, with a substrate tap beside S3. RF2, RF3
+and RL are seven 0.5 um units in a column with a dummy at each end (RF3, RF2 in
+four units, RL in two), left of the first stage, with CF1 beside them. IN runs
+about 13.5 um from RF2 to the first gate, with SL and the clamp on it, and TIAO
+leaves at the far right. The inverter pair shares the stages' n-well and rails
+between the clamp and the first stage, and its output lo runs to SL and under the
+gate straps of S2 and S3. FB returns around the column and under the ground rail,
+which lies between it and IN, and RL's far end drops onto it.
 
-| net | extracted wiring (fF) | schematic estimate before drawing (fF) |
+| net | extracted wiring (fF) | high range only, before the low range (fF) |
 |---|---|---|
-| IN | 10.6 | 10 |
-| d1 | 23.1 | 10 |
-| d2 | 26.0 | 10 |
-| TIAO | 16.9 | 15 |
-| mid | 3.1 | 5 |
-| FB | 8.5 | none |
-| VB | 34.7 | none |
+| IN | 12.9 | 10.6 |
+| d1 | 28.5 | 23.1 |
+| d2 | 32.7 | 26.0 |
+| TIAO | 18.9 | 16.9 |
+| mid | 3.1 | 3.1 |
+| FB | 9.9 | 8.5 |
+| VB | 34.8 | 34.7 |
+| rl_in | 2.6 | |
+| s2_x | 4.9 | |
+| s3_x | 4.9 | |
+| lo | 14.9 | |
+| lo_b | 1.9 | |
+| GL | 0.9 | |
 
 The per-net figures add each net's capacitance to every other net, read from
 build/extracted/pretia.spice (`signoff extract signoff/pretia.toml pretia` on
-commit ac59672). Of VB's 34.7 fF, 27.9 fF is to VDD.
+commit b59b357, and on commit ac59672 for the right-hand column). Of VB's 34.8 fF,
+27.9 fF is to VDD. The kit's pmos PCell draws some Metal1 strips twice and puts a
+Substrate (40/0) marker on one contact square, and its ntap1 draws nBuLay under
+the tap, so layout/pretia.py keeps one copy of each strip.
+
+The off low-range branch couples FB to IN through about 0.6 fF (RL into SL's
+drain, whose strips lie beside IN), which the model fit carries as a feedthrough
+capacitance across the feedback network (model.network_feedthrough_ff).
 
 ## Setup
 
@@ -187,11 +246,11 @@ what it uses and calls `make check`.
 
 | block | file | ports |
 |---|---|---|
-| pre-TIA | circuits/pretia.spice, layout/pretia.py | IN TIAO FB VB VDD VSS |
+| pre-TIA | circuits/pretia.spice, layout/pretia.py | IN TIAO FB GL VB VDD VSS |
 | post amplifier | circuits/postamp.spice | INP OUT FB VB0 VB1 VB2 VDD VSS |
 | bias reference | circuits/bias_ref.spice | IB VDD VSS |
 | bias distribution | circuits/bias_dist.spice | IB VB0 VB1 VB2 VB3 VDD VSS |
-| top | circuits/doctia.spice | IN OUT VDD VSS |
+| top | circuits/doctia.spice | IN OUT GL VDD VSS |
 
 FB is brought out of each amplifier so that the loop benches can open the loop
 where the specification places it. In doctia FB is joined to TIAO and to OUT. VB3,
@@ -203,7 +262,11 @@ distribution beside VB0 to VB2. It is made by its own PMOS diode and held to VDD
 
 Every bench is a plain ngspice deck in benches/ that the sign-off tool runs at each
 corner. The photodiode is a current source from VPD (tied to VDD) into IN with
-2 pF and 100 MOhm across it, OUT drives 100 fF, and pulses have 4 ns edges.
+2 pF and 100 MOhm across it, OUT drives 100 fF, and pulses have 4 ns edges. GL is
+driven through the kit's sg13g2_buf_1 on transistors from the deck parameter
+low_range (0 or 1, default 0), and the pulse bench takes its current from
+photocurrent (default 2u), so each low-range row is its bench with `at =
+{low_range = 1}`.
 benches/measure.py turns the written waveforms into figures, and tests/ holds its
 tests.
 
@@ -222,6 +285,10 @@ tests.
 | postamp_cin | cin_ff, the post amplifier's input capacitance at 100 MHz (188.6 fF at tt, `signoff sim` on commit ac59672), the load of pretia_loop |
 | pmos_fingers | VSG of sg13_lv_pmos diodes of equal current density and different finger widths |
 | psr | peak_gain_db (VDD to OUT over 1 to 100 MHz) and peak_freq_mhz, cathode_gain_db (photodiode cathode to OUT), step_excursion_mv (OUT after a 10 mV, 1 ns VDD step), the cathode on a quiet source of its own |
+| compression | compression_db, the gain for a 16 µA pulse over the gain for an 8 µA pulse in the low range, in one transient, with both amplitudes and baseline_shift_mv |
+| range_change | settle_low_us, settle_high_us and range_settle_us, the time from each GL edge until OUT stays within 4 mV of its rest level, with the three pulse amplitudes and rest_drift_mv |
+| powerup | powerup_us, from the start of a 100 ns supply ramp until OUT stays within 4 mV of the rest level of a forced operating point |
+| switch_ron | on-resistance of SL, S2 and S3 at the corner's VQ as a share of their resistors, and of S3 with its source 45 mV higher |
 | model | the behavioural model's fitted parameters, bw_model_mhz, bw_transistor_mhz and bw_error_pct (command model/fit.py with benches/model_blocks.sp) |
 | linearity, walk | the model's records with their transistor checks (command model/records.py with benches/record_pulse.sp), outside CI |
 
@@ -237,10 +304,30 @@ VDSAT from the kit's PSP instances, so it needs the schematic device names.
 When overload prints recovered_in_range = 0, the probe had not recovered at the
 largest gap of 120 ns, and recovery_ns is a lower bound.
 
+The range_change bench steps GL through its buffer from the high range to the low
+range 5.2 µs into the run and back at 13.3 µs, with a 2 µA, an 8 µA and a 2 µA
+pulse 3 µs after the start and after each edge. It and the compression bench run
+without a maximum time step, so the step relaxes between edges. The post lines
+of both repeat the pulse starts of their decks.
+
 The pretia_loop bench takes its bleed gate from the chain's bias blocks, which it
 simulates as schematics from its own include (the tool notes them as kit devices in
-no layout). postamp_cin and pmos_fingers gate no row and run only by hand, and
+no layout). postamp_cin, pmos_fingers and switch_ron gate no row and run only by hand, and
 linearity and walk run from `make records`.
+
+## Planted faults
+
+Each planted fault is a patch in tests/faults that the sign-off tool applies to a
+copy of the project, and each must make its check fail. All five are caught in
+runs R and S.
+
+| patch | slip | caught by |
+|---|---|---|
+| cc_small.patch | post amplifier's Miller capacitor 5.7 um square instead of 18 um | postamp_phase_margin |
+| cf1_large.patch | CF1 10 um square instead of 7 um, schematic and layout | split_feedback_pole (model fit) |
+| low_local_length.patch | RS2L and RF1L drawn at the length of RS2 and RF1, schematic and layout | low_range_phase_margin |
+| rf1_decimal.patch | RF1 ten times too long in the schematic | LVS of the pre-TIA |
+| rf1_wrong_track.patch | RF1's top dropped to the d2 track in the layout | LVS of the pre-TIA |
 
 ## Behavioural model
 
@@ -256,7 +343,8 @@ corner it is given with the kit's models and the cells of the run (the pre-TIA
 extracted). The deck holds, each with its own bias, a pre-TIA loaded by a post
 amplifier, a second pre-TIA with IN held and FB driven (its feedback network alone),
 a post amplifier driven from a source at TIAO's rest level, and the whole chain.
-The fit takes the feedback lag from the network, divides it out of the pre-TIA's
+The fit takes the feedback lag from the network, with a feedthrough capacitance
+beside it that the off low-range branch adds, divides the lag out of the pre-TIA's
 transimpedance and fits the rest by Sanathanan-Koerner iterations, takes the shelf
 from the post amplifier under 1 MHz and its poles up to 300 MHz or more, the TIAO
 floor and OUT ceiling from static sweeps, the OUT floor from a 0.4 V input step,
@@ -265,7 +353,8 @@ parameters in Icarus, sweeps it with sines, and prints bw_error_pct against the
 chain's bandwidth from the same deck. It fails on a pole in the right half plane or
 one too fast for the step. The row split_feedback_pole holds the fitted RF3 CF1
 pole between 150 and 400 MHz, and the planted fault tests/faults/cf1_large.patch
-(CF1 drawn 10 um square) moves it under that.
+(CF1 drawn 10 um square) moves it under that. Every block copy of the deck runs in
+the high range, and the model has no low range yet (listed in signoff/pending).
 
 model/records.py carries the records that CI does not run. linearity reads the
 model's transimpedance for 0.1 to 8 uA pulses (reported to 4 uA) and its 1 dB
