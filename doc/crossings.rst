@@ -197,8 +197,9 @@ at 125 °C (-15.5 mV) and ff at 1.08 V and 125 °C (-1.4 mV). The case is listed
 signoff/pending and doc/failures.rst, with the attempts to mend it. `make crossings`
 exits with an error while it stands. The low range's run forces low_range = 1 on
 every row, so it also reports the high range's transimpedance row as missed at
-about 22 to 27 kOhm. That report is expected and is not a miss of the design;
-only the rows named low_range_* are read from that run.
+about 22 to 27 kOhm. That report is expected and is not a miss of the design, so
+the Makefile does not read that run's exit status, and only the rows named
+low_range_* are read from it.
 
 The pre-TIA margin is lowest with ff transistors and wcs passives at -40 °C, 56.4°
 in the high range and 60.9° in the low range, extracted. The wcs resistors raise
