@@ -9,12 +9,10 @@ xgl gl glset vdd 0 sg13g2_buf_1
 
 xdut in out gl vdd 0 doctia
 
-* photodiode, 100 ns pulses with 4 ns edges: 8 uA at 50 ns, 16 uA at 5.2 us.
-* The first pulse leaves a tail of about 4.5 mV that decays over 1.6 us; at
-* the corners where the second pulse compresses, its amplitude grows by about
-* as much as its baseline is lifted, so the second pulse waits until the tail
-* is down to a few tenths of a mV. vpd is an ammeter, so the measurement reads
-* each pulse's current from the record; the post line gives it the two starts.
+* photodiode, 8 uA at 50 ns and 16 uA at 5.2 us
+* The 16 uA pulse waits until the 4.5 mV tail of the first has decayed to a few
+* tenths of a mV, because a lifted baseline flatters a compressed pulse. vpd is
+* an ammeter for the measurement, and the post line repeats the two starts.
 .param small=8u large=16u second=5.2u
 ipd vdd pd dc 0 pwl(0 0 50n 0 54n {small} 150n {small} 154n 0
 + {second} 0 {second+4n} {large} {second+100n} {large} {second+104n} 0)

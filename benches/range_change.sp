@@ -11,11 +11,9 @@ xgl gl glset vdd 0 sg13g2_buf_1
 
 xdut in out gl vdd 0 doctia
 
-* photodiode, 100 ns pulses with 4 ns edges: 2 uA at 50 ns in the high range,
-* 8 uA 3 us after the step to the low range, 2 uA 3 us after the step back.
-* Each step comes 5 us after the pulse before it ends, so that pulse's tail
-* (about 6 mV, decaying over 1.6 us) is down to a few tenths of a mV at the step.
-* The post line gives measure.py the three pulse starts.
+* photodiode, 2 uA at 50 ns, 8 uA and 2 uA 3 us after each step
+* Each step comes 5 us after the pulse before it, so that pulse's tail is down to
+* a few tenths of a mV. The post line repeats the three pulse starts.
 .param first=50n second={tlow+3u} third={thigh+3u}
 ipd vdd in dc 0 pwl(0 0 {first} 0 {first+4n} 2u {first+100n} 2u {first+104n} 0
 + {second} 0 {second+4n} 8u {second+100n} 8u {second+104n} 0
