@@ -114,6 +114,11 @@ minus VDSAT of the post amplifier's cascode mirror (run R).
 | ff_cold | 0.400 | 0.506 | 0.568 | 0.223 | 25.5 |
 | ff_hot | 0.338 | 0.611 | 0.644 | 0.162 | 1.32 |
 
+In the low range at ff_hot the overload clamp takes 0.157 µA of a 16 µA pulse
+(0.98%, inside the plan's 1%), from a hand run of the pulse bench on the
+schematic pre-TIA of commit 589a112 with the clamp's drain current saved. The
+review's estimate had been about 0.1%.
+
 The range switches were sized from their on-resistance at each corner's VQ (run
 Q). At ss_cold SL is 2.8% of RL, S2 and S3 are 4.5% of their 2.7 kOhm resistors at
 rest, and S3 is 7.0% at the peak of a 16 µA pulse (doc/failures.rst).
@@ -150,9 +155,12 @@ rows above show, and it gains the low range with the model's second parameter se
 | S | `signoff run signoff/pretia.toml` | 0369b42 | pre-TIA extracted |
 | T | `make crossings` | b59b357 | pre-TIA extracted, both ranges |
 
-The whole of CI (`.ci/run` on a clean clone of commit a70b9b6 with an empty HOME)
-took 169 s of wall time and 710 s of CPU on an 8-core machine. Spread over two
-cores that CPU time would be about 6 minutes, an estimate that was not timed.
+The whole of CI (`.ci/run` on a clean clone of commit 589a112 with an empty HOME)
+took 232 s of wall time and 935 s of CPU on an 8-core machine, against 169 s and
+710 s before the low range (commit a70b9b6). The low range's ac, loop, pulse,
+compression and range change runs, the power-up bench and the third planted fault
+add about a third. Spread over two cores that CPU time would be about 8 minutes,
+an estimate that was not timed.
 
 ## Layout
 
