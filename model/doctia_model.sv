@@ -11,6 +11,14 @@ module doctia_model #(
     parameter real LAG_ZERO_HZ = 250e6,  // (RF2 || RF3) CF1
     parameter real LAG_POLE_HZ = 200e6,  // RF3 CF1
 
+    // pre-TIA in the low range (gl high), RL across the feedback network: a quarter of the gain
+    parameter real PRE_GAIN_LOW_OHM = 12.5e3,
+    parameter real PRE_PAIR_LOW_HZ = 150e6,
+    parameter real PRE_Q_LOW = 0.7,
+    parameter real PRE_INNER_LOW_HZ = 1e12,
+    parameter real LAG_ZERO_LOW_HZ = 250e6,
+    parameter real LAG_POLE_LOW_HZ = 200e6,
+
     // post amplifier: G (1 + s/wa) / (1 + s/wb) / (1 + s/wc) / (1 + s/(wp Qp) + s^2/wp^2)
     parameter real POST_DC_GAIN = 1.0,
     parameter real SHELF_ZERO_HZ = 45e3,  // (R7 + R8) CBP
@@ -31,6 +39,7 @@ module doctia_model #(
     parameter integer SEED = 1
 ) (
     input real photocurrent,
+    input logic gl,
     input logic noise_on,
     input logic restart,
     output real tiao,
@@ -47,14 +56,17 @@ module doctia_model #(
   localparam int SHELF = 3;
   localparam int POST_POLE = 4;
   localparam int POST_PAIR = 5;
-  localparam int SECTIONS = 6;
+  localparam int PRE_PAIR_LOW = 6;
+  localparam int PRE_INNER_LOW = 7;
+  localparam int LAG_LOW = 8;
+  localparam int SECTIONS = 9;
 
   // second-order sections, direct form I
   real b0[SECTIONS], b1[SECTIONS], b2[SECTIONS], a1[SECTIONS], a2[SECTIONS];
   real x1[SECTIONS], x2[SECTIONS], y1[SECTIONS], y2[SECTIONS];
 
   integer seed = SEED;
-  real current, pre, post;
+  real current, pre, pre_low, post;
 
   // bilinear map of (n0 + n1 s + n2 s^2) / (d0 + d1 s + d2 s^2)
   function automatic void discretize(input int k, input real n0, input real n1, input real n2,
@@ -115,6 +127,9 @@ module doctia_model #(
     pole_pair(PRE_PAIR, PRE_PAIR_HZ, PRE_Q);
     real_pole(PRE_INNER, PRE_INNER_HZ);
     zero_pole(LAG, 1.0, LAG_ZERO_HZ, LAG_POLE_HZ);
+    pole_pair(PRE_PAIR_LOW, PRE_PAIR_LOW_HZ, PRE_Q_LOW);
+    real_pole(PRE_INNER_LOW, PRE_INNER_LOW_HZ);
+    zero_pole(LAG_LOW, 1.0, LAG_ZERO_LOW_HZ, LAG_POLE_LOW_HZ);
     zero_pole(SHELF, POST_DC_GAIN, SHELF_ZERO_HZ, SHELF_POLE_HZ);
     real_pole(POST_POLE, POST_POLE_HZ);
     pole_pair(POST_PAIR, POST_PAIR_HZ, POST_Q);
@@ -128,8 +143,11 @@ module doctia_model #(
       current = photocurrent + (noise_on ? NOISE_SIGMA_A * normal() : 0.0);
 
       // pre-TIA, inverting, clipped where its last stage leaves saturation
+      // Both ranges run on every step, so a range change switches between settled
+      // responses and carries none of the circuit's switching kick.
       pre = PRE_GAIN_OHM * section(LAG, section(PRE_INNER, section(PRE_PAIR, current)));
-      tiao = TIAO_REST_V - pre;
+      pre_low = PRE_GAIN_LOW_OHM * section(LAG_LOW, section(PRE_INNER_LOW, section(PRE_PAIR_LOW, current)));
+      tiao = TIAO_REST_V - (gl ? pre_low : pre);
       if (tiao < TIAO_MIN_V) tiao = TIAO_MIN_V;
 
       // post amplifier, clipped at the follower's limits

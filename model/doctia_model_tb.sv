@@ -46,6 +46,7 @@ module doctia_model_tb;
       .NOISE_A_RTHZ(NOISE_A_RTHZ)
   ) dut (
       .photocurrent(photocurrent),
+      .gl(1'b0),
       .noise_on(noise_on),
       .restart(restart),
       .tiao(tiao),
