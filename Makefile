@@ -15,7 +15,7 @@ corner_ff_cold := ff_cold
 corner_ff_hot  := ff_hot
 signoff_corner  = $(corner_$(CORNER))
 
-.PHONY: sim noise check test signoff pending layout drc lvs pex crossings model records linearity walk datasheet kit
+.PHONY: sim noise check test signoff pending layout drc lvs pex crossings model records linearity walk datasheet kit logic flow
 
 KLAYOUT ?= klayout
 GDS     := build/gds/pretia.gds
@@ -84,6 +84,14 @@ pex: layout
 crossings: layout
 	-$(SIGNOFF) sim signoff/crossings/crossings.toml loop ac --corner $(CROSSINGS) --samples 0 --at low_range=1 --out build/signoff/crossings_low
 	$(SIGNOFF) sim signoff/crossings/crossings.toml loop postloop startup ac pulse --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
+
+# range control logic: self-checking bench and reset test in Icarus
+logic:
+	sh logic/bench.sh
+
+# range control logic through the stock OpenROAD flow, in build/flow
+flow:
+	sh logic/flow.sh
 
 # behavioural model refitted at one corner
 model: kit layout
