@@ -15,7 +15,7 @@ corner_ff_cold := ff_cold
 corner_ff_hot  := ff_hot
 signoff_corner  = $(corner_$(CORNER))
 
-.PHONY: sim noise check test signoff pending layout drc lvs pex crossings model records linearity walk datasheet kit logic flow
+.PHONY: sim noise check test signoff pending layout drc lvs pex crossings model records linearity walk datasheet kit logic flow cdiode
 
 KLAYOUT ?= klayout
 GDS     := build/gds/pretia.gds
@@ -93,12 +93,21 @@ logic:
 flow:
 	sh logic/flow.sh
 
+# photodiode capacitance against the margins of both ranges, outside CI
+# The sweep runs past the capacitance where a margin fails on purpose, so the
+# rows it misses are expected and its exit status is not read. The datasheet
+# reads the margins from the run folders and fails if any is missing.
+CDIODE := 1p,1.5p,2p,2.5p,3p,3.5p,4p
+
+cdiode: layout
+	-$(SIGNOFF) sim $(CONFIG) ac loop --corner ss_hot,ff_cold --samples 0 --at low_range=0,1 --at cdiode=$(CDIODE) --out build/signoff/cdiode
+
 # behavioural model refitted at one corner
 model: kit layout
 	@test -n "$(signoff_corner)" || { echo "unknown CORNER '$(CORNER)': use tt, ss, ff or a corner name"; exit 1; }
 	$(SIGNOFF) sim $(CONFIG) model --corner $(signoff_corner) --samples 0 --out build/model/$(signoff_corner)
 	cp build/model/$(signoff_corner)/spec/model/$(signoff_corner)/doctia_params.svh build/model/$(signoff_corner).svh
-	@echo "fitted parameters: build/model/$(signoff_corner).svh"
+	@echo "fitted parameters of both ranges: build/model/$(signoff_corner).svh"
 
 # long records of the model, each checked against three transistor points, outside CI
 RECORD_CORNERS := tt,ss_hot,ff_cold

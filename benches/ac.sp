@@ -5,6 +5,9 @@ vdd vdd 0 {vdd}
 
 * range select through a kit buffer
 .param low_range=0
+
+* photodiode capacitance, swept for the datasheet
+.param cdiode=2p
 vgl glset 0 {low_range*vdd}
 xgl gl glset vdd 0 sg13g2_buf_1
 
@@ -12,7 +15,7 @@ xdut in out gl vdd 0 doctia
 
 * photodiode
 ipd vdd in dc 0 ac 1
-cpd in vdd 2p
+cpd in vdd {cdiode}
 rpd in vdd 100meg
 
 * comparator input and routing

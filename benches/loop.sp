@@ -5,6 +5,9 @@ vdd vdd 0 {vdd}
 
 * range select through a kit buffer
 .param low_range=0
+
+* photodiode capacitance, swept for the datasheet
+.param cdiode=2p
 vgl glset 0 {low_range*vdd}
 xgl gl glset vdd 0 sg13g2_buf_1
 
@@ -13,7 +16,7 @@ xpre in tiao fb gl vb3 vdd 0 pretia
 xpost tiao out out vb0 vb1 vb2 vdd 0 postamp
 xref ib vdd 0 bias_ref
 xdist ib vb0 vb1 vb2 vb3 vdd 0 bias_dist
-cpd in vdd 2p
+cpd in vdd {cdiode}
 rpd in vdd 100meg
 cload out 0 100f
 

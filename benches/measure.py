@@ -28,7 +28,7 @@ SUPPLY_OFF_FRACTION = 0.05
 BASELINE_SHIFT_FRACTION = 0.005
 
 COLUMNS = {"ac": 3, "loop": 3, "postloop": 3, "pulse": 9, "noise": 2, "startup": 3, "compare": 2,
-           "psr": 5, "psr_step": 3, "compression": 3, "range_change": 3, "powerup": 3}
+           "psr": 5, "psr_step": 3, "compression": 3, "range_change": 5, "powerup": 3}
 HEADERS = {"ac": ["frequency", "zt", "zt"],
            "loop": ["frequency", "t", "t"],
            "pulse": ["time", "v(out)", "v(xdut.tiao)", "tail_vsd", "load_vsd",
@@ -40,7 +40,7 @@ HEADERS = {"ac": ["frequency", "zt", "zt"],
            "psr": ["frequency", "supply_gain", "supply_gain", "cathode_gain", "cathode_gain"],
            "psr_step": ["time", "v(out)", "v(vdd)"],
            "compression": ["time", "v(out)", "i(vpd)"],
-           "range_change": ["time", "v(out)", "v(gl)"],
+           "range_change": ["time", "v(out)", "v(gl)", "v(ready)", "i(vpd)"],
            "powerup": ["time", "v(out)", "v(vdd)"]}
 
 
@@ -497,23 +497,42 @@ def settled_after(time, out, rest, start, stop):
     return float(t[k] + (edge - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k]))
 
 
+def level_crossings(time, level, name):
+    """Times where a logic level crosses halfway between its extremes, with their directions."""
+    low, high = float(level.min()), float(level.max())
+    if high - low < GL_LEAST_V:
+        raise MeasureError(f"{name} swings {1e3 * (high - low):.4g} mV, it never switches")
+    middle = (low + high) / 2
+    above = level > middle
+    changes = np.flatnonzero(above[1:] != above[:-1])
+    times = [float(time[k] + (middle - level[k]) * (time[k + 1] - time[k]) / (level[k + 1] - level[k]))
+             for k in changes]
+    return times, ["rise" if above[k + 1] else "fall" for k in changes], middle
+
+
 def range_edges(time, gl):
     """Times where v(gl) crosses halfway between its extremes: a rise to the low range, then a fall back."""
-    low, high = float(gl.min()), float(gl.max())
-    if high - low < GL_LEAST_V:
-        raise MeasureError(f"v(gl) swings {1e3 * (high - low):.4g} mV, it never switches the range")
-    middle = (low + high) / 2
-    above = gl > middle
-    changes = np.flatnonzero(above[1:] != above[:-1])
-    directions = ["rise" if above[k + 1] else "fall" for k in changes]
+    times, directions, _ = level_crossings(time, gl, "v(gl)")
     if directions != ["rise", "fall"]:
         raise MeasureError(f"v(gl) must rise once and then fall once, found {' '.join(directions) or 'neither'}")
-    return [float(time[k] + (middle - gl[k]) * (time[k + 1] - time[k]) / (gl[k + 1] - gl[k])) for k in changes]
+    return times
+
+
+def ready_rise(time, ready, edge):
+    """First rise of READY after a GL edge, at which READY must be low."""
+    times, directions, middle = level_crossings(time, ready, "v(ready)")
+    if value_at(time, ready, edge) > middle:
+        raise MeasureError(f"READY is high when GL changes at {edge:.5g} s")
+    rises = [t for t, direction in zip(times, directions) if direction == "rise" and t > edge]
+    if not rises:
+        raise MeasureError(f"READY never rises after the GL edge at {edge:.5g} s")
+    return rises[0]
 
 
 def measure_range_change(table, starts, width=100e-9):
-    """Settling of OUT after GL switches to the low range and back, with a pulse before each edge and one at the end."""
-    time, out, gl = table.T
+    """Settling of OUT after GL switches to the low range and back, with a pulse before each edge and one at the end,
+    READY's rise after each edge, and the ratio of the transimpedances of the two ranges."""
+    time, out, gl, ready, current = table.T
     if width <= 0:
         raise MeasureError("pulse width must be positive")
     rise, fall = range_edges(time, gl)
@@ -525,6 +544,7 @@ def measure_range_change(table, starts, width=100e-9):
 
     figures = {}
     drifts = []
+    margins = []
     for name, edge, before, after in (("low", rise, first, second), ("high", fall, second, third)):
         # the earlier pulse's tail must have died away, so OUT just before the edge is its rest level
         check = edge - REST_CHECK_S
@@ -541,15 +561,26 @@ def measure_range_change(table, starts, width=100e-9):
             settled = settled_after(time, out, rest, edge, after - BASELINE_S)
         except MeasureError as error:
             raise MeasureError(f"after the GL edge at {edge:.5g} s: {error}") from None
+        ready_at = ready_rise(time, ready, edge)
         figures[f"settle_{name}_us"] = 1e6 * (settled - edge)
+        figures[f"ready_{name}_us"] = 1e6 * (ready_at - edge)
+        margins.append(ready_at - settled)
     figures["range_settle_us"] = max(figures["settle_low_us"], figures["settle_high_us"])
+    figures["ready_margin_us"] = 1e6 * min(margins)
     figures["rest_drift_mv"] = 1e3 * max(drifts)
 
+    gains = {}
     for name, start in (("high", first), ("low", second), ("return", third)):
         try:
-            figures[f"amplitude_{name}_mv"] = 1e3 * leading_edge(time, out, start, width)[2]
+            amplitude = leading_edge(time, out, start, width)[2]
         except MeasureError as error:
             raise MeasureError(f"pulse at {start:.5g} s: {error}") from None
+        level = value_at(time, current, start + AMPLITUDE_S)
+        if level <= 0:
+            raise MeasureError(f"pulse at {start:.5g} s: photocurrent is {1e6 * level:.4g} uA, it must be positive")
+        figures[f"amplitude_{name}_mv"] = 1e3 * amplitude
+        gains[name] = amplitude / level
+    figures["range_ratio"] = gains["high"] / gains["low"]
     return figures
 
 

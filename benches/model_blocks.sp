@@ -66,6 +66,9 @@ let step_low = tiao_rest - 0.4
 set rest_level = "$&tiao_rest"
 set low_level = "$&step_low"
 
+* the low range reaches the floor of TIAO at four times the current
+let dc_top = 20u * (1 + 3 * (v(gl) gt v(vdd) / 2))
+set dc_top = "$&dc_top"
 
 * photocurrent into the pre-TIA and the chain
 alter ipd ac = 1
@@ -101,7 +104,7 @@ wrdata model_noise.dat inoise_spectrum
 alter ipd ac = 0
 
 * static transfer: pre-TIA against dc photocurrent, post amplifier against its input
-dc ipd 0 20u 0.1u
+dc ipd 0 $dc_top 0.1u
 let tiao_dc = v(tiao)
 wrdata model_dc_pre.dat tiao_dc
 dc vpostin 0 1 5m

@@ -1,23 +1,54 @@
-doctia settling after a change of gain range, high to low and back
+doctia range change driven by the range control logic, high to low range and back
 .include ../circuits/doctia.spice
 
 vdd vdd 0 {vdd}
 
-* range select through a kit buffer, its input stepped with 1 ns edges:
-* high range, low range from tlow, high range again from thigh
-.param tlow=5.2u thigh=13.3u
-vgl glset 0 pwl(0 0 {tlow} 0 {tlow+1n} {vdd} {thigh} {vdd} {thigh+1n} 0)
+* control inputs from a controller that keeps the WINDOW rule
+* Reset is released at 0.2 us, and READY first rises 1,100 cycles later. Each
+* window opens 0.2 us after READY is due and at least 2.2 us after the request
+* changed, and holds one pulse 0.2 us in. Each request waits 4 us after the
+* pulse before it, so that pulse's tail has nearly died away at the GL edge.
+.param tclk=10n release=0.2u
+.param twin1=11.4u treq1=15.7u twin2=17.9u treq2=22.2u twin3=24.4u
+vclk clksrc 0 pulse(0 {vdd} 5n 0.5n 0.5n {tclk/2-0.5n} {tclk})
+vrst rstsrc 0 pwl(0 0 {release} 0 {release+1n} {vdd})
+vreq reqsrc 0 pwl(0 0 {treq1} 0 {treq1+1n} {vdd} {treq2} {vdd} {treq2+1n} 0)
+vwin winsrc 0 pwl(0 0 {twin1} 0 {twin1+1n} {vdd} {twin1+1u} {vdd} {twin1+1.001u} 0
++ {twin2} 0 {twin2+1n} {vdd} {twin2+1u} {vdd} {twin2+1.001u} 0
++ {twin3} 0 {twin3+1n} {vdd} {twin3+1u} {vdd} {twin3+1.001u} 0)
+rclk clksrc clk 50
+rrst rstsrc rst_n 50
+rreq reqsrc range_req 50
+rwin winsrc window 50
+cclk clk 0 10f
+crst rst_n 0 10f
+creq range_req 0 10f
+cwin window 0 10f
+
+* gain_ctrl in Icarus, compiled from the RTL into the run folder before the
+* circuit is read; GL reaches pretia through a kit buffer on transistors
+* The input bridges switch at one threshold. Between two thresholds they give
+* x, and 0 to x to 1 is two rising edges in Verilog, so every flop would clock
+* twice on each edge of CLK.
+.model logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
+.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=0.1n t_fall=0.1n
+.model gain_ctrl d_cosim simulation="ivlng" sim_args=["gain_ctrl.vvp"]
+ain [clk rst_n range_req window] [dclk drst_n drange_req dwindow] logic_in
+actrl [dclk drst_n drange_req dwindow] [dgl drange dready] gain_ctrl
+aout [dgl drange dready] [glset range ready] logic_out
 xgl gl glset vdd 0 sg13g2_buf_1
+cready ready 0 10f
+crange range 0 10f
 
 xdut in out gl vdd 0 doctia
 
-* photodiode, 2 uA at 50 ns, 8 uA and 2 uA 3 us after each step
-* Each step comes 5 us after the pulse before it, so that pulse's tail is down to
-* a few tenths of a mV. The post line repeats the three pulse starts.
-.param first=50n second={tlow+3u} third={thigh+3u}
-ipd vdd in dc 0 pwl(0 0 {first} 0 {first+4n} 2u {first+100n} 2u {first+104n} 0
+* photodiode, 2 uA, 8 uA and 2 uA, each 0.2 us into its window; vpd is an
+* ammeter, and the post line repeats the three pulse starts
+.param first={twin1+0.2u} second={twin2+0.2u} third={twin3+0.2u}
+ipd vdd pd dc 0 pwl(0 0 {first} 0 {first+4n} 2u {first+100n} 2u {first+104n} 0
 + {second} 0 {second+4n} 8u {second+100n} 8u {second+104n} 0
 + {third} 0 {third+4n} 2u {third+100n} 2u {third+104n} 0)
+vpd pd in 0
 cpd in vdd 2p
 rpd in vdd 100meg
 
@@ -25,14 +56,15 @@ rpd in vdd 100meg
 cload out 0 100f
 
 .control
+pre_shell iverilog -g2012 -o gain_ctrl.vvp $ROOT/logic/gain_ctrl.sv
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
-save v(out) v(gl)
+option numdgt=10
+save v(out) v(gl) v(ready) i(vpd)
 
-* no tmax: the step grows after each edge, and the edges' breakpoints resolve them
-tran 50n 16.5u
-wrdata range_change.dat v(out) v(gl)
+* no tmax: the step grows between the clock's breakpoints, which resolve its edges
+tran 50n 24.75u
+wrdata range_change.dat v(out) v(gl) v(ready) i(vpd)
 .endc
 .end

@@ -30,12 +30,14 @@ module doctia_model #(
     // levels
     parameter real TIAO_REST_V = 0.40,
     parameter real TIAO_MIN_V = 0.15,
+    parameter real TIAO_MIN_LOW_V = 0.15,
     parameter real OUT_REST_V = 0.40,
     parameter real OUT_MIN_V = 0.02,
     parameter real OUT_MAX_V = 0.80,
 
     // input noise, white, one-sided
     parameter real NOISE_A_RTHZ = 0.9e-12,
+    parameter real NOISE_LOW_A_RTHZ = 1.3e-12,  // RL adds its own thermal noise
     parameter integer SEED = 1
 ) (
     input real photocurrent,
@@ -49,6 +51,7 @@ module doctia_model #(
   localparam real PI = 3.14159265358979;
   localparam real STEP_PS = STEP_S * 1e12;
   localparam real NOISE_SIGMA_A = NOISE_A_RTHZ * $sqrt(1.0 / (2.0 * STEP_S));
+  localparam real NOISE_SIGMA_LOW_A = NOISE_LOW_A_RTHZ * $sqrt(1.0 / (2.0 * STEP_S));
 
   localparam int PRE_PAIR = 0;
   localparam int PRE_INNER = 1;
@@ -140,7 +143,7 @@ module doctia_model #(
     if (restart) begin
       clear();
     end else begin
-      current = photocurrent + (noise_on ? NOISE_SIGMA_A * normal() : 0.0);
+      current = photocurrent + (noise_on ? (gl ? NOISE_SIGMA_LOW_A : NOISE_SIGMA_A) * normal() : 0.0);
 
       // pre-TIA, inverting, clipped where its last stage leaves saturation
       // Both ranges run on every step, so a range change switches between settled
@@ -148,7 +151,8 @@ module doctia_model #(
       pre = PRE_GAIN_OHM * section(LAG, section(PRE_INNER, section(PRE_PAIR, current)));
       pre_low = PRE_GAIN_LOW_OHM * section(LAG_LOW, section(PRE_INNER_LOW, section(PRE_PAIR_LOW, current)));
       tiao = TIAO_REST_V - (gl ? pre_low : pre);
-      if (tiao < TIAO_MIN_V) tiao = TIAO_MIN_V;
+      if (gl && tiao < TIAO_MIN_LOW_V) tiao = TIAO_MIN_LOW_V;
+      if (!gl && tiao < TIAO_MIN_V) tiao = TIAO_MIN_V;
 
       // post amplifier, clipped at the follower's limits
       post = section(POST_PAIR, section(POST_POLE, section(SHELF, tiao - TIAO_REST_V)));

@@ -20,6 +20,7 @@ module doctia_model_tb;
   localparam int RECORD_EVERY = 5;
 
   real photocurrent;
+  logic low_range;
   logic noise_on;
   logic restart;
   real tiao, out;
@@ -32,6 +33,12 @@ module doctia_model_tb;
       .PRE_INNER_HZ(PRE_INNER_HZ),
       .LAG_ZERO_HZ(LAG_ZERO_HZ),
       .LAG_POLE_HZ(LAG_POLE_HZ),
+      .PRE_GAIN_LOW_OHM(PRE_GAIN_LOW_OHM),
+      .PRE_PAIR_LOW_HZ(PRE_PAIR_LOW_HZ),
+      .PRE_Q_LOW(PRE_Q_LOW),
+      .PRE_INNER_LOW_HZ(PRE_INNER_LOW_HZ),
+      .LAG_ZERO_LOW_HZ(LAG_ZERO_LOW_HZ),
+      .LAG_POLE_LOW_HZ(LAG_POLE_LOW_HZ),
       .POST_DC_GAIN(POST_DC_GAIN),
       .SHELF_ZERO_HZ(SHELF_ZERO_HZ),
       .SHELF_POLE_HZ(SHELF_POLE_HZ),
@@ -40,13 +47,15 @@ module doctia_model_tb;
       .POST_Q(POST_Q),
       .TIAO_REST_V(TIAO_REST_V),
       .TIAO_MIN_V(TIAO_MIN_V),
+      .TIAO_MIN_LOW_V(TIAO_MIN_LOW_V),
       .OUT_REST_V(OUT_REST_V),
       .OUT_MIN_V(OUT_MIN_V),
       .OUT_MAX_V(OUT_MAX_V),
-      .NOISE_A_RTHZ(NOISE_A_RTHZ)
+      .NOISE_A_RTHZ(NOISE_A_RTHZ),
+      .NOISE_LOW_A_RTHZ(NOISE_LOW_A_RTHZ)
   ) dut (
       .photocurrent(photocurrent),
-      .gl(1'b0),
+      .gl(low_range),
       .noise_on(noise_on),
       .restart(restart),
       .tiao(tiao),
@@ -114,6 +123,7 @@ module doctia_model_tb;
 
   initial begin
     photocurrent = 0.0;
+    low_range = 0;
     noise_on = 0;
     restart = 1;
     if (!$value$plusargs("mode=%s", mode) || !$value$plusargs("list=%s", list_name) ||
@@ -121,6 +131,7 @@ module doctia_model_tb;
       $display("ERROR: give +mode=sweep|pulse, +list=FILE and +result=FILE");
       $finish;
     end
+    if ($test$plusargs("low_range")) low_range = 1;
     if ($test$plusargs("noise")) noise_on = 1;
 
     list = $fopen(list_name, "r");

@@ -31,6 +31,8 @@ SWEEP_POINTS = 16
 MODEL_STEP_S = 20e-12
 STEPS_PER_PERIOD = 20
 SK_ITERATIONS = 10
+LOW = "low_range_"
+LOW_RANGE_FOLDER = "low_range"
 
 
 class FitError(Exception):
@@ -109,6 +111,19 @@ def fit_network(frequency, admittance):
     return resistance, product / resistance, tp, max(feedthrough, 0.0)
 
 
+def fit_network_low(frequency, admittance, tz):
+    """Y = (1 + s tp) / (R (1 + s tz)) + s C with tz given, returns R, tp, C."""
+    # RL across the network leaves its zero in place and moves only the pole. Left
+    # free, the zero and pole nearly cancel and trade places with C.
+    s = 2j * np.pi * frequency
+    conductance, product, feedthrough = solve([np.ones_like(s), s, s + s * s * tz], admittance * (1 + s * tz),
+                                              1 / np.abs(admittance))
+    if conductance <= 0 or product <= 0:
+        raise FitError(f"low-range feedback network fit is not passive: G {conductance:.4g}, tp / R {product:.4g}")
+    # a uniform RC line passes -C/6 between its ends, so the conducting RL gives C either sign
+    return 1 / conductance, product / conductance, feedthrough
+
+
 def fit_rational(frequency, response, numerator, denominator):
     """H = (n0 + n1 s + ...) / (1 + d1 s + ...), by Sanathanan-Koerner iterations of Levy's linear fit."""
     s = 2j * np.pi * frequency
@@ -164,6 +179,33 @@ def lag(frequency, tz, tp):
     return (1 + s * tz) / (1 + s * tp)
 
 
+def fit_pre(folder, tz, tp):
+    """Pre-TIA closed loop divided by the lag, returns R0, f0, Q, the inner pole and the band's top."""
+    frequency, columns = read_columns(Path(folder) / "model_zpre.dat", ["zpre"])
+    inside = upper_band(frequency, columns["zpre"])
+    pre_band = frequency[inside]
+    shaped = -columns["zpre"][inside] / lag(pre_band, tz, tp)
+    zeros, poles = fit_rational(pre_band, shaped, 0, 3)
+    return (zeros[0], *split_poles(poles), pre_band[-1])
+
+
+def tiao_floor(folder):
+    current, columns = read_columns(Path(folder) / "model_dc_pre.dat", ["tiao_dc"])
+    return clip_level(current, columns["tiao_dc"], 0, downward=False)
+
+
+def input_noise(folder):
+    """Input noise over the band of the noise bench."""
+    frequency, columns = read_columns(Path(folder) / "model_noise.dat", ["inoise_spectrum"])
+    return measure.measure_noise(np.column_stack([frequency, columns["inoise_spectrum"].real]))["in_parthz"]
+
+
+def check_step(*hz):
+    fastest = max(hz)
+    if fastest * STEPS_PER_PERIOD * MODEL_STEP_S > 1:
+        raise FitError(f"a fitted pole at {fastest / 1e6:.4g} MHz is too fast for the model's {MODEL_STEP_S * 1e12:g} ps step")
+
+
 def fit_blocks(folder):
     folder = Path(folder)
     rest = read_row(folder / "model_op.dat", ["in_rest", "tiao_rest", "out_rest"])
@@ -175,14 +217,7 @@ def fit_blocks(folder):
     inside = band(frequency, *NETWORK_BAND_HZ)
     network_ohm, tz, tp, feedthrough = fit_network(frequency[inside], columns["ynet"][inside])
 
-    # pre-TIA closed loop divided by the lag
-    frequency, columns = read_columns(folder / "model_zpre.dat", ["zpre"])
-    inside = upper_band(frequency, columns["zpre"])
-    pre_band = frequency[inside]
-    shaped = -columns["zpre"][inside] / lag(pre_band, tz, tp)
-    zeros, poles = fit_rational(pre_band, shaped, 0, 3)
-    pre_ohm = zeros[0]
-    pre_hz, pre_q, inner_hz = split_poles(poles)
+    pre_ohm, pre_hz, pre_q, inner_hz, pre_top_hz = fit_pre(folder, tz, tp)
 
     # post amplifier: shelf of R7, R8 and CBP, then its poles
     frequency, columns = read_columns(folder / "model_post.dat", ["hpost"])
@@ -190,27 +225,22 @@ def fit_blocks(folder):
     inside = band(frequency, *POST_LOW_BAND_HZ)
     post_dc, ta, tb = fit_lag(frequency[inside], post[inside])
     # its poles lie near and above the band, so the span reaches POST_TOP_HZ at least
-    inside = band(frequency, HIGH_BAND_START_HZ, max(pre_band[-1], POST_TOP_HZ))
+    inside = band(frequency, HIGH_BAND_START_HZ, max(pre_top_hz, POST_TOP_HZ))
     shaped = post[inside] / lag(frequency[inside], ta, tb) / post_dc
     zeros, poles = fit_rational(frequency[inside], shaped, 0, 3)
     post_gain = zeros[0]
     post_hz, post_q, post_pole_hz = split_poles(poles)
 
     # clipping from the static transfers
-    current, columns = read_columns(folder / "model_dc_pre.dat", ["tiao_dc"])
-    tiao_min = clip_level(current, columns["tiao_dc"], 0, downward=False)
+    tiao_min = tiao_floor(folder)
     level, columns = read_columns(folder / "model_dc_post.dat", ["out_dc"])
     out_max = clip_level(level, columns["out_dc"], rest["tiao_rest"], downward=False)
     _, columns = read_columns(folder / "model_step_post.dat", ["out_step"])
     out_min = float(columns["out_step"].min())
 
-    # input noise over the band of the noise bench
-    frequency, columns = read_columns(folder / "model_noise.dat", ["inoise_spectrum"])
-    noise = measure.measure_noise(np.column_stack([frequency, columns["inoise_spectrum"].real]))["in_parthz"]
+    noise = input_noise(folder)
 
-    fastest = max(1 / (2 * math.pi * tz), 1 / (2 * math.pi * tp), pre_hz, inner_hz, post_hz, post_pole_hz)
-    if fastest * STEPS_PER_PERIOD * MODEL_STEP_S > 1:
-        raise FitError(f"a fitted pole at {fastest / 1e6:.4g} MHz is too fast for the model's {MODEL_STEP_S * 1e12:g} ps step")
+    check_step(1 / (2 * math.pi * tz), 1 / (2 * math.pi * tp), pre_hz, inner_hz, post_hz, post_pole_hz)
 
     return {
         "network_kohm": network_ohm / 1e3,
@@ -236,6 +266,33 @@ def fit_blocks(folder):
     }
 
 
+def fit_low_range(folder, high):
+    """Low-range set from the block runs with GL high, the zero of the lag taken from the high range."""
+    folder = Path(folder)
+    tz = 1e-6 / (2 * math.pi * high["lag_zero_mhz"])
+
+    frequency, columns = read_columns(folder / "model_net.dat", ["ynet"])
+    inside = band(frequency, *NETWORK_BAND_HZ)
+    network_ohm, tp, feedthrough = fit_network_low(frequency[inside], columns["ynet"][inside], tz)
+
+    pre_ohm, pre_hz, pre_q, inner_hz, _ = fit_pre(folder, tz, tp)
+    check_step(1 / (2 * math.pi * tz), 1 / (2 * math.pi * tp), pre_hz, inner_hz)
+
+    figures = {
+        "network_kohm": network_ohm / 1e3,
+        "lag_zero_mhz": high["lag_zero_mhz"],
+        "lag_pole_mhz": 1e-6 / (2 * math.pi * tp),
+        "network_feedthrough_ff": feedthrough * 1e15,
+        "pre_gain_kohm": pre_ohm / 1e3,
+        "pre_pair_mhz": pre_hz / 1e6,
+        "pre_q": pre_q,
+        "pre_inner_mhz": inner_hz / 1e6,
+        "tiao_min_v": tiao_floor(folder),
+        "noise_parthz": input_noise(folder),
+    }
+    return {LOW + name: value for name, value in figures.items()}
+
+
 def transistor_bandwidth(folder):
     frequency, columns = read_columns(Path(folder) / "model_chain.dat", ["zchain"])
     zt = columns["zchain"]
@@ -251,6 +308,12 @@ PARAMETERS = {
     "PRE_INNER_HZ": ("pre_inner_mhz", 1e6),
     "LAG_ZERO_HZ": ("lag_zero_mhz", 1e6),
     "LAG_POLE_HZ": ("lag_pole_mhz", 1e6),
+    "PRE_GAIN_LOW_OHM": (LOW + "pre_gain_kohm", 1e3),
+    "PRE_PAIR_LOW_HZ": (LOW + "pre_pair_mhz", 1e6),
+    "PRE_Q_LOW": (LOW + "pre_q", 1),
+    "PRE_INNER_LOW_HZ": (LOW + "pre_inner_mhz", 1e6),
+    "LAG_ZERO_LOW_HZ": (LOW + "lag_zero_mhz", 1e6),
+    "LAG_POLE_LOW_HZ": (LOW + "lag_pole_mhz", 1e6),
     "POST_DC_GAIN": ("post_dc_gain", 1),
     "SHELF_ZERO_HZ": ("shelf_zero_khz", 1e3),
     "SHELF_POLE_HZ": ("shelf_pole_khz", 1e3),
@@ -259,16 +322,20 @@ PARAMETERS = {
     "POST_Q": ("post_q", 1),
     "TIAO_REST_V": ("tiao_rest_v", 1),
     "TIAO_MIN_V": ("tiao_min_v", 1),
+    "TIAO_MIN_LOW_V": (LOW + "tiao_min_v", 1),
     "OUT_REST_V": ("out_rest_v", 1),
     "OUT_MIN_V": ("out_min_v", 1),
     "OUT_MAX_V": ("out_max_v", 1),
     "NOISE_A_RTHZ": ("noise_parthz", 1e-12),
+    "NOISE_LOW_A_RTHZ": (LOW + "noise_parthz", 1e-12),
 }
 
 
 def parameter_file(figures, corner):
-    lines = [f"// fitted at {corner} by model/fit.py from the block runs of benches/model_blocks.sp"]
+    lines = [f"// fitted at {corner} by model/fit.py from the block runs of benches/model_blocks.sp, both ranges"]
     for name, (figure, scale) in PARAMETERS.items():
+        if figure not in figures:
+            raise FitError(f"no fitted {figure} for {name}")
         lines.append(f"localparam real {name} = {figures[figure] * scale:.9g};")
     return "\n".join(lines) + "\n"
 
@@ -300,11 +367,15 @@ def sweep_frequencies(estimate_hz):
     return np.concatenate([[3e6, 10e6, 20e6], near[near > 20e6]])
 
 
-def model_bandwidth(folder, image, estimate_hz):
+def range_plusargs(low_range):
+    return ["low_range"] if low_range else []
+
+
+def model_bandwidth(folder, image, estimate_hz, low_range=False):
     folder = Path(folder)
     frequencies = sweep_frequencies(estimate_hz)
     (folder / "sweep.txt").write_text("".join(f"{f:.9g}\n" for f in frequencies))
-    run_model(folder, image, ["mode=sweep", "list=sweep.txt", "result=sweep.dat"])
+    run_model(folder, image, ["mode=sweep", "list=sweep.txt", "result=sweep.dat"] + range_plusargs(low_range))
     frequency, columns = read_columns(folder / "sweep.dat", ["zt"])
     if len(frequency) != len(frequencies):
         raise FitError(f"sweep.dat holds {len(frequency)} of {len(frequencies)} points")
@@ -314,11 +385,12 @@ def model_bandwidth(folder, image, estimate_hz):
     return {"zt_model_kohm": 10 ** (reference_db / 20) / 1e3, "bw_model_mhz": upper / 1e6}
 
 
-def model_pulses(folder, image, amplitudes, noise=False):
+def model_pulses(folder, image, amplitudes, noise=False, low_range=False):
     """OUT and TIAO of the model for photocurrent pulses of the given amplitudes, as (time, out, tiao) each."""
     folder = Path(folder)
     (folder / "pulses.txt").write_text("".join(f"{a:.9g}\n" for a in amplitudes))
-    run_model(folder, image, ["mode=pulse", "list=pulses.txt", "result=pulses.dat"] + (["noise"] if noise else []))
+    plusargs = ["mode=pulse", "list=pulses.txt", "result=pulses.dat"] + (["noise"] if noise else [])
+    run_model(folder, image, plusargs + range_plusargs(low_range))
     return read_pulses(folder / "pulses.dat", len(amplitudes))
 
 
@@ -368,25 +440,50 @@ def run_spice(folder, deck, log):
         raise FitError(f"ngspice failed on {deck}: " + ("; ".join(errors[:3]) or f"exit {result.returncode}"))
 
 
-def run_blocks(folder, header, netlist):
+def range_deck(text, low_range):
+    text, count = re.subn(r"^\.param low_range=\S+$", f".param low_range={int(low_range)}", text, flags=re.MULTILINE)
+    if count != 1:
+        raise FitError(f"{BLOCKS_DECK.name}: needs exactly one '.param low_range=' line")
+    return text
+
+
+def run_blocks(folder, header, netlist, low_range=False):
     folder = Path(folder)
-    (folder / "model_blocks.sp").write_text(block_deck(header, netlist))
+    folder.mkdir(exist_ok=True)
+    (folder / "model_blocks.sp").write_text(range_deck(block_deck(header, netlist), low_range))
     for stale in folder.glob("model_*.dat"):
         stale.unlink()
     run_spice(folder, "model_blocks.sp", "model_blocks.log")
 
 
-def fit_corner(folder, header, netlist, corner):
-    run_blocks(folder, header, netlist)
-    figures = fit_blocks(folder)
+def compare(folder, image, low_range=False):
+    """Model bandwidth against the chain's, keyed without the range prefix."""
     chain = transistor_bandwidth(folder)
-    image = compile_model(folder, parameter_file(figures, corner))
-    model = model_bandwidth(folder, image, chain["bw_mhz"] * 1e6)
-    figures.update(model)
-    figures["bw_transistor_mhz"] = chain["bw_mhz"]
-    figures["zt_transistor_kohm"] = chain["zt_kohm"]
-    figures["bw_error_pct"] = 100 * abs(model["bw_model_mhz"] - chain["bw_mhz"]) / chain["bw_mhz"]
-    return figures
+    model = model_bandwidth(folder, image, chain["bw_mhz"] * 1e6, low_range)
+    return {
+        **model,
+        "bw_transistor_mhz": chain["bw_mhz"],
+        "zt_transistor_kohm": chain["zt_kohm"],
+        "bw_error_pct": 100 * abs(model["bw_model_mhz"] - chain["bw_mhz"]) / chain["bw_mhz"],
+    }
+
+
+def fit_corner(folder, header, netlist, corner):
+    # The low range runs the same deck with GL high in a folder of its own, so the
+    # block files of the two ranges never mix.
+    folder = Path(folder).resolve()
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    low_folder = folder / LOW_RANGE_FOLDER
+    run_blocks(folder, header, netlist)
+    run_blocks(low_folder, header, netlist, low_range=True)
+
+    figures = fit_blocks(folder)
+    low = fit_low_range(low_folder, figures)
+    image = compile_model(folder, parameter_file({**figures, **low}, corner))
+
+    figures.update(compare(folder, image))
+    low.update({LOW + name: value for name, value in compare(low_folder, image, low_range=True).items()})
+    return {**figures, **low}
 
 
 def build_parser():

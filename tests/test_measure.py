@@ -504,23 +504,40 @@ def gl_steps(low=0.0, high=1.2):
             (FALL_EDGE - 0.5e-9, high), (FALL_EDGE + 0.5e-9, low), (RANGE_STOP, low)]
 
 
-def write_range_change(folder, low_tail=SLOW_TAIL, high_tail=FAST_TAIL, drifts=(0.0, 0.0), gl=None):
+RANGE_CURRENTS = (2e-6, 8e-6, 2e-6)
+READY_DELAYS = (2e-6, 2e-6)
+
+
+def ready_steps(delays=READY_DELAYS, high=1.2):
+    # READY falls 20 ns before each GL edge and rises the given time after it
+    corners = [(0, high)]
+    for edge, delay in zip((RISE_EDGE, FALL_EDGE), delays):
+        corners += [(edge - 20.5e-9, high), (edge - 19.5e-9, 0), (edge + delay - 0.5e-9, 0),
+                    (edge + delay + 0.5e-9, high)]
+    return corners + [(RANGE_STOP, high)]
+
+
+def write_range_change(folder, low_tail=SLOW_TAIL, high_tail=FAST_TAIL, drifts=(0.0, 0.0), gl=None, ready=None,
+                       currents=RANGE_CURRENTS):
     gl = gl_steps() if gl is None else gl
-    pulses = [(start, 0.0) for start in RANGE_STARTS]
+    ready = ready_steps() if ready is None else ready
     pulse_corners = [(0, 0)]
-    for start, depth in zip(RANGE_STARTS, RANGE_DEPTHS):
+    current_corners = [(0, 0)]
+    for start, depth, current in zip(RANGE_STARTS, RANGE_DEPTHS, currents):
         pulse_corners += [(start, 0), (start + 10e-9, -depth), (start + WIDTH, -depth), (start + WIDTH + 5e-9, 0)]
+        current_corners += [(start, 0), (start + 4e-9, current), (start + WIDTH, current), (start + WIDTH + 4e-9, 0)]
     tail_corners = [(edge + dt, 0) for edge in (RISE_EDGE, FALL_EDGE) for dt in (-3e-6, 0, 1e-9, 5e-9)]
     spans = [(RISE_EDGE + 5e-9 + low_tail[1], 0), (FALL_EDGE + 5e-9 + high_tail[1], 0)]
-    time = time_grid(RANGE_STOP, 5e-9, pulse_corners + tail_corners + spans + gl + pulses)
+    time = time_grid(RANGE_STOP, 5e-9, pulse_corners + current_corners + tail_corners + spans + gl + ready)
     out = (0.4 + piecewise(time, pulse_corners) + edge_tail(time, RISE_EDGE, low_tail)
            + edge_tail(time, FALL_EDGE, high_tail) + drift_before(time, RISE_EDGE, drifts[0])
            + drift_before(time, FALL_EDGE, drifts[1]))
-    return write_dat(folder / "range_change.dat", measure.HEADERS["range_change"], time, out, piecewise(time, gl))
+    return write_dat(folder / "range_change.dat", measure.HEADERS["range_change"], time, out, piecewise(time, gl),
+                     piecewise(time, ready), piecewise(time, current_corners))
 
 
 def range_figures(folder, starts=RANGE_STARTS, **options):
-    table = measure.read_table(write_range_change(folder, **options), 3)
+    table = measure.read_table(write_range_change(folder, **options), 5)
     return measure.measure_range_change(table, starts, WIDTH)
 
 
@@ -539,6 +556,26 @@ def test_range_change_worst_of_two(tmp_path, low_tail, high_tail, low, high):
     assert figures["amplitude_return_mv"] == pytest.approx(180.0, rel=1e-6)
 
 
+def test_range_change_ratio_of_transimpedances(tmp_path):
+    # 190 mV for 2 uA against 200 mV for 8 uA
+    figures = range_figures(tmp_path)
+    assert figures["range_ratio"] == pytest.approx(3.8, rel=1e-6)
+    swapped = range_figures(tmp_path, currents=(8e-6, 2e-6, 8e-6))
+    assert swapped["range_ratio"] == pytest.approx(0.2375, rel=1e-6)
+
+
+@pytest.mark.parametrize("delays, low, high, margin", [
+    ((2e-6, 0.5e-6), 2.0, 0.5, 0.195),
+    ((0.5e-6, 2e-6), 0.5, 2.0, -0.305),
+])
+def test_range_change_ready_after_settling(tmp_path, delays, low, high, margin):
+    # OUT settles 0.805 us after the rise of GL and 0.305 us after its fall
+    figures = range_figures(tmp_path, ready=ready_steps(delays))
+    assert figures["ready_low_us"] == pytest.approx(low, abs=1e-6)
+    assert figures["ready_high_us"] == pytest.approx(high, abs=1e-6)
+    assert figures["ready_margin_us"] == pytest.approx(margin, abs=1e-6)
+
+
 def test_range_change_never_leaves_band(tmp_path):
     figures = range_figures(tmp_path, low_tail=(3e-3, 1e-6), high_tail=(-3e-3, 1e-6))
     # the 200 mV glitch lasts a few ns
@@ -555,6 +592,12 @@ def test_range_change_drift_worst(tmp_path, drifts):
     assert figures["range_settle_us"] == pytest.approx(0.805, abs=1e-3)
 
 
+READY_LATE = [(0, 1.2), (RISE_EDGE - 20e-9, 1.2), (RISE_EDGE - 19e-9, 0), (RANGE_STOP, 0)]
+READY_HIGH_AT_EDGE = [(0, 0), (RISE_EDGE + 2e-6, 0), (RISE_EDGE + 2.001e-6, 1.2), (FALL_EDGE + 1e-9, 1.2),
+                      (FALL_EDGE + 2e-9, 0),
+                      (FALL_EDGE + 2e-6, 0), (FALL_EDGE + 2.001e-6, 1.2), (RANGE_STOP, 1.2)]
+
+
 @pytest.mark.parametrize("options, starts, reason", [
     ({"drifts": (0.0, -1500.0)}, RANGE_STARTS, "tail has not died away"),
     ({"low_tail": (12e-3, 5e-6)}, RANGE_STARTS, "after the GL edge at 5.2005e-06 s: v\\(out\\) is"),
@@ -562,6 +605,10 @@ def test_range_change_drift_worst(tmp_path, drifts):
     ({"gl": gl_steps(1.2, 0.0)}, RANGE_STARTS, "rise once and then fall once, found fall rise"),
     ({}, (50e-9, 16.3e-6, 8.2e-6), "expected a pulse before the GL rise"),
     ({}, (4.5e-6, 8.2e-6, 16.3e-6), "comes less than"),
+    ({"ready": READY_LATE}, RANGE_STARTS, "READY never rises after the GL edge at 5.2005e-06"),
+    ({"ready": READY_HIGH_AT_EDGE}, RANGE_STARTS, "READY is high when GL changes at 1.3301e-05"),
+    ({"ready": [(0, 0), (RANGE_STOP, 0)]}, RANGE_STARTS, "v\\(ready\\) swings 0 mV"),
+    ({"currents": (2e-6, 0.0, 2e-6)}, RANGE_STARTS, "photocurrent is 0 uA"),
 ])
 def test_range_change_rejects(tmp_path, options, starts, reason):
     with pytest.raises(measure.MeasureError, match=reason):
@@ -569,7 +616,7 @@ def test_range_change_rejects(tmp_path, options, starts, reason):
 
 
 def test_pulse_width_must_be_positive(tmp_path):
-    table = measure.read_table(write_range_change(tmp_path), 3)
+    table = measure.read_table(write_range_change(tmp_path), 5)
     with pytest.raises(measure.MeasureError, match="width must be positive"):
         measure.measure_range_change(table, RANGE_STARTS, 0.0)
     table = measure.read_table(write_compression(tmp_path, [(50e-9, 8e-6, 0.2), (650e-9, 16e-6, 0.36)]), 3)
@@ -939,11 +986,13 @@ def test_cli_range_change(tmp_path):
     figures = figures_of(run_cli(tmp_path, *argv))
     assert figures["range_settle_us"] == pytest.approx(0.805, abs=1e-4)
     assert figures["amplitude_low_mv"] == pytest.approx(200.0, rel=1e-4)
+    assert figures["ready_margin_us"] == pytest.approx(1.195, abs=1e-4)
     assert set(figures) == {"settle_low_us", "settle_high_us", "range_settle_us", "rest_drift_mv",
+                            "ready_low_us", "ready_high_us", "ready_margin_us", "range_ratio",
                             "amplitude_high_mv", "amplitude_low_mv", "amplitude_return_mv"}
 
     copy_case("range_change_truncated_row.dat", tmp_path, "range_change.dat")
-    assert_fails(run_cli(tmp_path, *argv), "range_change.dat line 4: expected 3 columns")
+    assert_fails(run_cli(tmp_path, *argv), "range_change.dat line 4: expected 5 columns")
 
 
 def test_cli_powerup(tmp_path):

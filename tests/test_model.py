@@ -113,6 +113,102 @@ def test_upper_band_needs_a_falling_response():
         fit.upper_band(FREQUENCY, 5e4 * np.ones_like(FREQUENCY) + 0j)
 
 
+# low range
+
+HIGH_ZERO_HZ, HIGH_POLE_HZ = 309e6, 242e6
+RL_OHM = 17.7e3
+
+
+def low_network(frequency, feedthrough):
+    """The high range's network with RL across it."""
+    s = 2j * np.pi * frequency
+    tz, tp = 1 / (2 * math.pi * HIGH_ZERO_HZ), 1 / (2 * math.pi * HIGH_POLE_HZ)
+    return 1 / (5e4 * fit.lag(frequency, tz, tp)) + 1 / RL_OHM + s * feedthrough
+
+
+@pytest.mark.parametrize("feedthrough", [-0.7e-15, 0.0, 0.6e-15])
+def test_low_network_fit_moves_only_the_pole(feedthrough):
+    tz, tp = 1 / (2 * math.pi * HIGH_ZERO_HZ), 1 / (2 * math.pi * HIGH_POLE_HZ)
+    resistance, fitted_tp, fitted_c = fit.fit_network_low(FREQUENCY, low_network(FREQUENCY, feedthrough), tz)
+    parallel = 5e4 * RL_OHM / (5e4 + RL_OHM)
+    assert resistance == pytest.approx(parallel, rel=1e-6)
+    assert fitted_tp == pytest.approx((RL_OHM * tp + 5e4 * tz) / (5e4 + RL_OHM), rel=1e-6)
+    assert fitted_c == pytest.approx(feedthrough, abs=1e-20)
+
+
+def test_low_network_fit_refuses_an_active_network():
+    with pytest.raises(FitError):
+        fit.fit_network_low(FREQUENCY, -np.ones_like(FREQUENCY) / 1.3e4, 1e-9)
+
+
+def write_low_range(folder, drop=None):
+    """Block files of a low range of known poles, lag, floor and noise."""
+    folder.mkdir(exist_ok=True)
+    tz, tp = 1 / (2 * math.pi * HIGH_ZERO_HZ), 1 / (2 * math.pi * HIGH_POLE_HZ)
+    low_tp = (RL_OHM * tp + 5e4 * tz) / (5e4 + RL_OHM)
+    files = {
+        "model_net.dat": ("ynet", low_network(FREQUENCY, -0.7e-15)),
+        "model_zpre.dat": ("zpre", -1.25e4 * pole_pair(FREQUENCY, 390e6, 0.85) * real_pole(FREQUENCY, 185e6)
+                           * fit.lag(FREQUENCY, tz, low_tp)),
+    }
+    for name, (vector, values) in files.items():
+        if name != drop:
+            write_complex(folder / name, vector, FREQUENCY, values)
+
+    current = np.arange(0, 80.05e-6, 0.1e-6)
+    tiao = np.clip(0.405 - 1.25e4 * current, 0.06, None)
+    if drop != "model_dc_pre.dat":
+        (folder / "model_dc_pre.dat").write_text(
+            "i-sweep tiao_dc\n" + "".join(f"{i:.6e} {v:.9e}\n" for i, v in zip(current, tiao)))
+    noise = np.geomspace(100e3, 1e9, 81)
+    if drop != "model_noise.dat":
+        (folder / "model_noise.dat").write_text(
+            "frequency inoise_spectrum\n" + "".join(f"{f:.9e} 1.3e-12\n" for f in noise))
+    return low_tp
+
+
+def test_low_range_fit_of_known_responses(tmp_path):
+    low_tp = write_low_range(tmp_path)
+    figures = fit.fit_low_range(tmp_path, {"lag_zero_mhz": HIGH_ZERO_HZ / 1e6})
+    assert set(figures) == {fit.LOW + name for name in (
+        "network_kohm", "lag_zero_mhz", "lag_pole_mhz", "network_feedthrough_ff", "pre_gain_kohm",
+        "pre_pair_mhz", "pre_q", "pre_inner_mhz", "tiao_min_v", "noise_parthz")}
+    assert figures["low_range_network_kohm"] == pytest.approx(5e4 * RL_OHM / (5e4 + RL_OHM) / 1e3, rel=1e-5)
+    assert figures["low_range_lag_zero_mhz"] == pytest.approx(HIGH_ZERO_HZ / 1e6)
+    assert figures["low_range_lag_pole_mhz"] == pytest.approx(1e-6 / (2 * math.pi * low_tp), rel=1e-5)
+    assert figures["low_range_network_feedthrough_ff"] == pytest.approx(-0.7, rel=1e-4)
+    assert figures["low_range_pre_gain_kohm"] == pytest.approx(12.5, rel=1e-4)
+    assert figures["low_range_pre_pair_mhz"] == pytest.approx(390, rel=1e-3)
+    assert figures["low_range_pre_q"] == pytest.approx(0.85, rel=1e-3)
+    assert figures["low_range_pre_inner_mhz"] == pytest.approx(185, rel=1e-3)
+    assert figures["low_range_tiao_min_v"] == pytest.approx(0.06, abs=2e-3)
+    assert figures["low_range_noise_parthz"] == pytest.approx(1.3, rel=1e-6)
+
+
+@pytest.mark.parametrize("drop", [None, "model_net.dat", "model_zpre.dat", "model_dc_pre.dat", "model_noise.dat"])
+def test_low_range_fit_fails_without_its_data(tmp_path, drop):
+    folder = tmp_path / fit.LOW_RANGE_FOLDER
+    if drop is not None:
+        write_low_range(folder, drop)
+    with pytest.raises((FitError, MeasureError)):
+        fit.fit_low_range(folder, {"lag_zero_mhz": HIGH_ZERO_HZ / 1e6})
+
+
+def test_low_range_fit_fails_on_a_garbled_network(tmp_path):
+    write_low_range(tmp_path)
+    (tmp_path / "model_net.dat").write_text((CASES / "model_net_garbled.dat").read_text())
+    with pytest.raises(MeasureError):
+        fit.fit_low_range(tmp_path, {"lag_zero_mhz": HIGH_ZERO_HZ / 1e6})
+
+
+def test_range_deck_sets_gl_from_the_parameter():
+    text = fit.BLOCKS_DECK.read_text()
+    assert re.findall(r"^\.param low_range=(\S+)$", fit.range_deck(text, True), re.MULTILINE) == ["1"]
+    assert re.findall(r"^\.param low_range=(\S+)$", fit.range_deck(text, False), re.MULTILINE) == ["0"]
+    with pytest.raises(FitError, match="low_range"):
+        fit.range_deck(text.replace(".param low_range=0", ""), True)
+
+
 # reading
 
 def test_read_columns_pairs_real_and_imaginary(tmp_path):
@@ -185,7 +281,16 @@ FLAT = {
     "SHELF_POLE_HZ": 50e3, "POST_POLE_HZ": 1e12, "POST_PAIR_HZ": 1e12, "POST_Q": 0.5,
     "TIAO_REST_V": 0.4, "TIAO_MIN_V": 0.05, "OUT_REST_V": 0.4, "OUT_MIN_V": 0.02, "OUT_MAX_V": 0.8,
     "NOISE_A_RTHZ": 1e-12,
+    "PRE_GAIN_LOW_OHM": 1.25e4, "PRE_PAIR_LOW_HZ": 100e6, "PRE_Q_LOW": 1 / math.sqrt(2), "PRE_INNER_LOW_HZ": 1e12,
+    "LAG_ZERO_LOW_HZ": 200e6, "LAG_POLE_LOW_HZ": 200e6, "TIAO_MIN_LOW_V": 0.05, "NOISE_LOW_A_RTHZ": 1e-12,
 }
+
+
+def declared_defaults():
+    text = (ROOT / "model" / "doctia_model.sv").read_text()
+    values = dict(re.findall(r"parameter real (\w+) = ([-+.\deE]+)", text))
+    values.pop("STEP_S")
+    return {name: float(value) for name, value in values.items()}
 
 
 def build(tmp_path, **changes):
@@ -230,6 +335,52 @@ def test_model_noise_matches_its_density(tmp_path):
     # Butterworth pair: noise bandwidth pi / (2 n sin(pi / 2n)) times f0, n = 2
     expected = 1e-12 * 1e5 * math.sqrt(math.pi / (4 * math.sin(math.pi / 4)) * 100e6)
     assert rms == pytest.approx(expected, rel=0.25)
+
+
+def test_parameter_file_holds_both_ranges():
+    assert set(fit.PARAMETERS) == set(declared_defaults())
+    figures = {figure: 1.0 for figure, _ in fit.PARAMETERS.values()}
+    text = fit.parameter_file(figures, "tt")
+    written = re.findall(r"^localparam real (\w+) = ", text, re.MULTILINE)
+    assert sorted(written) == sorted(fit.PARAMETERS)
+    assert "PRE_GAIN_LOW_OHM" in written and "LAG_POLE_LOW_HZ" in written
+    del figures["low_range_pre_gain_kohm"]
+    with pytest.raises(FitError, match="low_range_pre_gain_kohm"):
+        fit.parameter_file(figures, "tt")
+
+
+def test_model_low_range_is_a_quarter_of_the_gain_with_nominal_defaults(tmp_path):
+    defaults = declared_defaults()
+    assert defaults["PRE_GAIN_OHM"] == 50e3 and defaults["PRE_GAIN_LOW_OHM"] == 12.5e3
+    image = build(tmp_path, **defaults)
+    (_, high_out, high_tiao), = fit.model_pulses(tmp_path, image, [1e-6])
+    (time, low_out, low_tiao), = fit.model_pulses(tmp_path, image, [1e-6], low_range=True)
+    rest = defaults["TIAO_REST_V"]
+    assert rest - high_tiao.min() == pytest.approx(0.05, rel=0.02)
+    assert rest - low_tiao.min() == pytest.approx(0.0125, rel=0.02)
+    assert records.amplitude(time, high_out) / records.amplitude(time, low_out) == pytest.approx(4, rel=0.01)
+
+
+def test_model_low_range_runs_on_its_own_set(tmp_path):
+    image = build(tmp_path, PRE_PAIR_LOW_HZ=50e6, TIAO_MIN_LOW_V=0.1)
+    high = fit.model_bandwidth(tmp_path, image, 100e6)
+    low = fit.model_bandwidth(tmp_path, image, 50e6, low_range=True)
+    assert high["bw_model_mhz"] == pytest.approx(100, rel=0.02)
+    assert low["bw_model_mhz"] == pytest.approx(50, rel=0.02)
+    assert low["zt_model_kohm"] == pytest.approx(25, rel=0.01)
+
+    (_, _, tiao), = fit.model_pulses(tmp_path, image, [40e-6], low_range=True)
+    assert tiao.min() == pytest.approx(0.1, abs=1e-9)
+    (_, _, tiao), = fit.model_pulses(tmp_path, image, [40e-6])
+    assert tiao.min() == pytest.approx(0.05, abs=1e-9)
+
+
+def test_model_low_range_noise_scales_with_its_density(tmp_path):
+    image = build(tmp_path, PRE_GAIN_LOW_OHM=5e4, NOISE_LOW_A_RTHZ=2e-12)
+    (_, high, _), = fit.model_pulses(tmp_path, image, [0.0], noise=True)
+    (_, low, _), = fit.model_pulses(tmp_path, image, [0.0], noise=True, low_range=True)
+    # same seed and gain, so the two records differ by the density ratio alone
+    assert np.std(low) / np.std(high) == pytest.approx(2, rel=1e-6)
 
 
 def test_model_run_fails_on_an_empty_list(tmp_path):
