@@ -290,18 +290,26 @@ finding (run R of the README unless named otherwise).
      - With RANGE_REQ 3 ns before a clock edge and WINDOW 1 ns after it, GL
        changes 19 ns into a shot while READY stays high.
      - serious
-     - Not built yet. The range control logic, with READY low whenever the
-       synchronised request differs from GL, comes with its own bench.
-     - listed in signoff/pending (gain_ctrl, logic_bench)
+     - READY is registered from the logic's next state and is low whenever
+       the synchronised request differs from GL. RANGE brings the applied
+       range out. The controller's rule is that WINDOW rises only while READY
+       is high and at least three CLK periods after RANGE_REQ last changed.
+       The logic bench drives RANGE_REQ and WINDOW edges 0 to 20 ns apart at
+       four phases in both orders, keeping and breaking the rule, and has this
+       case as a directed test.
+     - logic bench (logic_bench, run U), with the planted fault
+       window_gate_dropped
    * - 14
      - OUT comes within 4 mV of rest about 9 us after power-up at ss_cold,
        while a 500-cycle hold-off lets READY rise at 5 us.
      - moderate
      - The powerup bench prints the settling time at every corner, and the
-       project row powerup_settling holds it under the 11 us of the logic's
-       planned 1,100-cycle hold-off. The hold-off itself comes with the logic.
-     - powerup bench (powerup_settling); the logic's part is listed in
-       signoff/pending
+       project row powerup_settling holds it under 11 us (9.54 us at ss_cold,
+       run U). The logic's power-up hold-off is 1,100 cycles (11 us) from the
+       release of reset, and every change of GL loads the larger of the
+       remaining count and HOLDOFF, so a request pending at reset keeps it.
+     - powerup bench (powerup_settling); logic bench with a reset in the
+       middle of a hold-off and a request pending at release (run U)
    * - 15
      - The low range roughly doubles a whole run's CPU time.
      - moderate
@@ -312,6 +320,9 @@ finding (run R of the README unless named otherwise).
    * - 16
      - The logic bench runs with no corner, so it has no fitted model set.
      - moderate
-     - Not built yet. The logic bench and the model's low-range fit come with
-       the logic.
-     - listed in signoff/pending (gain_ctrl, model_low_range)
+     - The logic bench uses the model's declared nominal parameters and checks
+       the sequences and the ratio of OUT's swing between the ranges (3.6 to
+       4.4, 4.000 read). The model bench fits both ranges and prints
+       low_range_bw_error_pct.
+     - logic bench (logic_bench); the project row low_range_model_bandwidth
+       (at most 4.10%, run U)

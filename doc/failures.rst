@@ -445,3 +445,36 @@ The low range keeps 65.6 degrees at ff_cold on the schematic without wire loads 
 the extracted pre-TIA, where the high range keeps 59.6 degrees. 7.0 um (1.8 kOhm)
 gave 76.5 degrees and a crossover of 141 MHz at ff_cold, which would cost the low
 range its bandwidth at ss_hot.
+
+Logic clocked twice in the range change bench
+---------------------------------------------
+
+Failure: in the first range change bench with gain_ctrl in d_cosim, READY rose
+5.5 us after reset and 1.0 us after each GL edge, half of the 1,100 and 200
+cycles of its hold-offs (hand run of the range_change bench at tt, CLK edges of
+0.5 ns).
+
+Cause: the input bridges had two thresholds (0.3 and 0.7 of VDD) and gave x
+between them. A CLK edge therefore reached the logic as 0 to x to 1, which
+Verilog takes as two rising edges, so every flop clocked twice and each
+synchroniser was one stage deep. With 0.1 ns edges no time point fell inside the
+band and the fault did not show.
+
+Fix: the bridges switch at one threshold, half of VDD. READY then rises 2.0 us
+after each GL edge at every corner, and 11.0 us after reset.
+
+Model of the low range's feedback network
+-----------------------------------------
+
+Failure: fitted freely, the low range's feedback network gave a zero and a pole
+that nearly cancelled and moved from corner to corner (model bench, low range,
+trial fits at the five corners).
+
+Cause: RL in parallel with the network moves its pole and leaves its zero, (RF2
+parallel RF3) CF1, where it was, so with both free the fit traded one against
+the other. The distributed capacitance of the conducting RL also shows as a
+feedthrough of about -0.7 fF, which the high range's fit refused as not passive.
+
+Fix: the low range's network is fitted with the high range's zero held, and its
+feedthrough may be negative. The fit stays within 0.5% of the data, and the low
+range's bandwidth error is at most 4.1% (ff_hot, run U).

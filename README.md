@@ -18,7 +18,9 @@ near targets. In the low range RL is switched across the feedback network, and
 RS2L and RF1L across RS2 and RF1 cut the loop gain by about as much as the
 feedback factor rises, so the loop crosses over where it does in the high range.
 Each switch is an NMOS driven from GL through an inverter pair inside the
-pre-TIA, and none carries dc.
+pre-TIA, and none carries dc. The range control logic gain_ctrl sets GL from a
+range request, only between shots, and raises READY once OUT has settled in the
+new range.
 
 ```
   VPD                 +-------------- pretia --------------+        +------ postamp ------+
@@ -33,19 +35,23 @@ pre-TIA, and none carries dc.
   bias_ref (constant-gm beta multiplier, start-up) --IB--> bias_dist --VB0, VB1, VB2--> postamp
                                                                             --VB3--> pretia bleeds
 
+  gain_ctrl (CLK, RST_N, RANGE_REQ, WINDOW) --GL--> standard-cell buffer --> GL
+            RANGE, READY --> controller
+
   doctia joins FB to TIAO in the pre-TIA and FB to OUT in the post amplifier.
 ```
 ## Results
 
-Run R is `signoff run signoff/doctia.toml` on commit 0369b42, verdict SIGNOFF
-OPEN. Every row that it judges is met except three stretch rows, and what stays
-open is the range control logic, whose rows and parts stand in signoff/pending as
-not built yet. Every chain bench of run R simulates the pre-TIA as drawn and
-extracted (build/gds/pretia.gds through Magic), and the post amplifier, the bias
-blocks and the range select buffer of the benches (the kit's sg13g2_buf_1) as
-schematics. The model row compares the behavioural model, fitted from block runs
-with the same netlists, with the chain. Run S is `signoff run signoff/pretia.toml`
-on the same commit, the drawn pre-TIA alone, verdict SIGNOFF PASS. Corners are tt
+Run U is `signoff run signoff/doctia.toml` on commit 2065b61, verdict SIGNOFF
+PASS. Every row is met except three stretch rows, which gate nothing and are
+listed in signoff/pending. Every chain bench of run U simulates the pre-TIA as
+drawn and extracted (build/gds/pretia.gds through Magic), and the post amplifier,
+the bias blocks and the range select buffer of the benches (the kit's
+sg13g2_buf_1) as schematics. The model rows compare the behavioural model, fitted
+from block runs with the same netlists, with the chain. The logic rows come from
+Icarus and from the routed logic. Run S is `signoff run signoff/pretia.toml` on
+commit 0369b42, the drawn pre-TIA alone, verdict SIGNOFF PASS. The pre-TIA has not
+changed since, and the chain figures of run U equal those of run R. Corners are tt
 (1.20 V, 27 °C), ss_cold and ss_hot (ss, 1.08 V, -40 and 125 °C, passives wcs)
 and ff_cold and ff_hot (ff, 1.32 V, -40 and 125 °C, passives bcs).
 
@@ -80,6 +86,13 @@ and ff_cold and ff_hot (ff, 1.32 V, -40 and 125 °C, passives bcs).
 | low_range_compression (project row) | -1 to 1 dB | chain, pre-TIA extracted | -0.02 | ff_hot | -0.81 |
 | range_change_settling (project row) | at most 2 µs | chain, pre-TIA extracted | 0.016 | ff_cold | 0.019 |
 | powerup_settling (project row) | at most 11 µs | chain, pre-TIA extracted | 7.34 | ss_cold | 9.54 |
+| range_ready_after_settling (project row) | at least 0 µs | chain with the logic in d_cosim, pre-TIA extracted | 1.984 | ff_cold | 1.981 |
+| low_range_model_bandwidth (project row) | at most 10% | model against chain in the low range, pre-TIA extracted | 0.79 | ff_hot | 4.10 |
+| logic_bench (no corner) | 0 failures | logic and model in Icarus | 0 | | |
+| logic_reset (no corner) | 0 unknown outputs | logic in Icarus | 0 | | |
+| flow_setup_slack | at least 0 ns | routed logic, slow and fast Liberty, 5% derate | | slow | 2.29 |
+| flow_hold_slack | at least 0 ns | routed logic, slow and fast Liberty, 5% derate | | fast | 0.109 |
+| flow_violations | 0 | routed logic | 0 | | |
 
 The sign-off tool's table and values.csv label the chain's rows "on the
 schematic", although the pre-TIA in each chain bench is the extracted one (the run
@@ -93,14 +106,14 @@ The low range compresses most at the hot corners, where OUT runs out of room
 under its rest level (16 µA at 25 kOhm asks for 0.4 V below 0.34 V at ff_hot), not
 where its switches are weakest. Each GL edge kicks OUT by a few hundred mV for
 about 20 ns through the switch gates (-242 mV on the rising edge and +360 mV on the
-falling edge at tt, range_change bench on the schematic pre-TIA), which is larger
-than an echo. The range must therefore change only outside a listening window,
-which is the control logic's rule. CBP is not disturbed by more than 4 mV, so OUT
+falling edge at tt, a hand run of the range_change bench on the schematic pre-TIA
+of commit 589a112), which is larger than an echo. The range must therefore change
+only outside a listening window, which is the control logic's rule. CBP is not disturbed by more than 4 mV, so OUT
 is back within 4 mV of rest in under 20 ns.
 
 Over the 16 mismatch samples at tt, the output offset (OUT at rest minus TIAO at
-rest) spans -8.16 to 2.34 mV, with a mean of -2.37 mV and a sigma of 2.82 mV (run
-R). A comparator threshold on OUT must sit clear of that spread.
+rest) spans -8.16 to 2.34 mV, with a mean of -2.37 mV and a sigma of 2.82 mV (runs
+R and U). A comparator threshold on OUT must sit clear of that spread.
 
 The pulse bench gives the headroom of the chain at rest (VQ, the pair's tail and
 the second stage's load), the lowest OUT during a 2 µA pulse and the least VDS
@@ -130,9 +143,8 @@ stretch limit at every corner but ff_hot, and the supply rows supply_gain and
 supply_step miss at every corner. doc/failures.rst gives the causes. Items that are
 not met or not built are listed in signoff/pending, which `make check` prints.
 
-The datasheet (doc/datasheet.rst) still describes the high range from runs L and M,
-before the low range was added. Its figures differ from run R by no more than the
-rows above show, and it gains the low range with the model's second parameter set.
+The datasheet (doc/datasheet.rst) covers both ranges and the logic, from runs U, V
+and W.
 
 ### Runs
 
@@ -154,6 +166,9 @@ rows above show, and it gains the low range with the model's second parameter se
 | R | `signoff run signoff/doctia.toml` | 0369b42 | pre-TIA extracted, both ranges |
 | S | `signoff run signoff/pretia.toml` | 0369b42 | pre-TIA extracted |
 | T | `make crossings` | b59b357 | pre-TIA extracted, both ranges |
+| U | `signoff run signoff/doctia.toml` | 2065b61 | pre-TIA extracted, both ranges, the logic in d_cosim in the range change |
+| V | `make cdiode` | 2065b61 | pre-TIA extracted, both ranges |
+| W | `make records` | RECORDS_COMMIT | model fitted at tt, ss_hot and ff_cold, chain checks with the pre-TIA extracted |
 
 The whole of CI (`.ci/run` on a clean clone of commit 589a112 with an empty HOME)
 took 232 s of wall time and 935 s of CPU on an 8-core machine, against 169 s and
@@ -215,6 +230,117 @@ The off low-range branch couples FB to IN through about 0.6 fF (RL into SL's
 drain, whose strips lie beside IN), which the model fit carries as a feedthrough
 capacitance across the feedback network (model.network_feedthrough_ff).
 
+## Range control logic
+
+gain_ctrl (logic/gain_ctrl.sv) selects the gain range between shots. It runs from
+the chip's 100 MHz control clock, and its GL output drives the pre-TIA's GL pin
+through a standard cell.
+
+| port | direction | description |
+|---|---|---|
+| CLK | input | 100 MHz control clock |
+| RST_N | input | asynchronous reset, active low, released on CLK through two flops |
+| RANGE_REQ | input | 1 requests the low range, asynchronous to CLK |
+| WINDOW | input | high while the receiver listens for a shot's echoes, asynchronous to CLK |
+| GL | output | to the pre-TIA, 1 selects the low range |
+| RANGE | output | the range in effect, a copy of GL |
+| READY | output | high only when the synchronised request equals GL and the hold-off has run out |
+
+RANGE_REQ and WINDOW each pass a two-flop synchroniser. A change of the
+synchronised request reaches GL on the next edge, but only while the synchronised
+WINDOW is low, so a request with WINDOW low takes effect on the third CLK edge
+after it. READY is registered from the logic's next state, so it falls on the
+edge at which the synchronised request first differs from GL. Every change of GL
+loads the hold-off counter with the larger of its remaining count and HOLDOFF.
+Reset sets GL and READY to 0 and loads POWERUP_HOLDOFF.
+
+| parameter | cycles | time at 100 MHz | covers |
+|---|---|---|---|
+| HOLDOFF | 200 | 2 us | the limit of range_change_settling; OUT settles in at most 0.019 us (run U) |
+| POWERUP_HOLDOFF | 1,100 | 11 us from the release of reset | the limit of powerup_settling; OUT settles 9.54 us after a supply ramp at ss_cold (run U) |
+
+The controller must keep one rule: WINDOW may rise only while READY is high and at
+least three CLK periods after RANGE_REQ last changed. A controller that keeps it
+never sees the range change during a shot. Each GL edge kicks OUT by a few hundred
+mV for about 20 ns, so a change inside a window would look like an echo.
+
+### Logic benches
+
+`make logic` (logic/bench.sh) runs two benches in Icarus. gain_ctrl_tb.sv drives
+gain_ctrl and the behavioural model together. Beside the unit that drives the
+model, 84 further copies of gain_ctrl share the clock, one for each pairing of four
+phases against the CLK edge with RANGE_REQ and WINDOW edges 0 to 20 ns apart, each
+with the window first and the request first, for both directions of GL. A
+reference written from the rules above checks GL and READY on every edge of every
+copy, and the bench checks that GL never changes while the synchronised WINDOW is
+high, nor while the raw WINDOW is high when the rule is kept, that a change inside
+a window that breaks the rule comes with READY low, and that RANGE equals GL.
+Directed cases on the model's unit check the power-up hold-off (READY rises 1,102
+edges after RST_N is released), the hold-off of each change (200 edges, also after
+three changes 60 cycles apart), the case of a request 3 ns before an edge with
+WINDOW 1 ns after it, reset in the middle of a hold-off with a request pending,
+and the ratio of OUT's swing between the ranges for one pulse inside a window,
+3.6 to 4.4. The bench runs with no corner, so it uses the model's declared
+nominal parameters (a feedback ratio of exactly 4) and gives 4.000. It prints
+failures = 0 (run U). gain_ctrl_reset_tb.sv starts with the clock, the inputs and
+every register unknown, asserts RST_N 401 times at seeded random points for 50 ps
+to 40 cycles with random RANGE_REQ and WINDOW activity around them, and samples
+GL, RANGE and READY 1 ps after every clock and reset edge from the first assertion
+on. It prints reset_unknowns = 0 (run U). The planted fault
+tests/faults/window_gate_dropped.patch makes the first bench count 848 failures in
+a trial on a patched copy, and run U catches it.
+
+### Flow
+
+`make flow` (logic/flow.sh) takes gain_ctrl through the stock OpenROAD flow under
+`$FLOW_HOME` with the platform ihp-sg13g2, its configuration and SDC in logic/flow/,
+into build/flow. Both Liberty corners of the standard cells (slow, 1.08 V and
+125 °C, fast, 1.32 V and -40 °C) are repaired together. The tracks are remade on
+the cells' grid, the clock tree keeps a fanout of 8, only filler cells are placed,
+and the SDC is read again after the clock tree is built, so that port delays count
+from its mean arrival. RST_N, RANGE_REQ and WINDOW enter synchronisers, so their
+paths to the first stage are bounded at 3 ns and their hold and removal checks are
+dropped. The outputs have 2 ns of output delay and 10 fF of load. The script then
+reads the routed design in OpenROAD once for each Liberty corner, with a 5% derate
+of its own, and prints the worst slack of both.
+
+| figure | run U |
+|---|---|
+| setup slack, worst (slow corner) | 2.29 ns |
+| hold slack, worst (fast corner) | 0.109 ns |
+| route DRC, antenna and unrouted nets | 0, 0, 0 |
+| logic cells (without fill and tap) | 119 |
+| cell area | 1901.5 um² |
+| core | 100.8 x 102.06 um (10288 um²) in a 141.12 x 147.42 um die |
+
+The setup slack is set by the 3 ns bound on RST_N into the first reset flop, not by
+a path between registers. The worst hold check is the removal of the synchronised
+reset at a request flop. Both corners are timed with the flow's one extraction of
+the routed wiring, so the slow and fast corners differ in their cells only. The
+core is far larger than the logic because the platform's power ring needs a core
+of 100 um or more. doc/gain_ctrl_layout.png is drawn from the routed GDS by
+logic/plot_flow.py (`klayout -zz -r logic/plot_flow.py` after `make flow`).
+
+![routed range control logic](doc/gain_ctrl_layout.png)
+
+### Range change with the logic acting
+
+In the range_change bench gain_ctrl runs in d_cosim and drives the chain (Benches
+below). READY rises 11.02 us after reset is released, and 2.00 us after each GL
+edge at every corner, against OUT's settling within 0.019 us (run U).
+
+| corner | 2 µA, high range (mV) | 8 µA, low range (mV) | transimpedance ratio | settling after GL rise / fall (µs) | READY after GL rise / fall (µs) |
+|---|---|---|---|---|---|
+| tt | 191.0 | 194.9 | 3.92 | 0.007 / 0.016 | 2.000 / 2.000 |
+| ss_cold | 208.1 | 215.1 | 3.87 | 0.007 / 0.009 | 2.000 / 2.000 |
+| ss_hot | 210.9 | 211.5 | 3.99 | 0.011 / 0.012 | 2.000 / 2.000 |
+| ff_cold | 172.0 | 176.7 | 3.89 | 0.006 / 0.019 | 2.000 / 2.000 |
+| ff_hot | 173.5 | 175.7 | 3.95 | 0.007 / 0.017 | 2.000 / 2.000 |
+
+The transimpedance ratio is the high range's over the low range's, from the two
+pulses, and follows the ratio of the feedback networks with the rppd spread. The
+pulse of the return to the high range equals the first to 0.01 mV at every corner.
+
 ## Setup
 
 doctia needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3
@@ -226,7 +352,10 @@ specification. Its last line is the verdict, and only SIGNOFF PASS is signed off
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
 The layout needs KLayout (with the kit's PCells under
-`$PDK_ROOT/ihp-sg13g2/libs.tech/klayout`), Magic and Netgen.
+`$PDK_ROOT/ihp-sg13g2/libs.tech/klayout`), Magic and Netgen. The range control
+logic needs Yosys with read_slang, OpenROAD and OpenROAD-flow-scripts under
+`$FLOW_HOME` (default /opt/orfs/flow, platform ihp-sg13g2), and the range change
+bench needs ngspice's Icarus code model (ivlng) for d_cosim.
 
 ```
 make sim CORNER=tt TEMP=27     # ac and pulse benches of the whole chain at one corner
@@ -243,7 +372,10 @@ make check                     # the test command: own tests, signoff run, pendi
 | `make crossings` | the crossings of doc/crossings.rst, outside CI |
 | `make model CORNER=...` | refits the behavioural model at one corner and writes its parameters to build/model/CORNER.svh |
 | `make records` | `make linearity` and `make walk`: the model's long records at tt, ss_hot and ff_cold, outside CI, in build/records |
-| `make datasheet RUN=... RECORDS_RUN=...` | doc/datasheet.rst and doc/plots/*.png from the last `signoff run` of signoff/doctia.toml and the last records, naming both runs |
+| `make logic` | the logic's self-checking bench and its reset test in Icarus, in build/logic |
+| `make flow` | the logic through the stock OpenROAD flow, in build/flow, with its slack, violations, area and cell count |
+| `make cdiode` | the ac and loop benches at ss_hot and ff_cold in both ranges over 1 to 4 pF of photodiode capacitance, outside CI, in build/signoff/cdiode |
+| `make datasheet RUN=... RECORDS_RUN=... SWEEP_RUN=...` | doc/datasheet.rst and doc/plots/*.png from the last `signoff run` of signoff/doctia.toml, the last records and the last capacitance sweep, naming the three runs |
 | `make check` | the own tests, `signoff run` of signoff/doctia.toml and signoff/pretia.toml, and the pending list |
 
 Every chain bench simulates the extracted pre-TIA once the GDS exists, so `make
@@ -258,6 +390,7 @@ what it uses and calls `make check`.
 | post amplifier | circuits/postamp.spice | INP OUT FB VB0 VB1 VB2 VDD VSS |
 | bias reference | circuits/bias_ref.spice | IB VDD VSS |
 | bias distribution | circuits/bias_dist.spice | IB VB0 VB1 VB2 VB3 VDD VSS |
+| range control logic | logic/gain_ctrl.sv, logic/flow/ | CLK RST_N RANGE_REQ WINDOW GL RANGE READY |
 | top | circuits/doctia.spice | IN OUT GL VDD VSS |
 
 FB is brought out of each amplifier so that the loop benches can open the loop
@@ -274,7 +407,9 @@ corner. The photodiode is a current source from VPD (tied to VDD) into IN with
 driven through the kit's sg13g2_buf_1 on transistors from the deck parameter
 low_range (0 or 1, default 0), and the pulse bench takes its current from
 photocurrent (default 2u), so each low-range row is its bench with `at =
-{low_range = 1}`.
+{low_range = 1}`. The ac and loop benches take the photodiode capacitance from
+cdiode (default 2p), which `make cdiode` sweeps. In the range_change bench the
+range control logic drives the buffer instead.
 benches/measure.py turns the written waveforms into figures, and tests/ holds its
 tests.
 
@@ -294,15 +429,18 @@ tests.
 | pmos_fingers | VSG of sg13_lv_pmos diodes of equal current density and different finger widths |
 | psr | peak_gain_db (VDD to OUT over 1 to 100 MHz) and peak_freq_mhz, cathode_gain_db (photodiode cathode to OUT), step_excursion_mv (OUT after a 10 mV, 1 ns VDD step), the cathode on a quiet source of its own |
 | compression | compression_db, the gain for a 16 µA pulse over the gain for an 8 µA pulse in the low range, in one transient, with both amplitudes and baseline_shift_mv |
-| range_change | settle_low_us, settle_high_us and range_settle_us, the time from each GL edge until OUT stays within 4 mV of its rest level, with the three pulse amplitudes and rest_drift_mv |
+| range_change | with gain_ctrl acting: settle_low_us, settle_high_us and range_settle_us, the time from each GL edge until OUT stays within 4 mV of its rest level; ready_low_us and ready_high_us, READY's rise after each edge, and ready_margin_us, the least of READY's rise less OUT's settling; the three pulse amplitudes, range_ratio (the high range's transimpedance over the low range's) and rest_drift_mv |
 | powerup | powerup_us, from the start of a 100 ns supply ramp until OUT stays within 4 mV of the rest level of a forced operating point |
 | switch_ron | on-resistance of SL, S2 and S3 at the corner's VQ as a share of their resistors, and of S3 with its source 45 mV higher |
-| model | the behavioural model's fitted parameters, bw_model_mhz, bw_transistor_mhz and bw_error_pct (command model/fit.py with benches/model_blocks.sp) |
+| model | the behavioural model's fitted parameters, bw_model_mhz, bw_transistor_mhz and bw_error_pct of the high range, and the same with the prefix low_range_ for the low range (command model/fit.py with benches/model_blocks.sp) |
+| logic | failures of the logic's self-checking bench and reset_unknowns of its reset test (command logic/bench.sh, no corner) |
+| flow | setup_slack_ns, hold_slack_ns, violations (with drc_violations, antenna_violations and unrouted_nets), area_um2, core_area_um2, cells and cells_with_fill of the routed logic (command logic/flow.sh, no corner) |
 | linearity, walk | the model's records with their transistor checks (command model/records.py with benches/record_pulse.sp), outside CI |
 
 The figures of idle, overload and compare that the decks compute themselves (an
 average, the probe amplitude and the margin match of the bisections) have no tests
-of their own. Only benches/measure.py is tested.
+of their own. Of the bench scripts, benches/measure.py and logic/flow_figures.py
+are tested.
 
 In the pulse bench, offset_mv is OUT minus TIAO at rest, and mirror_margin_mv is
 the least VDS minus VDSAT of the post amplifier's cascode mirror (xm4 to xm7), from
@@ -312,11 +450,19 @@ VDSAT from the kit's PSP instances, so it needs the schematic device names.
 When overload prints recovered_in_range = 0, the probe had not recovered at the
 largest gap of 120 ns, and recovery_ns is a lower bound.
 
-The range_change bench steps GL through its buffer from the high range to the low
-range 5.2 µs into the run and back at 13.3 µs, with a 2 µA, an 8 µA and a 2 µA
-pulse 3 µs after the start and after each edge. It and the compression bench run
-without a maximum time step, so the step relaxes between edges. The post lines
-of both repeat the pulse starts of their decks.
+The range_change bench runs gain_ctrl in ngspice's d_cosim with Icarus, compiled
+from logic/gain_ctrl.sv into the run folder before the circuit is read. CLK (100
+MHz, 0.5 ns edges), RST_N, RANGE_REQ and WINDOW come from bench sources through
+50 Ohm and 10 fF, and GL reaches the pre-TIA through the kit's sg13g2_buf_1 on
+transistors. Reset is released at 0.2 µs. The bench acts as a controller that
+keeps the WINDOW rule: a window with a 2 µA pulse once READY has risen after the
+power-up hold-off, a request for the low range at 15.7 µs, a window with an 8 µA
+pulse once READY is back, a request for the high range at 22.2 µs and a last
+window with a 2 µA pulse. The input bridges switch at half of VDD with no band
+between (doc/failures.rst). Every clock edge is an event that cuts ngspice's time
+step, so the 24.75 µs run takes about 3.4 minutes of CPU at each corner. It and
+the compression bench run without a maximum time step. The post lines of both
+repeat the pulse starts of their decks.
 
 The pretia_loop bench takes its bleed gate from the chain's bias blocks, which it
 simulates as schematics from its own include (the tool notes them as kit devices in
@@ -326,8 +472,8 @@ linearity and walk run from `make records`.
 ## Planted faults
 
 Each planted fault is a patch in tests/faults that the sign-off tool applies to a
-copy of the project, and each must make its check fail. All five are caught in
-runs R and S.
+copy of the project, and each must make its check fail. All six are caught, the
+LVS faults in run S and the others in run U.
 
 | patch | slip | caught by |
 |---|---|---|
@@ -336,6 +482,7 @@ runs R and S.
 | low_local_length.patch | RS2L and RF1L drawn at the length of RS2 and RF1, schematic and layout | low_range_phase_margin |
 | rf1_decimal.patch | RF1 ten times too long in the schematic | LVS of the pre-TIA |
 | rf1_wrong_track.patch | RF1's top dropped to the d2 track in the layout | LVS of the pre-TIA |
+| window_gate_dropped.patch | gain_ctrl applies a range change without the window gate | logic_bench |
 
 ## Behavioural model
 
@@ -361,8 +508,18 @@ parameters in Icarus, sweeps it with sines, and prints bw_error_pct against the
 chain's bandwidth from the same deck. It fails on a pole in the right half plane or
 one too fast for the step. The row split_feedback_pole holds the fitted RF3 CF1
 pole between 150 and 400 MHz, and the planted fault tests/faults/cf1_large.patch
-(CF1 drawn 10 um square) moves it under that. Every block copy of the deck runs in
-the high range, and the model has no low range yet (listed in signoff/pending).
+(CF1 drawn 10 um square) moves it under that.
+
+The model takes GL and holds a second set of pre-TIA parameters for the low range
+(gain, pole pair, inner pole, lag, TIAO floor and noise). Both ranges run on every
+step and GL selects one, so a range change in the model carries none of the
+circuit's switching kick. fit.py runs the block deck a second time with GL high
+and fits the low range the same way, except that the low range's feedback network
+keeps the high range's zero, because RL moves only the pole, and its feedthrough
+may be negative (doc/failures.rst). It prints the low range's figures with the
+prefix low_range_, and the row low_range_model_bandwidth holds
+low_range_bw_error_pct to 10% (at most 4.10%, ff_hot, run U). `make model`
+writes both sets to one file. The records run in the high range.
 
 model/records.py carries the records that CI does not run. linearity reads the
 model's transimpedance for 0.1 to 8 uA pulses (reported to 4 uA) and its 1 dB
@@ -370,18 +527,18 @@ compression point, and walk the time at which OUT crosses 10 mV under its baseli
 for pulses of 0.2 to 50 uA. Each record reruns the fit, then checks the model
 against three pulses of the chain (1, 4 and 6 uA; 0.2, 2 and 50 uA). The records
 run with the noise source off, so they give the mean response. The results are in
-doc/datasheet.rst (run M): the checks agree within 1.8% in transimpedance and
-38 ps in crossing time.
+doc/datasheet.rst (run W): the checks agree within RECORDS_ZT in transimpedance
+and RECORDS_PS in crossing time.
 
 tests/test_model.py checks the fits on responses of known poles, the reading of
 every file, and the model itself in Icarus: the bandwidth and gain of a
 Butterworth setting, the lift of the lag, a pulse's amplitude, the clipping levels
-and the noise density. It also lints the model in Verilator.
+and the noise density, in both ranges. It also lints the model in Verilator.
 
 ## Documents
 
 doc/datasheet.rst is the IP's datasheet, built by `make datasheet` (doc/datasheet.py
-and doc/plots.py) from a named signoff run and records run.
+and doc/plots.py) from a named signoff run, records run and capacitance sweep.
 
 doc/design_review.rst holds the design review tables, doc/failures.rst the design
 failures met so far with their causes and fixes, and doc/crossings.rst the runs at
