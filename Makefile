@@ -63,7 +63,11 @@ $(GDS): layout/pretia.py
 
 # committed picture of the drawn pre-TIA
 doc/pretia_layout.png: $(GDS) layout/plot.py
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/plot.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -rd block=pretia -r layout/plot.py
+
+# committed picture of the routed range control logic, after make flow
+doc/gain_ctrl_layout.png: layout/plot.py
+	$(KLAYOUT) -zz -rd block=gain_ctrl -r layout/plot.py
 
 drc: layout
 	$(SIGNOFF) run signoff/pretia.toml --only drc
@@ -117,7 +121,7 @@ records: linearity walk
 linearity walk: kit layout
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(RECORD_CORNERS) --samples 0 --out build/records/$@
 
-# datasheet from the last signoff run and records; RUN names that run
+# datasheet from the last signoff run, records and capacitance sweep, each named
 PLOT_PYTHON := build/venv/bin/python
 
 $(PLOT_PYTHON): doc/requirements-plots.txt
@@ -126,6 +130,6 @@ $(PLOT_PYTHON): doc/requirements-plots.txt
 	touch $@
 
 datasheet: $(PLOT_PYTHON)
-	@test -n "$(RUN)" -a -n "$(RECORDS_RUN)" || { echo "name the signoff run and the records run, e.g. make datasheet RUN=L RECORDS_RUN=M"; exit 1; }
+	@test -n "$(RUN)" -a -n "$(RECORDS_RUN)" -a -n "$(SWEEP_RUN)" || { echo "name the signoff run, the records run and the capacitance sweep, e.g. make datasheet RUN=U RECORDS_RUN=W SWEEP_RUN=V"; exit 1; }
 	$(PLOT_PYTHON) doc/plots.py --runs build/signoff/doctia/spec --out doc/plots --label "run $(RUN)"
-	python3 doc/datasheet.py --runs build/signoff/doctia/spec --records build/records --run "$(RUN)" --records-run "$(RECORDS_RUN)" --out doc/datasheet.rst
+	python3 doc/datasheet.py --runs build/signoff/doctia/spec --records build/records --sweep build/signoff/cdiode/spec --cdiode $(CDIODE) --run "$(RUN)" --records-run "$(RECORDS_RUN)" --sweep-run "$(SWEEP_RUN)" --out doc/datasheet.rst

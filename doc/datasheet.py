@@ -1,23 +1,45 @@
 #!/usr/bin/env python3
 import argparse
 import csv
+import itertools
 import math
 import re
 import statistics
 import sys
+import textwrap
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "doctia.toml"
+LOGIC = ROOT / "logic" / "gain_ctrl.sv"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 RECORD_CORNERS = ("tt", "ss_hot", "ff_cold")
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 CHAIN = "chain, pre-TIA extracted"
+CLOCK_MHZ = 100
+
+# capacitance sweep of make cdiode, at the corners of least bandwidth and least phase margin
+SWEEP_CORNERS = ("ss_hot", "ff_cold")
+SWEEP_PF = (1, 1.5, 2, 2.5, 3, 3.5, 4)
+SWEEP_ROWS = {(0, "ac"): "bandwidth", (0, "loop"): "pretia_phase_margin",
+              (1, "ac"): "low_range_bandwidth", (1, "loop"): "low_range_phase_margin"}
+SI_PREFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
 class DatasheetError(Exception):
     pass
+
+
+class Found(dict):
+    """Values read from one file; asking for one that the file lacks names the file."""
+
+    def __init__(self, path, *args):
+        super().__init__(*args)
+        self.path = path
+
+    def __missing__(self, name):
+        raise DatasheetError(f"{self.path}: no {name}")
 
 
 # reading
@@ -29,6 +51,39 @@ def read_rows(config=CONFIG):
         with open(path, "rb") as handle:
             rows[origin] = tomllib.load(handle).get("spec", [])
     return rows
+
+
+def parse_where(text):
+    """Corner, conditions and sample of a values.csv place, such as 'tt low_range=1 photocurrent=8u sample 3'."""
+    words = text.split()
+    if not words or "=" in words[0] or words[0] == "sample":
+        raise DatasheetError(f"'{text}' names no corner")
+    corner, conditions, sample = words[0], {}, None
+    rest = iter(words[1:])
+    for word in rest:
+        if word == "sample":
+            number = next(rest, "")
+            if not number.isdigit() or sample is not None:
+                raise DatasheetError(f"'{text}' has no single sample number")
+            sample = int(number)
+        elif word.count("=") == 1 and all(word.split("=")):
+            name, value = word.split("=")
+            conditions[name] = value
+        else:
+            raise DatasheetError(f"'{text}': cannot read '{word}'")
+    return corner, conditions, sample
+
+
+def same_condition(wanted, found):
+    try:
+        return float(wanted) == float(found)
+    except (TypeError, ValueError):
+        return str(wanted).lower() == str(found).lower()
+
+
+def conditions_match(row, conditions):
+    at = {name.lower(): value for name, value in row.get("at", {}).items()}
+    return at.keys() == conditions.keys() and all(same_condition(at[name], conditions[name]) for name in at)
 
 
 def read_values(path):
@@ -51,7 +106,7 @@ def read_figures(path):
     """The name = number lines that a bench script printed."""
     if not path.exists():
         raise DatasheetError(f"{path}: no such file")
-    figures = {}
+    figures = Found(path)
     for line in path.read_text().splitlines():
         match = FIGURE_LINE.match(line)
         if match:
@@ -67,6 +122,13 @@ def read_figures(path):
     return figures
 
 
+def need(figures, names, path):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise DatasheetError(f"{path}: no {', '.join(missing)}")
+    return figures
+
+
 def bench_figures(runs, bench, where, log):
     return read_figures(runs / bench / where / log)
 
@@ -75,7 +137,7 @@ def read_csv(path):
     if not path.exists():
         raise DatasheetError(f"{path}: no such file, run make records first")
     with open(path, newline="") as handle:
-        table = list(csv.DictReader(handle))
+        table = [Found(path, record) for record in csv.DictReader(handle)]
     if not table:
         raise DatasheetError(f"{path}: empty")
     return table
@@ -102,10 +164,10 @@ def table(header, rows):
 def limit_text(row):
     unit = row.get("unit", "")
     if "min" in row and "max" in row:
-        return f"{number(row['min'])} to {number(row['max'])} {unit}".strip()
+        return f"{row['min']:g} to {row['max']:g} {unit}".strip()
     if "min" in row:
-        return f"at least {number(row['min'])} {unit}".strip()
-    return f"at most {number(row['max'])} {unit}".strip()
+        return f"at least {row['min']:g} {unit}".strip()
+    return f"at most {row['max']:g} {unit}".strip()
 
 
 def meets(row, value):
@@ -126,23 +188,72 @@ def worst(row, found):
 
 # sections
 
+SOURCES = {"model": "model fit", "logic": "logic RTL", "flow": "routed logic", "range_change": "chain and RTL"}
+
+
+def row_group(row):
+    """low, logic or high: the range that a row judges, or the control logic."""
+    low = row.get("at", {}).get("low_range")
+    if row["name"].startswith("low_range_") or (low is not None and same_condition(low, 1)):
+        return "low"
+    if row["figure"].partition(".")[0] in ("logic", "flow", "range_change"):
+        return "logic"
+    return "high"
+
+
 def rows_section(rows, values):
     lines = []
     for row in rows:
         found = values.get(row["name"])
         if not found:
             raise DatasheetError(f"row {row['name']} has no value in the run")
-        typical = found.get("tt")
-        if typical is None:
-            samples = [value for where, value in found.items() if where.startswith("tt")]
-            typical = statistics.median(samples) if samples else None
+        places = {}
+        for where in found:
+            corner, conditions, sample = parse_where(where)
+            if not conditions_match(row, conditions):
+                raise DatasheetError(f"row {row['name']} has a value at '{where}', "
+                                     f"which does not carry its conditions {row.get('at', {})}")
+            places[where] = (corner, sample)
+
+        plain = [value for where, value in found.items() if places[where] == ("tt", None)]
+        sampled = [value for where, value in found.items() if places[where][0] == "tt"]
+        typical = statistics.median(plain or sampled) if sampled else None
         where, value = worst(row, found)
+        corner, sample = places[where]
+        shown = corner if sample is None else f"{corner} sample {sample}"
         status = "met" if all(meets(row, v) for v in found.values()) else "missed"
-        source = "model fit" if row["figure"].startswith("model.") else "chain"
-        kind = "stretch" if row.get("stretch") else "binding"
+        source = SOURCES.get(row["figure"].partition(".")[0], "chain")
+        kind = row.get("origin", "specification") + (", stretch" if row.get("stretch") else "")
         lines.append([row["name"], kind, limit_text(row), "" if typical is None else number(typical),
-                      f"{number(value)} ({where})", source, status])
+                      f"{number(value)} ({shown})", source, status])
     return table(["row", "kind", "limit", "typical", "worst (where)", "from", "status"], lines)
+
+
+def grouped_rows(rows, values):
+    tagged = [dict(row, origin=origin) for origin in ("specification", "project") for row in rows[origin]]
+    return {group: rows_section([row for row in tagged if row_group(row) == group], values)
+            for group in ("high", "low", "logic")}
+
+
+MODEL_LOW = [("low_range_pre_gain_kohm", "pre-TIA gain (kOhm)"), ("low_range_pre_pair_mhz", "pre-TIA pole pair (MHz)"),
+             ("low_range_pre_q", "pre-TIA pair Q"), ("low_range_pre_inner_mhz", "pre-TIA inner pole (MHz)"),
+             ("low_range_lag_zero_mhz", "feedback zero (MHz)"), ("low_range_lag_pole_mhz", "feedback pole (MHz)"),
+             ("low_range_network_feedthrough_ff", "feedthrough across the network (fF)"),
+             ("low_range_tiao_min_v", "TIAO floor, static (V)"), ("low_range_noise_parthz", "input noise (pA/rtHz)"),
+             ("low_range_bw_transistor_mhz", "chain bandwidth, transistors (MHz)"),
+             ("low_range_bw_model_mhz", "chain bandwidth, model (MHz)"),
+             ("low_range_bw_error_pct", "bandwidth error (%)")]
+
+
+def parameter_table(fitted, names):
+    lines = []
+    for name, label in names:
+        missing = [corner for corner in CORNERS if name not in fitted[corner]]
+        if missing:
+            raise DatasheetError(f"model figure {name} is missing at {', '.join(missing)}")
+        scale = 1e3 if label.endswith("(mV)") else 1
+        lines.append([label] + [number(scale * fitted[corner][name]) for corner in CORNERS])
+    return table(["parameter"] + list(CORNERS), lines)
 
 
 def model_section(runs):
@@ -152,18 +263,13 @@ def model_section(runs):
              ("post_dc_gain", "post-amplifier DC gain"), ("shelf_zero_khz", "CBP shelf zero (kHz)"),
              ("shelf_pole_khz", "CBP shelf pole (kHz)"), ("post_pole_mhz", "post-amplifier pole (MHz)"),
              ("post_pair_mhz", "post-amplifier pole pair (MHz)"), ("post_q", "post-amplifier pair Q"),
+             ("network_feedthrough_ff", "feedthrough across the network (fF)"),
              ("tiao_min_v", "TIAO floor, static (V)"), ("out_min_v", "OUT floor after a fast input step (mV)"),
              ("out_max_v", "OUT ceiling, static (V)"), ("noise_parthz", "input noise (pA/rtHz)"),
              ("bw_transistor_mhz", "chain bandwidth, transistors (MHz)"),
              ("bw_model_mhz", "chain bandwidth, model (MHz)"), ("bw_error_pct", "bandwidth error (%)")]
     fitted = {corner: bench_figures(runs, "model", corner, "command.log") for corner in CORNERS}
-    lines = []
-    for name, label in names:
-        if any(name not in fitted[corner] for corner in CORNERS):
-            raise DatasheetError(f"model figure {name} is missing from a corner")
-        scale = 1e3 if label.endswith("(mV)") else 1
-        lines.append([label] + [number(scale * fitted[corner][name]) for corner in CORNERS])
-    return table(["parameter"] + list(CORNERS), lines)
+    return parameter_table(fitted, names), parameter_table(fitted, MODEL_LOW)
 
 
 def rest_section(runs):
@@ -188,6 +294,181 @@ def supply_section(runs):
                       number(figures["cathode_gain_db"]), number(figures["step_excursion_mv"])])
     return table(["corner", "VDD to OUT peak (dB)", "at (MHz)", "cathode to OUT peak (dB)",
                   "10 mV step at OUT (mV)"], lines), ripple
+
+
+def range_change_section(runs):
+    columns = [("amplitude_high_mv", "2 uA high (mV)"), ("amplitude_low_mv", "8 uA low (mV)"),
+               ("range_ratio", "gain ratio"), ("settle_low_us", "settle, to low (ns)"),
+               ("settle_high_us", "settle, to high (ns)"), ("ready_low_us", "READY, to low (us)"),
+               ("ready_high_us", "READY, to high (us)"), ("ready_margin_us", "READY margin (us)")]
+    lines = []
+    for corner in CORNERS:
+        path = runs / "range_change" / corner / "post.log"
+        figures = need(read_figures(path), [name for name, _ in columns], path)
+        lines.append([corner] + [number(1e3 * figures[name] if label.endswith("(ns)") else figures[name])
+                                 for name, label in columns])
+    return table(["corner"] + [label for _, label in columns], lines)
+
+
+def only_folder(runs, bench):
+    """The one run folder of a bench that runs once, whatever it is named."""
+    folder = runs / bench
+    found = sorted(path for path in folder.glob("*") if path.is_dir()) if folder.is_dir() else []
+    if len(found) != 1:
+        raise DatasheetError(f"{folder}: expected one run folder, found {len(found)}")
+    return found[0]
+
+
+FLOW_FIGURES = [("setup_slack_ns", "worst setup slack, slow and fast corners (ns)"),
+                ("hold_slack_ns", "worst hold slack, slow and fast corners (ns)"),
+                ("drc_violations", "routing DRC violations"), ("antenna_violations", "antenna violations"),
+                ("unrouted_nets", "unrouted nets"), ("violations", "violations in all"),
+                ("area_um2", "standard cell area (um2)"), ("core_area_um2", "core area (um2)"),
+                ("cells", "cells"), ("cells_with_fill", "cells with fillers")]
+
+
+def flow_section(runs):
+    path = only_folder(runs, "flow") / "command.log"
+    figures = need(read_figures(path), [name for name, _ in FLOW_FIGURES], path)
+    lines = [[label, flow_value(name, figures[name])] for name, label in FLOW_FIGURES]
+    return table(["figure", "value"], lines), figures
+
+
+def flow_value(name, value):
+    if name.endswith("_ns"):
+        return number(value)
+    if name.endswith("_um2"):
+        return f"{value:.1f}"
+    return f"{value:.0f}"
+
+
+def logic_bench(runs):
+    path = only_folder(runs, "logic") / "command.log"
+    return need(read_figures(path), ["failures", "reset_unknowns"], path)
+
+
+def read_parameters(path, names):
+    """Integer parameters of a SystemVerilog module, with the comments taken out."""
+    if not path.exists():
+        raise DatasheetError(f"{path}: no such file")
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", " ", path.read_text(), flags=re.S)
+    found = {}
+    for name in names:
+        values = re.findall(rf"\bparameter\s+(?:int\s+(?:unsigned\s+)?)?{name}\s*=\s*([0-9_]+)\s*[,;)]", text)
+        if len(values) != 1:
+            raise DatasheetError(f"{path}: expected one integer parameter {name}, found {len(values)}")
+        found[name] = int(values[0].replace("_", ""))
+    return found
+
+
+def cycles_text(cycles):
+    return f"{cycles} cycles ({cycles / CLOCK_MHZ:g} us at {CLOCK_MHZ} MHz)"
+
+
+def spice_value(text):
+    match = re.fullmatch(r"([0-9]*\.?[0-9]+(?:e[+-]?[0-9]+)?)(meg|[fpnumkg]?)", text.strip().lower())
+    if not match:
+        raise DatasheetError(f"'{text}' is not a SPICE number")
+    return float(match.group(1)) * SI_PREFIX[match.group(2)]
+
+
+def sweep_points(sweep, bench):
+    """(corner, low_range, pF) to run folder, from names such as ss_hot_cdiode_1.5p_low_range_0.0."""
+    folder = sweep / bench
+    if not folder.is_dir():
+        raise DatasheetError(f"{folder}: no such folder, run make cdiode first")
+    points = {}
+    pattern = re.compile(rf"({'|'.join(SWEEP_CORNERS)})_cdiode_([^_]+)_low_range_([0-9.]+)")
+    for path in folder.iterdir():
+        match = pattern.fullmatch(path.name)
+        if not match:
+            continue
+        key = (match.group(1), round(float(match.group(3))), round(1e12 * spice_value(match.group(2)), 6))
+        if key in points:
+            raise DatasheetError(f"{folder}: {points[key].name} and {path.name} are the same point")
+        points[key] = path
+    return points
+
+
+def sweep_limits(rows):
+    """The row, and the figure that it reads, for each range and bench of the sweep."""
+    named = {row["name"]: row for row in rows}
+    limits = {}
+    for (low_range, bench), name in SWEEP_ROWS.items():
+        if name not in named:
+            raise DatasheetError(f"the specification has no row {name}")
+        source, _, figure = named[name]["figure"].partition(".")
+        if source != bench:
+            raise DatasheetError(f"row {name} reads {named[name]['figure']}, not a figure of the {bench} bench")
+        limits[low_range, bench] = (named[name], figure)
+    return limits
+
+
+def read_sweep(sweep, limits, capacitances):
+    """Each point's figures, as {(low_range, corner, bench): {pF: value}}."""
+    found = {}
+    for bench in sorted({bench for _, bench in limits}):
+        points = sweep_points(sweep, bench)
+        for (low_range, corner, pf) in itertools.product((0, 1), SWEEP_CORNERS, capacitances):
+            if (corner, low_range, pf) not in points:
+                raise DatasheetError(f"{sweep / bench}: no run at {corner}, cdiode {pf:g} pF, "
+                                     f"low_range {low_range}")
+            figure = limits[low_range, bench][1]
+            path = points[corner, low_range, pf] / "post.log"
+            found.setdefault((low_range, corner, bench), {})[pf] = need(read_figures(path), [figure], path)[figure]
+    return found
+
+
+def span(passing):
+    """Ends of the longest run of neighbouring capacitances that all pass, or None."""
+    best, start = None, None
+    ordered = sorted(passing)
+    for index, pf in enumerate(ordered):
+        if not passing[pf]:
+            start = None
+            continue
+        start = index if start is None else start
+        if best is None or index - start > best[1] - best[0]:
+            best = (start, index)
+    return None if best is None else (ordered[best[0]], ordered[best[1]])
+
+
+def misses(found, limits, low_range, pf):
+    names = {"ac": "bandwidth", "loop": "phase margin"}
+    return [f"the {names[bench]} at {corner}" for corner in SWEEP_CORNERS for bench in ("ac", "loop")
+            if not meets(limits[low_range, bench][0], found[low_range, corner, bench][pf])]
+
+
+def miss_text(found, limits, low_range, pf):
+    failing = misses(found, limits, low_range, pf)
+    return f"At {pf:g} pF {' and '.join(failing)} {'misses its limit' if len(failing) == 1 else 'miss their limits'}."
+
+
+def sweep_section(sweep, rows, capacitances):
+    limits = sweep_limits(rows)
+    found = read_sweep(sweep, limits, capacitances)
+    capacitances = sorted(capacitances)
+    tables, spans, limit_texts = {}, {}, {}
+    for low_range in (0, 1):
+        keys = [(low_range, corner, bench) for bench in ("ac", "loop") for corner in SWEEP_CORNERS]
+        header = ["cdiode (pF)"] + [f"{'bandwidth (MHz)' if bench == 'ac' else 'phase margin (deg)'}, {corner}"
+                                    for _, corner, bench in keys]
+        tables[low_range] = table(header, [[f"{pf:g}"] + [number(found[key][pf]) for key in keys]
+                                           for pf in capacitances])
+        limit_texts[low_range] = " and ".join(limit_text(limits[low_range, bench][0]) for bench in ("ac", "loop"))
+
+        ends = span({pf: not misses(found, limits, low_range, pf) for pf in capacitances})
+        if ends is None:
+            spans[low_range] = "No swept capacitance meets both limits at both corners."
+            continue
+        text = [f"Both limits hold at both corners from {ends[0]:g} to {ends[1]:g} pF."]
+        below, above = capacitances.index(ends[0]) - 1, capacitances.index(ends[1]) + 1
+        if below >= 0:
+            text.append(miss_text(found, limits, low_range, capacitances[below]))
+        if above < len(capacitances):
+            text.append(miss_text(found, limits, low_range, capacitances[above]))
+        spans[low_range] = textwrap.fill(" ".join(text), 82)
+    return tables, spans, limit_texts
 
 
 def records_section(records):
@@ -215,26 +496,38 @@ def records_section(records):
 
 TEMPLATE = """\
 ..
-   Generated by doc/datasheet.py, with the plots of doc/plots.py, from run {run} and run {records_run}.
+   Generated by doc/datasheet.py, with the plots of doc/plots.py, from runs {run}, {records_run} and {sweep_run}.
    Rebuild it with make datasheet.
 
 doctia datasheet
 ================
 
 doctia is the photodiode receiver front end of an automotive lidar receiver on
-IHP SG13G2. It turns the current of a 2 pF photodiode into a voltage with
-100 kOhm of transimpedance and more than 50 MHz of bandwidth. The pre-TIA has a
-split feedback network, RF2 in series with RF3 and CF1 across RF3 alone, so a weak
-echo rises on the fast path through RF2 while CF1 keeps the loop stable. A post
-amplifier with a gain of two and an AC-coupled feedback divider drives the
-comparator. Its bias comes from an internal constant-gm reference.
+IHP SG13G2. It turns the current of a 2 pF photodiode into a voltage pulse for a
+comparator, with more than 50 MHz of bandwidth in each of two gain ranges. With GL
+low the chain has 100 kOhm of transimpedance (high range), and with GL high it has
+25 kOhm (low range), for echoes of up to 16 uA from near targets.
 
-Figures are from run {run} (`signoff run signoff/doctia.toml`), where every chain
-bench simulates the pre-TIA as drawn and extracted and the post amplifier and the
-bias blocks as schematics, and from run {records_run} (`make records`), where the
-behavioural model is fitted at each corner and checked against the chain. In the
-tables, "chain" marks a figure of the chain on transistors and "model fit" one of
-the behavioural model, fitted from block runs with the same netlists.
+The pre-TIA has a split feedback network, RF2 in series with RF3 and CF1 across
+RF3 alone, so a weak echo rises on the fast path through RF2 while CF1 keeps the
+loop stable. In the low range NMOS switches place RL across the feedback network
+and cut the loop gain by about as much as the feedback factor rises, so the loop
+crosses over where it does in the high range. A post amplifier with a gain of two
+and an AC-coupled feedback divider drives the comparator. Its bias comes from an
+internal constant-gm reference. The range control logic gain_ctrl drives GL from a
+range request on a 100 MHz clock and changes the range only outside the windows in
+which the receiver listens for echoes.
+
+Figures are from three runs. Run {run} (`signoff run signoff/doctia.toml`)
+simulates every chain bench with the pre-TIA as drawn and extracted and the post
+amplifier and the bias blocks as schematics, runs the logic's RTL in Icarus and
+takes it through the OpenROAD flow. Run {records_run} (`make records`) fits the
+behavioural model at three corners and checks its long records against the chain.
+Run {sweep_run} (`make cdiode`) repeats the ac and loop benches of the chain over
+the photodiode capacitance. In the tables, "chain" marks a figure of the chain on
+transistors, "model fit" one of the behavioural model, fitted from block runs with
+the same netlists, "logic RTL" one of gain_ctrl's RTL in Icarus, "chain and RTL"
+one of the chain driven by that RTL, and "routed logic" one of the flow's layout.
 
 Ports
 -----
@@ -251,45 +544,141 @@ IN (see Supply rejection).
 Specification
 -------------
 
-{rows}
-A stretch row is recorded and gates nothing. The project adds rows of its own,
-held in the same sign-off run:
+The worst case names the corner, or the mismatch sample at tt, at which a row
+comes closest to its limit. A row that names a single corner is judged there
+alone. A stretch row is recorded and gates nothing. The project's rows are its
+own, held in the same sign-off run (run {run}).
 
-{project}
+High range
+~~~~~~~~~~
+
+These rows are judged with GL low, which is also the range of the rows that do
+not depend on it.
+
+{rows_high}
+Low range
+~~~~~~~~~
+
+These rows are judged with GL high. The pulse amplitude of the low range is that
+of an 8 uA pulse.
+
+{rows_low}
+Range change and control logic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+{rows_logic}
 Transimpedance
 --------------
 
 .. image:: plots/zt.png
 
-Transimpedance against frequency at the five corners (run {run}, {chain}).
+Transimpedance against frequency in the high range at the five corners (run {run},
+{chain}).
+
+.. image:: plots/zt_low.png
+
+Transimpedance against frequency in the low range at the five corners (run {run},
+{chain}).
 
 .. image:: plots/pulse.png
 
-Response to a 2 uA, 100 ns photocurrent pulse with 4 ns edges at the five corners
-(run {run}, {chain}).
+Response to a 2 uA, 100 ns photocurrent pulse with 4 ns edges in the high range
+at the five corners (run {run}, {chain}).
+
+.. image:: plots/pulse_low.png
+
+Response to an 8 uA, 100 ns photocurrent pulse with 4 ns edges in the low range at
+the five corners, from the range change bench, where gain_ctrl has set the low
+range (run {run}, {chain}, gain_ctrl RTL in Icarus).
 
 Noise
 -----
 
 .. image:: plots/noise.png
 
-Input-referred noise current at tt (run {run}, {chain}).
+Input-referred noise current at tt in the high range (run {run},
+{chain}).
 
 Stability
 ---------
 
 .. image:: plots/loop.png
 
-Loop gain of the pre-TIA at ff_cold, where its loop gain is highest (run {run},
-{chain}, broken between TIAO and FB by double injection).
+Loop gain of the pre-TIA at ff_cold in the high range, where its loop gain is
+highest (run {run}, {chain}, broken between TIAO and FB by double
+injection).
 
+Photodiode capacitance
+----------------------
+
+The bandwidth is least at ss_hot and the pre-TIA's phase margin at ff_cold, and
+both depend on the photodiode's capacitance. Run {sweep_run} repeats the ac and
+loop benches at these two corners in both ranges for photodiode capacitances of
+{sweep_span} ({chain}).
+
+The limits are those of the rows bandwidth and pretia_phase_margin
+({limits_high}) in the high range, and of low_range_bandwidth and
+low_range_phase_margin ({limits_low}) in the low range.
+
+High range:
+
+{sweep_high}
+{span_high}
+
+Low range:
+
+{sweep_low}
+{span_low}
+
+Range control logic
+-------------------
+
+gain_ctrl is a synchronous block on CLK. RANGE_REQ and WINDOW each pass through a
+two-flop synchroniser, and reset is asserted at once and released through two
+flops. GL takes the synchronised request whenever the synchronised WINDOW is low,
+and READY stays low for a hold-off after each change and after reset, until OUT
+has settled.
+
+{logic_ports}
+{logic_timing}
+WINDOW may rise only while READY is high and at least three CLK periods after
+RANGE_REQ last changed. READY stays high for up to two periods after a request
+while the request passes the synchroniser, and a window that rose sooner could
+reach GL's register after the request, so GL would switch inside the window. Each
+GL edge kicks OUT by a few hundred mV for about 20 ns, more than an echo. The
+hold-offs are the parameters HOLDOFF and POWERUP_HOLDOFF of logic/gain_ctrl.sv.
+
+The self-checking bench drives gain_ctrl and the behavioural model together over
+every phase and spacing of the RANGE_REQ and WINDOW edges, and the reset test
+samples the outputs after each of many resets (run {run}, logic RTL in Icarus):
+
+{logic_bench}
+The logic is taken through the OpenROAD flow for the kit's standard cells and
+timed at their slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, with
+a 5% derate (run {run}, routed logic):
+
+{flow}
+Range change
+------------
+
+The range change bench runs the chain with gain_ctrl's RTL in Icarus driving GL
+through the kit's sg13g2_buf_1. A controller that keeps the WINDOW rule requests
+the low range and then the high range, and a pulse falls 0.2 us into each of three
+windows: 2 uA in the high range, 8 uA in the low range and 2 uA back in the high
+range. The settling time runs from each GL edge until OUT stays within 4 mV of its
+rest level, and READY's time from the same edge. The margin is the least time by
+which READY rises after OUT has settled. The gain ratio is the high range's
+transimpedance over the low range's (run {run}, {chain}, gain_ctrl
+RTL in Icarus).
+
+{range_change}
 Linear range and walk error
 ---------------------------
 
-The table gives the small-signal transimpedance, its value for a 4 uA pulse and
-the clipping point, the pulse current at which the transimpedance has fallen by
-1 dB. Amplitudes are read 30 ns into a 100 ns pulse, as in the pulse bench
-(behavioural model, run {records_run}).
+The table gives the small-signal transimpedance in the high range, its value for
+a 4 uA pulse and the clipping point, the pulse current at which the
+transimpedance has fallen by 1 dB. Amplitudes are read 30 ns into a 100 ns pulse,
+as in the pulse bench (behavioural model, run {records_run}).
 
 {linearity}
 A comparator that fires at a fixed 10 mV under the baseline sees the crossing time
@@ -326,22 +715,40 @@ as {ripple} mV at OUT, so the supply must be filtered in the band (run {run},
 Behavioural model
 -----------------
 
-model/doctia_model.sv is a real-number SystemVerilog model of the chain. Its
-parameters are fitted at each corner from block runs of the pre-TIA (loaded by a
-post amplifier), its feedback network and the post amplifier (run {run}):
+model/doctia_model.sv is a real-number SystemVerilog model of the chain that takes
+GL and holds a parameter set for each range. The parameters are fitted at each
+corner from block runs of the pre-TIA (loaded by a post amplifier), its feedback
+network and the post amplifier (run {run}, block runs with the pre-TIA
+extracted). The high range's set:
 
 {model}
+The low range has a pre-TIA and feedback network of its own, fitted with GL high,
+and shares the post amplifier's parameters with the high range:
+
+{model_low}
 Layout
 ------
 
-.. image:: pretia_layout.png
++-----------+-----------+
+| |pretia|  | |logic|   |
++-----------+-----------+
 
-The pre-TIA as drawn, 80.85 um by 52.04 um, DRC clean and matched by LVS.
+.. |pretia| image:: pretia_layout.png
+   :width: 360px
+
+.. |logic| image:: gain_ctrl_layout.png
+   :width: 240px
+
+The pre-TIA as drawn (left), 88.31 um by 58.65 um, DRC clean and matched by LVS,
+and gain_ctrl as routed by the flow (right). gain_ctrl has {cells} cells
+({cells_with_fill} with fillers) in {area} um2 of standard cells, on a core of
+{core_area} um2 (run {run}, routed logic).
 """
 
 PORTS = table(["port", "direction", "description"], [
     ["IN", "input", "photodiode anode, photocurrent flows into the pin"],
     ["OUT", "output", "output voltage, falls for a photocurrent pulse, drives 100 fF"],
+    ["GL", "input", "gain range, low for 100 kOhm (high range), high for 25 kOhm (low range)"],
     ["VDD", "supply", "1.08 to 1.32 V"],
     ["VSS", "ground", "substrate and ground"],
 ])
@@ -351,35 +758,102 @@ CONDITIONS = table(["condition", "value"], [
     ["temperature", "-40 to 125 C"],
     ["photodiode", "2 pF in parallel with 100 MOhm, cathode on a quiet supply"],
     ["load", "100 fF at OUT"],
-    ["pulse", "100 ns with 4 ns edges"],
+    ["pulse", "100 ns with 4 ns edges, up to 2 uA in the high range and 16 uA in the low range"],
     ["process", "ss, tt and ff, passives at their worst and best cases"],
+    ["logic clock", f"{CLOCK_MHZ} MHz"],
+])
+
+LOGIC_PORTS = table(["port", "direction", "description"], [
+    ["CLK", "input", f"{CLOCK_MHZ} MHz control clock"],
+    ["RST_N", "input", "asynchronous reset, active low, released synchronously"],
+    ["RANGE_REQ", "input", "1 requests the low range, asynchronous to CLK"],
+    ["WINDOW", "input", "high while the receiver listens for a shot's echoes, asynchronous to CLK"],
+    ["GL", "output", "to the pre-TIA, 1 selects the low range"],
+    ["RANGE", "output", "the range in effect, a copy of GL"],
+    ["READY", "output", "high only when the synchronised request equals GL and the hold-off has run out"],
 ])
 
 
-def build(runs, records, run, records_run):
+def logic_timing(holdoffs):
+    return table(["event", "response"], [
+        ["RST_N falls", "GL (high range) and READY go low at once"],
+        ["RST_N rises", f"READY rises POWERUP_HOLDOFF = {cycles_text(holdoffs['POWERUP_HOLDOFF'])} after the "
+                        "second rising CLK edge that follows"],
+        ["RANGE_REQ changes", "READY falls on the second rising CLK edge after the change"],
+        ["GL follows RANGE_REQ", "on the third rising CLK edge after the change, or on the first later edge at "
+                                 "which the synchronised WINDOW is low"],
+        ["GL changes", f"READY rises HOLDOFF = {cycles_text(holdoffs['HOLDOFF'])} later, or when a longer "
+                       "hold-off still running ends"],
+    ])
+
+
+def logic_bench_table(figures):
+    return table(["figure", "value"], [
+        ["failed checks of the self-checking bench", f"{figures['failures']:.0f}"],
+        ["outputs unknown after reset", f"{figures['reset_unknowns']:.0f}"],
+    ])
+
+
+def images_exist(text, folder):
+    for name in re.findall(r"image::\s*(\S+)", text):
+        if not (folder / name).is_file():
+            raise DatasheetError(f"{folder / name}: no such file, draw it first")
+
+
+def build(runs, records, sweep, run, records_run, sweep_run, capacitances=SWEEP_PF, logic=LOGIC):
     rows = read_rows()
     values = read_values(runs / "values.csv")
+    groups = grouped_rows(rows, values)
     rest, (samples, low, high, sigma) = rest_section(runs)
     linearity, walk, checks = records_section(records)
     supply, ripple = supply_section(runs)
+    model, model_low = model_section(runs)
+    flow, flow_figures = flow_section(runs)
+    sweeps, spans, limits = sweep_section(sweep, rows["specification"], capacitances)
+    holdoffs = read_parameters(logic, ("HOLDOFF", "POWERUP_HOLDOFF"))
+    pf = sorted(capacitances)
     return TEMPLATE.format(
-        run=run, records_run=records_run, chain=CHAIN, ports=PORTS, conditions=CONDITIONS,
-        rows=rows_section(rows["specification"], values), project=rows_section(rows["project"], values),
+        run=run, records_run=records_run, sweep_run=sweep_run, chain=CHAIN, ports=PORTS, conditions=CONDITIONS,
+        rows_high=groups["high"], rows_low=groups["low"], rows_logic=groups["logic"],
         linearity=linearity, walk=walk, checks=checks, rest=rest, samples=samples,
         rest_low=number(low), rest_high=number(high), rest_sigma=number(1e3 * sigma),
-        supply=supply, ripple=number(ripple, 2), model=model_section(runs))
+        supply=supply, ripple=number(ripple, 2), model=model, model_low=model_low,
+        sweep_span=", ".join(f"{value:g}" for value in pf[:-1]) + f" and {pf[-1]:g} pF",
+        limits_high=limits[0], limits_low=limits[1], sweep_high=sweeps[0], sweep_low=sweeps[1],
+        span_high=spans[0], span_low=spans[1],
+        logic_ports=LOGIC_PORTS, logic_timing=logic_timing(holdoffs), logic_bench=logic_bench_table(logic_bench(runs)),
+        flow=flow, range_change=range_change_section(runs),
+        cells=f"{flow_figures['cells']:.0f}", cells_with_fill=f"{flow_figures['cells_with_fill']:.0f}",
+        area=flow_value("area_um2", flow_figures["area_um2"]),
+        core_area=flow_value("core_area_um2", flow_figures["core_area_um2"]))
+
+
+def capacitance_list(text):
+    try:
+        values = [round(1e12 * spice_value(word), 6) for word in text.split(",") if word.strip()]
+    except DatasheetError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
+    if len(values) < 2 or len(set(values)) != len(values):
+        raise argparse.ArgumentTypeError(f"'{text}': give two or more different capacitances")
+    return values
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="build doc/datasheet.rst from a signoff run and the records")
+    parser = argparse.ArgumentParser(description="build doc/datasheet.rst from a signoff run, the records and the "
+                                                 "photodiode capacitance sweep")
     parser.add_argument("--runs", type=Path, default=ROOT / "build" / "signoff" / "doctia" / "spec")
     parser.add_argument("--records", type=Path, default=ROOT / "build" / "records")
+    parser.add_argument("--sweep", type=Path, default=ROOT / "build" / "signoff" / "cdiode" / "spec")
+    parser.add_argument("--cdiode", type=capacitance_list, default=list(SWEEP_PF),
+                        help="capacitances of the sweep, as make cdiode gives them (1p,1.5p,...)")
     parser.add_argument("--run", required=True, help="name of the signoff run")
     parser.add_argument("--records-run", required=True, help="name of the records run")
+    parser.add_argument("--sweep-run", required=True, help="name of the capacitance sweep")
     parser.add_argument("--out", type=Path, required=True)
     args = parser.parse_args(argv)
     try:
-        text = build(args.runs, args.records, args.run, args.records_run)
+        text = build(args.runs, args.records, args.sweep, args.run, args.records_run, args.sweep_run, args.cdiode)
+        images_exist(text, args.out.parent)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -19,15 +19,24 @@ try:
 except ImportError as error:
     sys.exit(f"plots.py: {error.name} is not installed, install doc/requirements-plots.txt")
 
-PLOTS = ("zt", "pulse", "noise", "loop", "psr")
+PLOTS = ("zt", "zt_low", "pulse", "pulse_low", "noise", "loop", "psr")
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 COLORS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:cyan", "ff_hot": "tab:orange"}
 LOOP_CORNER = "ff_cold"
 NOISE_CORNER = "tt"
 
+# run folders of the rows with at = {low_range = 1}
+LOW_RANGE = "_low_range_1"
+
 FREQUENCY_HZ = (100e3, 1e9)
 PULSE_START_S = 50e-9
 PULSE_WIDTH_S = 100e-9
+
+# the 8 uA pulse of the range_change bench, the second of its three, in the low range
+LOW_PULSE_START_S = 18.1e-6
+LOW_PULSE_A = 8e-6
+LOW_PULSE_SHOWN_S = 210e-9
+
 NETLIST = "pre-TIA extracted, rest schematic"
 
 FIGSIZE = (6.4, 4)
@@ -79,14 +88,18 @@ def in_file(path, function, *args):
 
 # data per plot
 
-def load_zt(runs):
+def load_zt(runs, suffix=""):
     curves = {}
     for corner in CORNERS:
-        path = data_file(runs, "ac", corner)
+        path = data_file(runs, "ac", corner + suffix)
         vectors = read_vectors(path, "frequency", complex_=["zt"])
         keep = plot_span(path, vectors["frequency"])
         curves[corner] = (vectors["frequency"][keep], np.abs(vectors["zt"][keep]) / 1e3)
     return curves
+
+
+def load_zt_low(runs):
+    return load_zt(runs, LOW_RANGE)
 
 
 def load_pulse(runs):
@@ -100,6 +113,28 @@ def load_pulse(runs):
         # the record opens with the settling from the operating point
         keep = time >= time[window][0]
         curves[corner] = (1e9 * time[keep], 1e3 * (out[keep] - baseline))
+    return curves
+
+
+def load_pulse_low(runs):
+    curves = {}
+    for corner in CORNERS:
+        path = data_file(runs, "range_change", corner)
+        vectors = read_vectors(path, "time", real=["v(out)", "v(gl)", "i(vpd)"])
+        time, out, gl, current = vectors["time"], vectors["v(out)"], vectors["v(gl)"], vectors["i(vpd)"]
+        start = LOW_PULSE_START_S
+        window, baseline, *_ = in_file(path, measure.leading_edge, time, out, start, PULSE_WIDTH_S)
+
+        # the pulse times are the deck's, so check that they still find the 8 uA pulse in the low range
+        level = in_file(path, measure.value_at, time, current, start + measure.AMPLITUDE_S)
+        if abs(level - LOW_PULSE_A) > 0.05 * LOW_PULSE_A:
+            raise MeasureError(f"{path}: i(vpd) is {1e6 * level:.4g} uA {1e9 * measure.AMPLITUDE_S:g} ns after "
+                               f"{start:.5g} s, expected {1e6 * LOW_PULSE_A:g} uA")
+        if in_file(path, measure.value_at, time, gl, start) < max(measure.GL_LEAST_V, 0.5 * gl.max()):
+            raise MeasureError(f"{path}: v(gl) is low at {start:.5g} s, the pulse is not in the low range")
+
+        keep = (time >= time[window][0]) & (time <= start + LOW_PULSE_SHOWN_S)
+        curves[corner] = (1e9 * (time[keep] - start), 1e3 * (out[keep] - baseline))
     return curves
 
 
@@ -171,7 +206,7 @@ def save(figure, path):
     return path
 
 
-def draw_zt(curves, note, path):
+def draw_zt(curves, note, path, title="Transimpedance, IN to OUT, high range (GL low)"):
     figure = new_figure(note)
     axes = figure.add_subplot()
     for corner, (frequency, zt) in curves.items():
@@ -181,21 +216,22 @@ def draw_zt(curves, note, path):
     axes.set_ylabel("|Zt| (kΩ)")
     grid(axes)
     axes.legend(fontsize=8, loc="lower left")
-    axes.set_title("Transimpedance, IN to OUT", loc="left", fontsize=10)
+    axes.set_title(title, loc="left", fontsize=10)
     return save(figure, path)
 
 
-def draw_pulse(curves, note, path):
+def draw_pulse(curves, note, path, title="Response to a 2 µA, 100 ns pulse, high range (GL low)",
+               axis="Time (ns)"):
     figure = new_figure(note)
     axes = figure.add_subplot()
     for corner, (time, change) in curves.items():
         axes.plot(time, change, color=COLORS[corner], linewidth=1.2, label=corner)
     axes.set_xlim(min(time[0] for time, _ in curves.values()), max(time[-1] for time, _ in curves.values()))
-    axes.set_xlabel("Time (ns)")
+    axes.set_xlabel(axis)
     axes.set_ylabel("OUT change from rest (mV)")
     grid(axes)
     axes.legend(fontsize=8, loc="lower right")
-    axes.set_title("Response to a 2 µA, 100 ns photocurrent pulse", loc="left", fontsize=10)
+    axes.set_title(title, loc="left", fontsize=10)
     return save(figure, path)
 
 
@@ -251,6 +287,16 @@ def draw_loop(data, note, path):
     return save(figure, path)
 
 
+def draw_zt_low(curves, note, path):
+    return draw_zt(curves, note, path, "Transimpedance, IN to OUT, low range (GL high)")
+
+
+def draw_pulse_low(curves, note, path):
+    return draw_pulse(curves, f"{note}, gain_ctrl RTL in Icarus", path,
+                      "Response to an 8 µA, 100 ns pulse, low range (GL high) set by gain_ctrl",
+                      "Time from the pulse start (ns)")
+
+
 def draw_psr(curves, note, path):
     figure = new_figure(note)
     axes = figure.add_subplot()
@@ -271,8 +317,10 @@ def draw_psr(curves, note, path):
 
 # command line
 
-LOADERS = {"zt": load_zt, "pulse": load_pulse, "noise": load_noise, "loop": load_loop, "psr": load_psr}
-DRAWERS = {"zt": draw_zt, "pulse": draw_pulse, "noise": draw_noise, "loop": draw_loop, "psr": draw_psr}
+LOADERS = {"zt": load_zt, "zt_low": load_zt_low, "pulse": load_pulse, "pulse_low": load_pulse_low,
+           "noise": load_noise, "loop": load_loop, "psr": load_psr}
+DRAWERS = {"zt": draw_zt, "zt_low": draw_zt_low, "pulse": draw_pulse, "pulse_low": draw_pulse_low,
+           "noise": draw_noise, "loop": draw_loop, "psr": draw_psr}
 
 
 def plot_names(text):

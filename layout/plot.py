@@ -3,27 +3,50 @@ import os
 import pya
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-GDS = os.path.join(ROOT, "build", "gds", "pretia.gds")
-PNG = os.path.join(ROOT, "doc", "pretia_layout.png")
-PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
+FLOW_HOME = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
+KIT_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech",
+                              "sg13g2.lyp")
 
 # drawn layers only: markers and heat layers hide the devices
-SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0),
-         (67, 0), (125, 0), (126, 0), (36, 0), (128, 0), (31, 0), (8, 25), (10, 25), (30, 25)}
+DEVICES = {(1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0),
+           (67, 0), (125, 0), (126, 0), (36, 0), (128, 0), (31, 0), (8, 25), (10, 25), (30, 25)}
+
+# active, routing and the power grid; pins, labels, poly and markers left out
+ROUTING = {(1, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0),
+           (125, 0), (126, 0), (133, 0), (134, 0)}
+
+PICTURES = {
+    "pretia": (os.path.join(ROOT, "build", "gds", "pretia.gds"), os.path.join(ROOT, "doc", "pretia_layout.png"),
+               KIT_PROPERTIES, DEVICES, (1000, 660), "make layout"),
+    "gain_ctrl": (os.path.join(ROOT, "build", "flow", "results", "ihp-sg13g2", "gain_ctrl", "base", "6_final.gds"),
+                  os.path.join(ROOT, "doc", "gain_ctrl_layout.png"),
+                  os.path.join(FLOW_HOME, "platforms", "ihp-sg13g2", "sg13g2.lyp"), ROUTING, (520, 540), "make flow"),
+}
+
+# klayout -zz -rd block=NAME -r layout/plot.py
+name = globals().get("block", "pretia")
+if name not in PICTURES:
+    raise SystemExit(f"unknown block '{name}': choose from {', '.join(PICTURES)}")
+gds, png, properties, shown, (width, height), make = PICTURES[name]
+if not os.path.isfile(gds):
+    raise SystemExit(f"{gds} is missing: run {make} first")
 
 view = pya.LayoutView()
-view.load_layout(GDS, False)
-view.load_layer_props(PROPERTIES)
+view.load_layout(gds, False)
+view.load_layer_props(properties)
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.set_config("text-font", "0")
-view.set_config("default-text-size", "2")
+if name == "pretia":
+    view.set_config("text-font", "0")
+    view.set_config("default-text-size", "2")
+else:
+    view.set_config("text-visible", "false")
 it = view.begin_layers()
 while not it.at_end():
     node = it.current()
-    node.visible = (node.source_layer, node.source_datatype) in SHOWN
+    node.visible = (node.source_layer, node.source_datatype) in shown
     it.next()
 view.max_hier()
 view.zoom_fit()
-view.save_image(PNG, 1000, 660)
-print(f"wrote {PNG}")
+view.save_image(png, width, height)
+print(f"wrote {png}")

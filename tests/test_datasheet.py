@@ -1,3 +1,5 @@
+import re
+import shutil
 import sys
 from pathlib import Path
 
@@ -8,6 +10,9 @@ sys.path.insert(0, str(ROOT / "doc"))
 
 import datasheet  # noqa: E402
 from datasheet import DatasheetError  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 
 
 def test_figures_are_read_from_a_log(tmp_path):
@@ -29,6 +34,13 @@ def test_missing_log_fails(tmp_path):
         datasheet.read_figures(tmp_path / "command.log")
 
 
+def test_figure_that_a_log_lacks_names_the_log(tmp_path):
+    log = tmp_path / "post.log"
+    log.write_text("vq_v = 0.405\n")
+    with pytest.raises(DatasheetError, match="post.log: no baseline"):
+        datasheet.read_figures(log)["baseline"]
+
+
 @pytest.mark.parametrize("found", [{"tt": 97.0, "ff_cold": 87.3}, {"ff_cold": 87.3, "tt": 97.0}])
 def test_worst_of_a_lower_limit_in_both_orders(found):
     assert datasheet.worst({"min": 80, "max": 125}, found) == ("ff_cold", 87.3)
@@ -40,8 +52,9 @@ def test_worst_of_an_upper_limit_in_both_orders(found):
 
 
 def test_limit_text():
-    assert datasheet.limit_text({"min": 80, "max": 125, "unit": "kOhm"}) == "80.0 to 125 kOhm"
-    assert datasheet.limit_text({"min": 50, "unit": "MHz"}) == "at least 50.0 MHz"
+    assert datasheet.limit_text({"min": 80, "max": 125, "unit": "kOhm"}) == "80 to 125 kOhm"
+    assert datasheet.limit_text({"min": 20, "max": 31.25, "unit": "kOhm"}) == "20 to 31.25 kOhm"
+    assert datasheet.limit_text({"min": 50, "unit": "MHz"}) == "at least 50 MHz"
     assert datasheet.limit_text({"max": 0, "unit": "dB"}) == "at most 0 dB"
 
 
@@ -56,3 +69,219 @@ def test_row_without_a_value_fails():
     rows = [{"name": "bandwidth", "figure": "ac.bw_mhz", "min": 50, "unit": "MHz"}]
     with pytest.raises(DatasheetError, match="bandwidth"):
         datasheet.rows_section(rows, {})
+
+
+def spec_rows(*names):
+    rows = datasheet.read_rows()
+    named = {row["name"]: row for origin in ("specification", "project") for row in rows[origin]}
+    return [named[name] for name in names]
+
+
+# places in values.csv
+
+@pytest.mark.parametrize("text, expected", [
+    ("tt", ("tt", {}, None)),
+    ("tt sample 14", ("tt", {}, 14)),
+    ("ff_hot low_range=1", ("ff_hot", {"low_range": "1"}, None)),
+    ("tt low_range=1 photocurrent=8u sample 3", ("tt", {"low_range": "1", "photocurrent": "8u"}, 3)),
+])
+def test_where_is_read(text, expected):
+    assert datasheet.parse_where(text) == expected
+
+
+@pytest.mark.parametrize("text", ["", "low_range=1 tt", "tt sample", "tt sample x", "tt low_range="])
+def test_garbled_where_fails(text):
+    with pytest.raises(DatasheetError):
+        datasheet.parse_where(text)
+
+
+def cells(text):
+    """The body of a generated table, as {first cell: {column: cell}}."""
+    lines = text.splitlines()
+    spans = [(match.start(), match.end()) for match in re.finditer(r"=+", lines[0])]
+    split = [[line[start:end if k < len(spans) - 1 else None].strip() for k, (start, end) in enumerate(spans)]
+             for line in lines]
+    header = split[1]
+    return {row[0]: dict(zip(header, row)) for row in split[3:-1]}
+
+
+def test_low_range_rows_read_at_their_conditions():
+    values = datasheet.read_values(CASES / "datasheet_values.csv")
+    found = cells(datasheet.rows_section(spec_rows("low_range_transimpedance", "low_range_pulse_amplitude"), values))
+    assert found["low_range_transimpedance"]["typical"] == "24.7"
+    assert found["low_range_transimpedance"]["worst (where)"] == "22.4 (ff_hot)"
+    assert found["low_range_pulse_amplitude"]["typical"] == "195"
+    assert found["low_range_pulse_amplitude"]["worst (where)"] == "194 (tt sample 2)"
+
+
+def test_samples_and_single_corner_rows_read_right():
+    values = datasheet.read_values(CASES / "datasheet_values.csv")
+    amplitude, crossover, transimpedance = spec_rows("pulse_amplitude", "pretia_crossover", "transimpedance")
+    rows = [amplitude, dict(crossover, origin="project"), transimpedance]
+    found = cells(datasheet.rows_section(rows, values))
+    assert found["pulse_amplitude"]["typical"] == "192"
+    assert found["pulse_amplitude"]["worst (where)"] == "190 (tt sample 2)"
+    assert found["pretia_crossover"]["typical"] == ""
+    assert found["pretia_crossover"]["worst (where)"] == "184 (ff_cold)"
+    assert found["pretia_crossover"]["kind"] == "project"
+    assert found["transimpedance"]["typical"] == "97.0"
+
+
+def test_low_range_row_without_its_condition_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text((CASES / "datasheet_values.csv").read_text().replace("tt low_range=1,24.7", "tt,24.7"))
+    with pytest.raises(DatasheetError, match="low_range_transimpedance"):
+        datasheet.rows_section(spec_rows("low_range_transimpedance"), datasheet.read_values(path))
+
+
+def test_rows_are_grouped_by_range():
+    groups = {row["name"]: datasheet.row_group(row) for row in spec_rows(
+        "bandwidth", "low_range_bandwidth", "low_range_input_noise", "low_range_model_bandwidth",
+        "flow_setup_slack", "logic_bench", "range_ready_after_settling", "powerup_settling")}
+    assert groups == {"bandwidth": "high", "low_range_bandwidth": "low", "low_range_input_noise": "low",
+                      "low_range_model_bandwidth": "low", "flow_setup_slack": "logic", "logic_bench": "logic",
+                      "range_ready_after_settling": "logic", "powerup_settling": "high"}
+    assert datasheet.row_group({"name": "gain", "figure": "ac.zt_kohm", "at": {"low_range": 1}}) == "low"
+
+
+# logic
+
+def test_holdoffs_are_read_without_comments():
+    found = datasheet.read_parameters(CASES / "gain_ctrl_holdoffs.sv", ("HOLDOFF", "POWERUP_HOLDOFF"))
+    assert found == {"HOLDOFF": 150, "POWERUP_HOLDOFF": 900}
+    assert datasheet.cycles_text(found["HOLDOFF"]) == "150 cycles (1.5 us at 100 MHz)"
+
+
+def test_missing_holdoff_fails():
+    with pytest.raises(DatasheetError, match="POWERUP_HOLDOFF"):
+        datasheet.read_parameters(CASES / "gain_ctrl_no_powerup.sv", ("HOLDOFF", "POWERUP_HOLDOFF"))
+
+
+def test_holdoffs_of_the_design():
+    found = datasheet.read_parameters(datasheet.LOGIC, ("HOLDOFF", "POWERUP_HOLDOFF"))
+    assert found["HOLDOFF"] > 0 and found["POWERUP_HOLDOFF"] > found["HOLDOFF"]
+
+
+def one_run(folder, bench, case, where="tt", log="command.log"):
+    (folder / bench / where).mkdir(parents=True)
+    shutil.copy(CASES / case, folder / bench / where / log)
+    return folder
+
+
+def test_flow_and_logic_figures(tmp_path):
+    runs = one_run(one_run(tmp_path, "flow", "datasheet_flow.log"), "logic", "datasheet_logic.log")
+    text, figures = datasheet.flow_section(runs)
+    assert figures["core_area_um2"] == 10287.6
+    assert "10287.6" in text and "2.29" in text
+    assert datasheet.logic_bench(runs) == {"failures": 0, "reset_unknowns": 0}
+
+
+def test_flow_figure_missing_fails(tmp_path):
+    runs = one_run(tmp_path, "flow", "datasheet_flow.log")
+    log = runs / "flow" / "tt" / "command.log"
+    log.write_text(log.read_text().replace("hold_slack_ns", "hold_slack"))
+    with pytest.raises(DatasheetError, match="hold_slack_ns"):
+        datasheet.flow_section(runs)
+
+
+def test_flow_without_run_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="one run folder"):
+        datasheet.flow_section(tmp_path)
+
+
+# range change and model
+
+def test_range_change_at_every_corner(tmp_path):
+    for corner in CORNERS:
+        one_run(tmp_path, "range_change", "datasheet_range_change.log", corner, "post.log")
+    found = cells(datasheet.range_change_section(tmp_path))
+    assert list(found) == CORNERS
+    assert found["tt"]["8 uA low (mV)"] == "195"
+    assert found["tt"]["settle, to high (ns)"] == "15.9"
+    assert found["tt"]["READY margin (us)"] == "1.98"
+
+
+def test_range_change_corner_missing_fails(tmp_path):
+    for corner in CORNERS[:-1]:
+        one_run(tmp_path, "range_change", "datasheet_range_change.log", corner, "post.log")
+    with pytest.raises(DatasheetError, match="ff_hot"):
+        datasheet.range_change_section(tmp_path)
+
+
+def test_model_in_both_ranges(tmp_path):
+    for corner in CORNERS:
+        one_run(tmp_path, "model", "datasheet_model.log", corner)
+    high, low = datasheet.model_section(tmp_path)
+    assert "49.0" in next(line for line in high.splitlines() if line.startswith("pre-TIA gain"))
+    assert "12.5" in next(line for line in low.splitlines() if line.startswith("pre-TIA gain"))
+
+
+def test_model_low_range_figure_missing_fails(tmp_path):
+    for corner in CORNERS:
+        one_run(tmp_path, "model", "datasheet_model.log", corner)
+    log = tmp_path / "model" / "ss_hot" / "command.log"
+    log.write_text("".join(line for line in log.read_text().splitlines(True) if "low_range_pre_q" not in line))
+    with pytest.raises(DatasheetError, match="low_range_pre_q is missing at ss_hot"):
+        datasheet.model_section(tmp_path)
+
+
+# photodiode capacitance sweep
+
+def make_sweep(folder, skip=()):
+    for line in (CASES / "cdiode_sweep.txt").read_text().splitlines():
+        if line.startswith("#"):
+            continue
+        bench, corner, low_range, cdiode, figure, value = line.split()
+        name = f"{corner}_cdiode_{cdiode}_low_range_{low_range}"
+        if (bench, name) in skip:
+            continue
+        (folder / bench / name).mkdir(parents=True)
+        (folder / bench / name / "post.log").write_text(f"{figure} = {value}\n")
+    return folder
+
+
+@pytest.mark.parametrize("passing, expected", [
+    ({1: False, 2: True, 3: True, 4: True}, (2, 4)),
+    ({4: True, 3: True, 2: True, 1: False}, (2, 4)),
+    ({1: True, 2: True, 3: True, 4: False}, (1, 3)),
+    ({4: False, 3: True, 2: True, 1: True}, (1, 3)),
+    ({1: True, 2: False, 3: True, 4: True}, (3, 4)),
+    ({4: True, 3: True, 2: False, 1: True}, (3, 4)),
+    ({1: False, 2: False}, None),
+])
+def test_span_in_both_orders(passing, expected):
+    assert datasheet.span(passing) == expected
+
+
+def test_sweep_span_of_each_range(tmp_path):
+    rows = datasheet.read_rows()["specification"]
+    tables, spans, limits = datasheet.sweep_section(make_sweep(tmp_path), rows, [3, 1, 2])
+    spans = {low_range: " ".join(text.split()) for low_range, text in spans.items()}
+    assert spans[0].startswith("Both limits hold at both corners from 2 to 3 pF.")
+    assert "At 1 pF the phase margin at ff_cold misses its limit." in spans[0]
+    assert spans[1].startswith("Both limits hold at both corners from 1 to 2 pF.")
+    assert "At 3 pF the bandwidth at ss_hot misses its limit." in spans[1]
+    assert limits[1] == "at least 50 MHz and at least 55 deg"
+    assert cells(tables[0])["1"]["phase margin (deg), ff_cold"] == "37.6"
+    assert list(cells(tables[1])) == ["1", "2", "3"]
+
+
+def test_sweep_point_missing_fails(tmp_path):
+    rows = datasheet.read_rows()["specification"]
+    sweep = make_sweep(tmp_path, skip={("loop", "ff_cold_cdiode_2p_low_range_1.0")})
+    with pytest.raises(DatasheetError, match="ff_cold, cdiode 2 pF, low_range 1"):
+        datasheet.sweep_section(sweep, rows, [1, 2, 3])
+
+
+def test_sweep_capacitances_from_the_makefile():
+    assert datasheet.capacitance_list("1p,1.5p,4p") == [1, 1.5, 4]
+
+
+# document
+
+def test_missing_image_fails(tmp_path):
+    (tmp_path / "plots").mkdir()
+    (tmp_path / "plots" / "zt.png").write_bytes(b"")
+    datasheet.images_exist(".. image:: plots/zt.png\n", tmp_path)
+    with pytest.raises(DatasheetError, match="zt_low.png"):
+        datasheet.images_exist(".. image:: plots/zt.png\n.. |a| image:: plots/zt_low.png\n", tmp_path)

@@ -11,9 +11,11 @@ ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "doc" / "plots.py"
 CASES = Path(__file__).resolve().parent / "cases"
 
-PLOTS = ["zt", "pulse", "noise", "loop", "psr"]
+PLOTS = ["zt", "zt_low", "pulse", "pulse_low", "noise", "loop", "psr"]
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-BENCHES = {"ac": CORNERS, "pulse": CORNERS, "noise": ["tt"], "loop": ["ff_cold"], "psr": CORNERS}
+LOW_RANGE = [f"{corner}_low_range_1" for corner in CORNERS]
+BENCHES = {"ac": CORNERS + LOW_RANGE, "pulse": CORNERS, "noise": ["tt"], "loop": ["ff_cold"], "psr": CORNERS,
+           "range_change": CORNERS}
 
 
 # a machine without matplotlib must fail these tests, not skip them
@@ -68,7 +70,7 @@ def test_only_named_plots(tmp_path):
 
 
 def test_psr_from_its_own_run(tmp_path):
-    runs = make_run(tmp_path / "runs", {bench: BENCHES[bench] for bench in ("ac", "pulse", "noise", "loop")})
+    runs = make_run(tmp_path / "runs", {bench: corners for bench, corners in BENCHES.items() if bench != "psr"})
     psr_runs = make_run(tmp_path / "psr_runs", {"psr": CORNERS})
     result, out = draw(tmp_path, "--psr-runs", str(psr_runs), runs=runs)
     assert result.returncode == 0, result.stderr
@@ -91,12 +93,13 @@ def refused(result, out, path, reason):
     assert not out.exists() or not any(out.iterdir())
 
 
-@pytest.mark.parametrize("bench", ["ac", "pulse", "psr"])
-def test_missing_corner(tmp_path, bench):
+@pytest.mark.parametrize("bench, corner", [("ac", "ss_hot"), ("ac", "ss_hot_low_range_1"), ("pulse", "ss_hot"),
+                                           ("psr", "ss_hot"), ("range_change", "ff_cold")])
+def test_missing_corner(tmp_path, bench, corner):
     runs = make_run(tmp_path / "runs")
-    shutil.rmtree(runs / bench / "ss_hot")
+    shutil.rmtree(runs / bench / corner)
     result, out = draw(tmp_path, runs=runs)
-    refused(result, out, runs / bench / "ss_hot" / f"{bench}.dat", "no such file")
+    refused(result, out, runs / bench / corner / f"{bench}.dat", "no such file")
 
 
 def test_missing_bench(tmp_path):
@@ -145,3 +148,47 @@ def test_span_not_covered(tmp_path):
     path.write_text("\n".join(path.read_text().splitlines()[:-4]) + "\n")
     result, out = draw(tmp_path, runs=runs)
     refused(result, out, path, "does not cover")
+
+
+# the low-range pulse of the range_change record
+
+def rewrite_column(path, column, change):
+    lines = path.read_text().splitlines()
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        row[column] = f"{change(float(row[column])):.7e}"
+    path.write_text("\n".join([lines[0]] + ["  ".join(row) for row in rows]) + "\n")
+
+
+def test_low_range_pulse_aligned_to_its_start(tmp_path):
+    require_plotting()
+    sys.path.insert(0, str(SCRIPT.parent))
+    import plots
+    runs = make_run(tmp_path / "runs", {"range_change": CORNERS})
+    curves = plots.load_pulse_low(runs)
+    assert list(curves) == CORNERS
+    time, change = curves["tt"]
+    assert time[0] == pytest.approx(-15)
+    assert time[-1] <= 210
+    assert change[time == 0][0] == pytest.approx(0, abs=0.02)
+    assert change.min() == pytest.approx(1e3 * (0.20890 - 0.404713), abs=0.01)
+
+
+@pytest.mark.parametrize("column, change, reason", [
+    (2, lambda value: 0.0, "not in the low range"),
+    (4, lambda value: value / 4, "expected 8 uA"),
+])
+def test_low_range_pulse_of_the_wrong_kind(tmp_path, column, change, reason):
+    runs = make_run(tmp_path / "runs")
+    path = runs / "range_change" / "ss_cold" / "range_change.dat"
+    rewrite_column(path, column, change)
+    result, out = draw(tmp_path, runs=runs)
+    refused(result, out, path, reason)
+
+
+def test_low_range_record_without_current(tmp_path):
+    runs = make_run(tmp_path / "runs")
+    path = runs / "range_change" / "tt" / "range_change.dat"
+    path.write_text("\n".join(" ".join(line.split()[:4]) for line in path.read_text().splitlines()) + "\n")
+    result, out = draw(tmp_path, runs=runs)
+    refused(result, out, path, "no column 'i(vpd)'")

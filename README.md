@@ -168,7 +168,7 @@ and W.
 | T | `make crossings` | b59b357 | pre-TIA extracted, both ranges |
 | U | `signoff run signoff/doctia.toml` | 2065b61 | pre-TIA extracted, both ranges, the logic in d_cosim in the range change |
 | V | `make cdiode` | 2065b61 | pre-TIA extracted, both ranges |
-| W | `make records` | RECORDS_COMMIT | model fitted at tt, ss_hot and ff_cold, chain checks with the pre-TIA extracted |
+| W | `make records` | 2065b61 | model fitted at tt, ss_hot and ff_cold, chain checks with the pre-TIA extracted |
 
 The whole of CI (`.ci/run` on a clean clone of commit 589a112 with an empty HOME)
 took 232 s of wall time and 935 s of CPU on an 8-core machine, against 169 s and
@@ -319,7 +319,7 @@ reset at a request flop. Both corners are timed with the flow's one extraction o
 the routed wiring, so the slow and fast corners differ in their cells only. The
 core is far larger than the logic because the platform's power ring needs a core
 of 100 um or more. doc/gain_ctrl_layout.png is drawn from the routed GDS by
-logic/plot_flow.py (`klayout -zz -r logic/plot_flow.py` after `make flow`).
+layout/plot.py (`make doc/gain_ctrl_layout.png` after `make flow`).
 
 ![routed range control logic](doc/gain_ctrl_layout.png)
 
@@ -527,8 +527,8 @@ compression point, and walk the time at which OUT crosses 10 mV under its baseli
 for pulses of 0.2 to 50 uA. Each record reruns the fit, then checks the model
 against three pulses of the chain (1, 4 and 6 uA; 0.2, 2 and 50 uA). The records
 run with the noise source off, so they give the mean response. The results are in
-doc/datasheet.rst (run W): the checks agree within RECORDS_ZT in transimpedance
-and RECORDS_PS in crossing time.
+doc/datasheet.rst (run W): the checks agree within 1.8% in transimpedance
+and 37 ps in crossing time.
 
 tests/test_model.py checks the fits on responses of known poles, the reading of
 every file, and the model itself in Icarus: the bandwidth and gain of a
