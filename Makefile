@@ -101,7 +101,7 @@ flow:
 # The sweep runs past the capacitance where a margin fails on purpose, so the
 # rows it misses are expected and its exit status is not read. The datasheet
 # reads the margins from the run folders and fails if any is missing.
-CDIODE := 1p,1.5p,2p,2.5p,3p,3.5p,4p
+CDIODE := 1.4p,1.5p,1.6p,1.7p,1.8p,1.9p,2p,2.1p,2.2p,2.3p,2.4p,2.5p,2.6p,2.7p,2.8p,2.9p,3p
 
 cdiode: layout
 	-$(SIGNOFF) sim $(CONFIG) ac loop --corner ss_hot,ff_cold --samples 0 --at low_range=0,1 --at cdiode=$(CDIODE) --out build/signoff/cdiode

@@ -374,7 +374,7 @@ make check                     # the test command: own tests, signoff run, pendi
 | `make records` | `make linearity` and `make walk`: the model's long records at tt, ss_hot and ff_cold, outside CI, in build/records |
 | `make logic` | the logic's self-checking bench and its reset test in Icarus, in build/logic |
 | `make flow` | the logic through the stock OpenROAD flow, in build/flow, with its slack, violations, area and cell count |
-| `make cdiode` | the ac and loop benches at ss_hot and ff_cold in both ranges over 1 to 4 pF of photodiode capacitance, outside CI, in build/signoff/cdiode |
+| `make cdiode` | the ac and loop benches at ss_hot and ff_cold in both ranges over 1.4 to 3 pF of photodiode capacitance in steps of 0.1 pF, outside CI, in build/signoff/cdiode |
 | `make datasheet RUN=... RECORDS_RUN=... SWEEP_RUN=...` | doc/datasheet.rst and doc/plots/*.png from the last `signoff run` of signoff/doctia.toml, the last records and the last capacitance sweep, naming the three runs |
 | `make check` | the own tests, `signoff run` of signoff/doctia.toml and signoff/pretia.toml, and the pending list |
 
