@@ -143,8 +143,12 @@ stretch limit at every corner but ff_hot, and the supply rows supply_gain and
 supply_step miss at every corner. doc/failures.rst gives the causes. Items that are
 not met or not built are listed in signoff/pending, which `make check` prints.
 
-The datasheet (doc/datasheet.rst) covers both ranges and the logic, from runs U, V
-and W.
+The datasheet (doc/datasheet.rst) covers both ranges and the logic, from runs U, W
+and X. Over the photodiode's capacitance (run X, ac and loop benches at ss_hot and
+ff_cold), the high range keeps its margins from 1.8 to 2.6 pF and the low range
+from 1.5 to 2.9 pF. The phase margin at ff_cold sets the lower end and the
+bandwidth at ss_hot the upper one, so a photodiode must stay within about 10% under
+and 30% over its 2 pF.
 
 ### Runs
 
@@ -167,7 +171,8 @@ and W.
 | S | `signoff run signoff/pretia.toml` | 0369b42 | pre-TIA extracted |
 | T | `make crossings` | b59b357 | pre-TIA extracted, both ranges |
 | U | `signoff run signoff/doctia.toml` | 2065b61 | pre-TIA extracted, both ranges, the logic in d_cosim in the range change |
-| V | `make cdiode` | 2065b61 | pre-TIA extracted, both ranges |
+| V | `make cdiode` (1 to 4 pF in steps of 0.5 pF) | 2065b61 | pre-TIA extracted, both ranges |
+| X | `make cdiode` | c04ff44 | pre-TIA extracted, both ranges |
 | W | `make records` | 2065b61 | model fitted at tt, ss_hot and ff_cold, chain checks with the pre-TIA extracted |
 
 The whole of CI (`.ci/run` on a clean clone of commit 589a112 with an empty HOME)
