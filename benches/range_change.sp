@@ -27,6 +27,9 @@ cwin window 0 10f
 
 * gain_ctrl in Icarus, compiled from the RTL into the run folder before the
 * circuit is read; GL reaches pretia through a kit buffer on transistors
+* ngspice lowercases every line, paths too, and takes $ and ; for its own, so
+* the RTL is found by walking up from the run folder in one quoted shell line.
+* A failed compile kills ngspice, which would otherwise wait on d_cosim.
 * The input bridges switch at one threshold. Between two thresholds they give
 * x, and 0 to x to 1 is two rising edges in Verilog, so every flop would clock
 * twice on each edge of CLK.
@@ -56,7 +59,7 @@ rpd in vdd 100meg
 cload out 0 100f
 
 .control
-pre_shell iverilog -g2012 -o gain_ctrl.vvp $ROOT/logic/gain_ctrl.sv
+pre_shell sh -c "(until test -f logic/gain_ctrl.sv -o / -ef . ; do cd .. ; done ; cat logic/gain_ctrl.sv) > gain_ctrl.sv && iverilog -g2012 -o gain_ctrl.vvp gain_ctrl.sv || pkill -g 0 ngspice"
 set num_threads=1
 set wr_singlescale
 set wr_vecnames

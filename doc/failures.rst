@@ -473,8 +473,25 @@ trial fits at the five corners).
 Cause: RL in parallel with the network moves its pole and leaves its zero, (RF2
 parallel RF3) CF1, where it was, so with both free the fit traded one against
 the other. The distributed capacitance of the conducting RL also shows as a
-feedthrough of about -0.7 fF, which the high range's fit refused as not passive.
+feedthrough of about -0.7 fF, which the high range's fit would refuse as not passive.
 
 Fix: the low range's network is fitted with the high range's zero held, and its
 feedthrough may be negative. The fit stays within 0.5% of the data, and the low
 range's bandwidth error is at most 4.1% (ff_hot, run U).
+
+Range change bench hung in a clean clone
+----------------------------------------
+
+Failure: in a run of `.ci/run` on a clean clone of commit 57bb272, in a folder
+whose name held capital letters, the range_change bench hung at ff_cold and
+failed at the other corners.
+
+Cause: ngspice lowercases every line of a deck, the paths of a shell command and
+of d_cosim's arguments too, so the compile of gain_ctrl found no source. Without
+its compiled image d_cosim waited for the co-simulator and ngspice never ended.
+In /work/main, whose path is all lower case, the bench had passed (run U).
+
+Fix: the deck compiles the RTL into the run folder from a relative path, found by
+walking up from the run folder, in one shell line inside double quotes, because
+ngspice also takes $ and ; for its own. A failed compile kills ngspice, so the
+run fails at once.
