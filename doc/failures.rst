@@ -483,8 +483,8 @@ Range change bench hung in a clean clone
 ----------------------------------------
 
 Failure: in a run of `.ci/run` on a clean clone of commit 57bb272, in a folder
-whose name held capital letters, the range_change bench hung at ff_cold and
-failed at the other corners.
+whose name held capital letters, the range_change bench hung at ff_cold, and at
+the other corners GL never switched.
 
 Cause: ngspice lowercases every line of a deck, the paths of a shell command and
 of d_cosim's arguments too, so the compile of gain_ctrl found no source. Without
