@@ -27,9 +27,10 @@ cwin window 0 10f
 
 * gain_ctrl in Icarus, compiled from the RTL into the run folder before the
 * circuit is read; GL reaches pretia through a kit buffer on transistors
-* ngspice lowercases every line, paths too, and takes $ and ; for its own, so
-* the RTL is found by walking up from the run folder in one quoted shell line.
-* A failed compile kills ngspice, which would otherwise wait on d_cosim.
+* ngspice lowercases every line, paths and options too, takes $ for its own,
+* and a ; ends the line, so the RTL is taken from the nearest folder above the
+* run folder that holds it, up to eight levels. A failed compile kills ngspice, which would
+* otherwise wait on d_cosim.
 * The input bridges switch at one threshold. Between two thresholds they give
 * x, and 0 to x to 1 is two rising edges in Verilog, so every flop would clock
 * twice on each edge of CLK.
@@ -59,7 +60,7 @@ rpd in vdd 100meg
 cload out 0 100f
 
 .control
-pre_shell sh -c "(until test -f logic/gain_ctrl.sv -o / -ef . ; do cd .. ; done ; cat logic/gain_ctrl.sv) > gain_ctrl.sv && iverilog -g2012 -o gain_ctrl.vvp gain_ctrl.sv || pkill -g 0 ngspice"
+pre_shell sh -c "find logic/gain_ctrl.sv ../logic/gain_ctrl.sv ../../logic/gain_ctrl.sv ../../../logic/gain_ctrl.sv ../../../../logic/gain_ctrl.sv ../../../../../logic/gain_ctrl.sv ../../../../../../logic/gain_ctrl.sv ../../../../../../../logic/gain_ctrl.sv ../../../../../../../../logic/gain_ctrl.sv -maxdepth 0 2>/dev/null | head -n 1 | xargs -r cp -t . && iverilog -g2012 -o gain_ctrl.vvp gain_ctrl.sv || pkill -g 0 ngspice"
 set num_threads=1
 set wr_singlescale
 set wr_vecnames

@@ -491,7 +491,9 @@ of d_cosim's arguments too, so the compile of gain_ctrl found no source. Without
 its compiled image d_cosim waited for the co-simulator and ngspice never ended.
 In /work/main, whose path is all lower case, the bench had passed (run U).
 
-Fix: the deck compiles the RTL into the run folder from a relative path, found by
-walking up from the run folder, in one shell line inside double quotes, because
-ngspice also takes $ and ; for its own. A failed compile kills ngspice, so the
-run fails at once.
+Fix: the deck copies the RTL from the nearest folder above the run folder that
+holds it and compiles it there, in one shell line with no capital letter, $ or ;.
+ngspice lowercases options as well as paths and takes $ for its own, and the deck
+that the sign-off tool writes ends a line at its first ;. A failed compile kills
+ngspice, so the run fails at once. With the fix, a hand run of `signoff sim` at
+tt in a clone under a folder named with capitals gave the figures of run U.
