@@ -315,7 +315,10 @@ finding (run R of the README unless named otherwise).
      - moderate
      - The range change and the compression pulses run without a maximum
        time step, so the step relaxes between edges, and compression takes
-       both pulses from one transient. The timed whole run is in the README.
+       both pulses from one transient. The range change with the logic in
+       d_cosim costs about 3.4 minutes of CPU at each corner, because every
+       clock edge cuts the time step. The timed whole run is in the README
+       (2610 s of CPU on commit 5bea0d0).
      - the timed whole run in the README
    * - 16
      - The logic bench runs with no corner, so it has no fitted model set.

@@ -175,12 +175,14 @@ and 30% over its 2 pF.
 | X | `make cdiode` | c04ff44 | pre-TIA extracted, both ranges |
 | W | `make records` | 2065b61 | model fitted at tt, ss_hot and ff_cold, chain checks with the pre-TIA extracted |
 
-The whole of CI (`.ci/run` on a clean clone of commit 589a112 with an empty HOME)
-took 232 s of wall time and 935 s of CPU on an 8-core machine, against 169 s and
-710 s before the low range (commit a70b9b6). The low range's ac, loop, pulse,
-compression and range change runs, the power-up bench and the third planted fault
-add about a third. Spread over two cores that CPU time would be about 8 minutes,
-an estimate that was not timed.
+The whole of CI (`.ci/run` on a clean clone of commit 5bea0d0 with an empty HOME)
+took 665 s of wall time and 2610 s of CPU on an 8-core machine, with 342 tests and
+both configurations at SIGNOFF PASS. It took 232 s and 935 s before the range
+control logic (commit 589a112). Most of the rise is the range change with the
+logic acting, about 3.4 minutes of CPU at each corner because every clock edge
+cuts ngspice's time step, and the second range of the model fit. The flow takes
+about 50 s and the logic benches about 25 s. Spread over two cores that CPU time
+would be about 22 minutes, an estimate that was not timed.
 
 ## Layout
 
