@@ -57,9 +57,11 @@ check: kit test signoff pending
 # drawn pre-TIA
 layout: kit $(GDS)
 
+# The kit's PCell library writes its modules to fixed names in the temporary
+# folder, so each build takes a folder of its own to avoid a race with another.
 $(GDS): layout/pretia.py
-	@mkdir -p $(dir $@)
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/pretia.py
+	@mkdir -p $(dir $@) build/tmp/layout
+	TMPDIR=$(abspath build/tmp/layout) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/pretia.py
 
 # committed picture of the drawn pre-TIA
 doc/pretia_layout.png: $(GDS) layout/plot.py
