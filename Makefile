@@ -18,7 +18,8 @@ signoff_corner  = $(corner_$(CORNER))
 .PHONY: sim noise check test signoff pending layout drc lvs pex crossings model records linearity walk datasheet kit logic flow cdiode
 
 KLAYOUT ?= klayout
-GDS     := build/gds/pretia.gds
+BLOCKS  := pretia postamp bias_ref bias_dist
+GDS     := $(BLOCKS:%=build/gds/%.gds)
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 CROSSINGS := ss_hv_cold,ss_hv_hot,ff_lv_hot,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
 
@@ -54,42 +55,48 @@ pending:
 
 check: kit test signoff pending
 
-# drawn pre-TIA
+# drawn blocks
 layout: kit $(GDS)
 
 # The kit's PCell library writes its modules to fixed names in the temporary
 # folder, so each build takes a folder of its own to avoid a race with another.
-$(GDS): layout/pretia.py
-	@mkdir -p $(dir $@) build/tmp/layout
-	TMPDIR=$(abspath build/tmp/layout) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/pretia.py
+build/gds/%.gds: layout/%.py layout/draw.py
+	@mkdir -p $(dir $@) build/tmp/layout_$*
+	TMPDIR=$(abspath build/tmp/layout_$*) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r $<
 
-# committed picture of the drawn pre-TIA
-doc/pretia_layout.png: $(GDS) layout/plot.py
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -rd block=pretia -r layout/plot.py
+# committed pictures of the drawn blocks
+doc/%_layout.png: build/gds/%.gds layout/plot.py
+	@mkdir -p build/tmp/plot_$*
+	TMPDIR=$(abspath build/tmp/plot_$*) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -rd block=$* -r layout/plot.py
 
 # committed picture of the routed range control logic, after make flow
 doc/gain_ctrl_layout.png: layout/plot.py
+	@mkdir -p build/tmp/plot_gain_ctrl
+	TMPDIR=$(abspath build/tmp/plot_gain_ctrl) \
 	$(KLAYOUT) -zz -rd block=gain_ctrl -r layout/plot.py
 
 drc: layout
 	$(SIGNOFF) run signoff/pretia.toml --only drc
+	$(SIGNOFF) run signoff/postamp.toml --only drc
+	$(SIGNOFF) run signoff/bias.toml --only drc
 
 lvs: layout
 	$(SIGNOFF) run signoff/pretia.toml --only lvs
+	$(SIGNOFF) run signoff/postamp.toml --only lvs
+	$(SIGNOFF) run signoff/bias.toml --only lvs
 
-# chain benches with the extracted pre-TIA
-# A low-range run judges every row with low_range forced to 1, so the high range's
-# transimpedance reads as missed there and its exit status is not read; only its
-# low_range_* rows count. The high-range run that follows sets the target's status.
+# chain benches with the four extracted blocks
+# Every low-range row carries low_range = 1 in its own `at`, so one run judges
+# each row in its own range, and its exit status is read.
 pex: layout
 	$(SIGNOFF) extract signoff/pretia.toml pretia
-	-$(SIGNOFF) sim signoff/doctia.toml ac loop --corner $(CORNERS) --samples 0 --at low_range=1 --out build/signoff/pex_low
-	$(SIGNOFF) sim signoff/doctia.toml ac pulse loop postloop --corner $(CORNERS) --samples 0 --out build/signoff/pex
+	$(SIGNOFF) extract signoff/postamp.toml postamp
+	$(SIGNOFF) extract signoff/bias.toml bias_ref bias_dist
+	$(SIGNOFF) sim signoff/doctia.toml ac pulse loop postloop compression --corner $(CORNERS) --samples 0 --out build/signoff/pex
 
-# off-corner crossings, outside CI, the low range first as in pex
+# off-corner crossings of the extracted chain, outside CI
 crossings: layout
-	-$(SIGNOFF) sim signoff/crossings/crossings.toml loop ac --corner $(CROSSINGS) --samples 0 --at low_range=1 --out build/signoff/crossings_low
-	$(SIGNOFF) sim signoff/crossings/crossings.toml loop postloop startup ac pulse --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
+	$(SIGNOFF) sim signoff/crossings/crossings.toml loop postloop startup ac pulse compression --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
 
 # range control logic: self-checking bench and reset test in Icarus
 logic:

@@ -23,15 +23,29 @@ rpd in vdd 100meg
 * comparator input and routing
 cload out 0 100f
 
+* overload clamp
+* The drawn clamp has no name of its own in the extraction, so its current is
+* read from a copy outside the chain held at IN and FB, with no mismatch.
+ecin cin 0 in 0 1
+ecfb cfb 0 xdut.tiao 0 1
+xclamp cd cin cin 0 sg13_lv_nmos w=2u l=0.13u ng=1 mm_ok=0
+vclamp cd cfb 0
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(out) i(vpd)
+save v(out) i(vpd) i(vclamp)
 
 * no tmax: the step grows between the pulses, and their breakpoints resolve the edges
 tran 50n 5.35u
 wrdata compression.dat v(out) i(vpd)
+
+* clamp's share of the 16 uA pulse, in a window that repeats the second start
+meas tran clamp_peak max i(vclamp) from=5.2u to=5.35u
+meas tran large_peak max i(vpd) from=5.2u to=5.35u
+let clamp_share_pct = 100 * clamp_peak / large_peak
+echo "clamp_share_pct = $&clamp_share_pct"
 .endc
 .end

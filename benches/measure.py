@@ -26,9 +26,13 @@ REST_CHECK_S = 1e-6
 GL_LEAST_V = 0.5
 SUPPLY_OFF_FRACTION = 0.05
 BASELINE_SHIFT_FRACTION = 0.005
+BIAS_LINES = {"i(vsense)": "iref", "i(vp0)": "vb0", "i(vp1)": "vb1", "i(vp2)": "vb2", "i(vp3)": "vb3"}
+OP_TAIL_FRACTION = 0.2
+OP_DRIFT_FRACTION = 0.002
 
 COLUMNS = {"ac": 3, "loop": 3, "postloop": 3, "pulse": 9, "noise": 2, "startup": 3, "compare": 2,
-           "psr": 5, "psr_step": 3, "compression": 3, "range_change": 5, "powerup": 3}
+           "psr": 5, "psr_step": 3, "compression": 3, "range_change": 5, "powerup": 3,
+           "bias_startup": 7, "bias_startup_op": 6}
 HEADERS = {"ac": ["frequency", "zt", "zt"],
            "loop": ["frequency", "t", "t"],
            "pulse": ["time", "v(out)", "v(xdut.tiao)", "tail_vsd", "load_vsd",
@@ -41,7 +45,9 @@ HEADERS = {"ac": ["frequency", "zt", "zt"],
            "psr_step": ["time", "v(out)", "v(vdd)"],
            "compression": ["time", "v(out)", "i(vpd)"],
            "range_change": ["time", "v(out)", "v(gl)", "v(ready)", "i(vpd)"],
-           "powerup": ["time", "v(out)", "v(vdd)"]}
+           "powerup": ["time", "v(out)", "v(vdd)"],
+           "bias_startup": ["time", "v(vdd)", *BIAS_LINES],
+           "bias_startup_op": ["time", *BIAS_LINES]}
 
 
 class MeasureError(Exception):
@@ -407,10 +413,10 @@ def settle_time(table, current, supply):
     return max(0.0, float(leave - ready))
 
 
-def startup_stem(name):
+def startup_stem(name, prefix="startup_"):
     stem = Path(name).name
-    if stem.startswith("startup_"):
-        stem = stem[len("startup_"):]
+    if stem.startswith(prefix):
+        stem = stem[len(prefix):]
     if stem.endswith(".dat"):
         stem = stem[:-len(".dat")]
     return stem
@@ -431,6 +437,46 @@ def measure_startup(tables, current, supply):
 
     figures = {"settle_us": 1e6 * max(settle.values())}
     figures.update({f"settle_{stem}_us": 1e6 * value for stem, value in settle.items()})
+    return figures
+
+
+def bias_operating_point(table):
+    """Currents at the end of the long run, which must have stopped moving over its last part."""
+    time = table[:, 0]
+    final = table[-1, 1:]
+    tail = table[time >= time[-1] - OP_TAIL_FRACTION * (time[-1] - time[0]), 1:]
+    drift = np.max(np.abs(tail - final), axis=0)
+    for name, value, moved in zip(BIAS_LINES, final, drift):
+        if value == 0:
+            raise MeasureError(f"{name} is zero at the operating point")
+        if moved > OP_DRIFT_FRACTION * abs(value):
+            raise MeasureError(f"{name} still moves by {100 * moved / abs(value):.3g}% at the end of the operating-point run")
+    return final
+
+
+def measure_bias_startup(tables, point, supply):
+    if supply <= 0:
+        raise MeasureError("supply voltage must be positive")
+    if len(point) != len(BIAS_LINES):
+        raise MeasureError(f"{len(point)} operating-point currents, expected {len(BIAS_LINES)}")
+
+    settle = {}
+    lines = {label: 0.0 for label in BIAS_LINES.values()}
+    for stem, table in tables.items():
+        time, vdd = table[:, 0], table[:, 1]
+        times = []
+        for k, (name, label) in enumerate(BIAS_LINES.items()):
+            try:
+                value = settle_time(np.column_stack((time, vdd, table[:, 2 + k])), point[k], supply)
+            except MeasureError as error:
+                raise MeasureError(f"{stem}: {name}: {error}") from None
+            lines[label] = max(lines[label], value)
+            times.append(value)
+        settle[stem] = max(times)
+
+    figures = {"settle_us": 1e6 * max(settle.values())}
+    figures.update({f"settle_{stem}_us": 1e6 * value for stem, value in settle.items()})
+    figures.update({f"settle_{label}_us": 1e6 * value for label, value in lines.items()})
     return figures
 
 
@@ -529,6 +575,15 @@ def ready_rise(time, ready, edge):
     return rises[0]
 
 
+def peak_excursion(time, out, rest, start, stop):
+    """Signed departure of out from rest with the largest magnitude between start and stop."""
+    window = (time >= start) & (time <= stop)
+    if not window.any():
+        raise MeasureError(f"no samples between {start:.5g} and {stop:.5g} s")
+    departure = out[window] - rest
+    return float(departure[np.argmax(np.abs(departure))])
+
+
 def measure_range_change(table, starts, width=100e-9):
     """Settling of OUT after GL switches to the low range and back, with a pulse before each edge and one at the end,
     READY's rise after each edge, and the ratio of the transimpedances of the two ranges."""
@@ -562,6 +617,7 @@ def measure_range_change(table, starts, width=100e-9):
         except MeasureError as error:
             raise MeasureError(f"after the GL edge at {edge:.5g} s: {error}") from None
         ready_at = ready_rise(time, ready, edge)
+        figures[f"kick_{name}_mv"] = 1e3 * peak_excursion(time, out, rest, edge, after - BASELINE_S)
         figures[f"settle_{name}_us"] = 1e6 * (settled - edge)
         figures[f"ready_{name}_us"] = 1e6 * (ready_at - edge)
         margins.append(ready_at - settled)
@@ -643,6 +699,11 @@ def build_parser():
     startup.add_argument("files", nargs="*", default=["startup_fast.dat", "startup_slow.dat"])
     startup.add_argument("--op", default="startup_op.dat", help="operating-point file")
     startup.add_argument("--vdd", type=finite_float, required=True, help="final supply voltage (V)")
+
+    bias = kinds.add_parser("bias_startup", parents=[common], help="start-up of the bias blocks alone")
+    bias.add_argument("files", nargs="*", default=["bias_startup_fast.dat", "bias_startup_slow.dat"])
+    bias.add_argument("--op", default="bias_startup_op.dat", help="long run at the full supply")
+    bias.add_argument("--vdd", type=finite_float, required=True, help="final supply voltage (V)")
     return parser
 
 
@@ -677,6 +738,16 @@ def run(argv=None):
         elif args.kind == "powerup":
             table = read_table(folder / "powerup.dat", COLUMNS["powerup"], HEADERS["powerup"])
             figures = measure_powerup(table, read_operating_point(folder / "powerup_op.dat"))
+        elif args.kind == "bias_startup":
+            if len(args.files) < 2:
+                raise MeasureError("give two or more start-up files")
+            stems = [startup_stem(name, "bias_startup_") for name in args.files]
+            if "" in stems or len(set(stems)) != len(stems):
+                raise MeasureError("start-up file stems must be distinct and not empty")
+            tables = {stem: read_table(folder / name, COLUMNS["bias_startup"], HEADERS["bias_startup"])
+                      for stem, name in zip(stems, args.files)}
+            point = bias_operating_point(read_table(folder / args.op, COLUMNS["bias_startup_op"], HEADERS["bias_startup_op"]))
+            figures = measure_bias_startup(tables, point, args.vdd)
         else:
             if len(args.files) < 2:
                 raise MeasureError("give two or more start-up files")

@@ -14,12 +14,21 @@ xm4 VB2 VB0 VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4 ; one vb0 unit
 xm5 VB2 VB2 VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 ; vb2 unit, postamp sink is 15 of these
 
 * cascode gate
-* xm7 runs about 7 times denser than the postamp cascodes, which sets the
-* mirror bottoms' vds to about 0.17 to 0.22 V. Its short l makes VB1 fall
-* with temperature like the mirror's vgs; at l = 0.5 um VB1 rose by 90 mV
-* from ff_cold to ff_hot and pushed the cascodes out of saturation.
+* A copy of the post amplifier's cascode at its current density sits on a
+* triode stack of bottom-length devices, so VB1 is the cascode's vgs plus a
+* foot that follows the bottoms' threshold over corners. The stack is nine
+* devices for area, which keeps VB1's offset near 1 mV at one sigma.
 xm6 VB1 VB0 VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4 ; one vb0 unit
-xm7 VB1 VB1 VSS VSS sg13_lv_nmos w=2.4u l=0.2u ng=1 ; narrow diode
+xm7 VB1 VB1 foot1 VSS sg13_lv_nmos w=40u l=0.5u ng=8 ; cascode copy, 5 um fingers at the cascodes' density
+xm7a foot1 VB1 foot2 VSS sg13_lv_nmos w=14.3u l=0.2u ng=1 ; foot stack, w/l sets the bottoms' vds
+xm7b foot2 VB1 foot3 VSS sg13_lv_nmos w=14.3u l=0.2u ng=1 ; same
+xm7c foot3 VB1 foot4 VSS sg13_lv_nmos w=14.3u l=0.2u ng=1 ; same
+xm7d foot4 VB1 foot5 VSS sg13_lv_nmos w=14.3u l=0.2u ng=1 ; same
+xm7e foot5 VB1 foot6 VSS sg13_lv_nmos w=14.3u l=0.2u ng=1 ; same
+xm7f foot6 VB1 foot7 VSS sg13_lv_nmos w=14.3u l=0.2u ng=1 ; same
+xm7g foot7 VB1 foot8 VSS sg13_lv_nmos w=14.3u l=0.2u ng=1 ; same
+xm7h foot8 VB1 foot9 VSS sg13_lv_nmos w=14.3u l=0.2u ng=1 ; same
+xm7i foot9 VB1 VSS VSS sg13_lv_nmos w=14.3u l=0.2u ng=1 ; same
 
 * pre-TIA bleed gate
 xm8 VB3 IB VSS VSS sg13_lv_nmos w=2u l=1u ng=1 ; 1:1 copy of xm1

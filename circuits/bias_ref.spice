@@ -27,12 +27,4 @@ xm6 kick VSS VDD VDD sg13_lv_pmos w=0.15u l=40u ng=1 ; weak pull-up, the only st
 xm7 kick ngate VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ; tracks xm1, sinks 5 x the pull-up once live
 xm8 pgate kick rsrc VSS sg13_lv_nmos w=1u l=0.5u ng=1 ; pulls pgate down until the mirror carries current
 
-* wire loads
-c1 pgate VSS 5f
-c2 ngate VSS 5f
-c3 cascode VSS 3f
-c4 inner VSS 2f
-c5 rsrc VSS 3f
-c6 kick VSS 2f
-
 .ends bias_ref

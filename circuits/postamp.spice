@@ -6,16 +6,16 @@ xm2 diode inn tail tail sg13_lv_pmos w=144u l=0.5u ng=16 ; matched to xm1
 xm3 tail VB0 VDD VDD sg13_lv_pmos w=160u l=0.5u ng=40 ; 10 vb0 units, 0.2 mA
 
 * low-voltage cascode mirror
-* At ff_hot the bottoms' vgs barely covers the vdsat of a bottom and a cascode,
-* so these four are sized together with the VB1 diode in bias_dist (pulse bench,
-* mirror_margin_mv).
-xm4 foot1 diode VSS VSS sg13_lv_nmos w=17u l=0.2u ng=4 ; short l lifts vgs and lowers vdsat so the cascode fits under it
-xm5 foot2 diode VSS VSS sg13_lv_nmos w=17u l=0.2u ng=4 ; matched to xm4
+* At ff_hot the bottoms' vgs must cover the vdsat of a bottom and a cascode with
+* room for mismatch and the pulse edges, so these four are sized together with
+* the VB1 replica in bias_dist (pulse bench, mirror_margin_mv).
+xm4 foot1 diode VSS VSS sg13_lv_nmos w=13u l=0.2u ng=4 ; dense and short, vgs about 40 mV over the vdsat pair at ff_hot
+xm5 foot2 diode VSS VSS sg13_lv_nmos w=13u l=0.2u ng=4 ; matched to xm4
 xm6 diode VB1 foot1 VSS sg13_lv_nmos w=200u l=0.5u ng=40 ; wide for a low vdsat, in saturation at ff_hot
 xm7 stage1 VB1 foot2 VSS sg13_lv_nmos w=200u l=0.5u ng=40 ; matched to xm6
 
 * second stage
-xm8 stage2 stage1 VSS VSS sg13_lv_nmos w=36u l=0.3u ng=9 ; stage1 rests 0 to 46 mV under the diode level
+xm8 stage2 stage1 VSS VSS sg13_lv_nmos w=36u l=0.15u ng=9 ; short l lifts stage1's rest level by its threshold for the output cascode
 xm9 stage2 VB0 VDD VDD sg13_lv_pmos w=240u l=0.5u ng=60 ; 15 vb0 units, 0.3 mA
 
 * miller compensation
@@ -31,24 +31,62 @@ xm11 OUT VB2 VSS VSS sg13_lv_nmos w=60u l=0.5u ng=15 ; 15 vb2 units, 0.3 mA
 * feedback network
 * CF2 must equal C7 plus the inverting input's own capacitance (about 140 fF
 * with the resistor ends), so the divider stays a MIM ratio above the RC corners.
-xr8 FB inn VSS rppd w=1u l=155.5u b=0 ; 40 kOhm
-xcf2 FB inn cap_cmim w=20u l=20u ; 603 fF, over 4 x the input capacitance
+* Both are arrays of one 3.94 um unit (23.9 fF), listed one by one so that each
+* unit draws its own mismatch.
+xr8 FB inn VSS rppd w=1u l=155.5u b=0 ; 40 kOhm, drawn as five series units
 xr7 inn bypass VSS rppd w=1u l=155.5u b=0 ; equal to r8 for a midband gain of 2
-xc7 inn bypass cap_cmim w=17.6u l=17.6u ; 465 fF, cf2 minus the input capacitance
+xcf2_1 FB inn cap_cmim w=3.94u l=3.94u ; 25 units, 598 fF
+xcf2_2 FB inn cap_cmim w=3.94u l=3.94u
+xcf2_3 FB inn cap_cmim w=3.94u l=3.94u
+xcf2_4 FB inn cap_cmim w=3.94u l=3.94u
+xcf2_5 FB inn cap_cmim w=3.94u l=3.94u
+xcf2_6 FB inn cap_cmim w=3.94u l=3.94u
+xcf2_7 FB inn cap_cmim w=3.94u l=3.94u
+xcf2_8 FB inn cap_cmim w=3.94u l=3.94u
+xcf2_9 FB inn cap_cmim w=3.94u l=3.94u
+xcf2_10 FB inn cap_cmim w=3.94u l=3.94u
+xcf2_11 FB inn cap_cmim w=3.94u l=3.94u
+xcf2_12 FB inn cap_cmim w=3.94u l=3.94u
+xcf2_13 FB inn cap_cmim w=3.94u l=3.94u
+xcf2_14 FB inn cap_cmim w=3.94u l=3.94u
+xcf2_15 FB inn cap_cmim w=3.94u l=3.94u
+xcf2_16 FB inn cap_cmim w=3.94u l=3.94u
+xcf2_17 FB inn cap_cmim w=3.94u l=3.94u
+xcf2_18 FB inn cap_cmim w=3.94u l=3.94u
+xcf2_19 FB inn cap_cmim w=3.94u l=3.94u
+xcf2_20 FB inn cap_cmim w=3.94u l=3.94u
+xcf2_21 FB inn cap_cmim w=3.94u l=3.94u
+xcf2_22 FB inn cap_cmim w=3.94u l=3.94u
+xcf2_23 FB inn cap_cmim w=3.94u l=3.94u
+xcf2_24 FB inn cap_cmim w=3.94u l=3.94u
+xcf2_25 FB inn cap_cmim w=3.94u l=3.94u
+xc7_1 inn bypass cap_cmim w=3.94u l=3.94u ; 19 units, 454 fF, cf2 less the input capacitance
+xc7_2 inn bypass cap_cmim w=3.94u l=3.94u
+xc7_3 inn bypass cap_cmim w=3.94u l=3.94u
+xc7_4 inn bypass cap_cmim w=3.94u l=3.94u
+xc7_5 inn bypass cap_cmim w=3.94u l=3.94u
+xc7_6 inn bypass cap_cmim w=3.94u l=3.94u
+xc7_7 inn bypass cap_cmim w=3.94u l=3.94u
+xc7_8 inn bypass cap_cmim w=3.94u l=3.94u
+xc7_9 inn bypass cap_cmim w=3.94u l=3.94u
+xc7_10 inn bypass cap_cmim w=3.94u l=3.94u
+xc7_11 inn bypass cap_cmim w=3.94u l=3.94u
+xc7_12 inn bypass cap_cmim w=3.94u l=3.94u
+xc7_13 inn bypass cap_cmim w=3.94u l=3.94u
+xc7_14 inn bypass cap_cmim w=3.94u l=3.94u
+xc7_15 inn bypass cap_cmim w=3.94u l=3.94u
+xc7_16 inn bypass cap_cmim w=3.94u l=3.94u
+xc7_17 inn bypass cap_cmim w=3.94u l=3.94u
+xc7_18 inn bypass cap_cmim w=3.94u l=3.94u
+xc7_19 inn bypass cap_cmim w=3.94u l=3.94u
 
 * ac coupling, 38.4 pF
-xcbp1 bypass VSS cap_cmim w=80u l=80u ; r7 x cbp of 1.54 us puts the low corner under 100 kHz at ff_cold
-xcbp2 bypass VSS cap_cmim w=80u l=80u ; same
-xcbp3 bypass VSS cap_cmim w=80u l=80u ; same
-xcbp4 bypass VSS cap_cmim w=80u l=80u ; same
-
-* estimated wire loads
-cw1 tail VSS 5f
-cw2 diode VSS 3f
-cw3 stage1 VSS 3f
-cw4 stage2 VSS 3f
-cw5 inn VSS 3f
-cw6 zero VSS 2f
-cw7 bypass VSS 5f
+* Six units, because the kit allows at most 5625 um2 of MIM in one device.
+xcbp1 bypass VSS cap_cmim w=80u l=53.32u ; r7 x cbp of 1.54 us puts the low corner under 100 kHz at ff_cold
+xcbp2 bypass VSS cap_cmim w=80u l=53.32u
+xcbp3 bypass VSS cap_cmim w=80u l=53.32u
+xcbp4 bypass VSS cap_cmim w=80u l=53.32u
+xcbp5 bypass VSS cap_cmim w=80u l=53.32u
+xcbp6 bypass VSS cap_cmim w=80u l=53.32u
 
 .ends postamp

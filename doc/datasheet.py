@@ -11,6 +11,10 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
 CONFIG = ROOT / "signoff" / "doctia.toml"
 LOGIC = ROOT / "logic" / "gain_ctrl.sv"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
@@ -24,6 +28,11 @@ SWEEP_CORNERS = ("ss_hot", "ff_cold")
 SWEEP_PF = (1, 1.5, 2, 2.5, 3, 3.5, 4)
 SWEEP_ROWS = {(0, "ac"): "bandwidth", (0, "loop"): "pretia_phase_margin",
               (1, "ac"): "low_range_bandwidth", (1, "loop"): "low_range_phase_margin"}
+# supply ripple that keeps OUT within a tenth of the smallest echo
+ECHO_A = 0.2e-6
+ECHO_FRACTION = 0.1
+RIPPLE_MHZ = (1, 3, 10, 30, 100)
+
 SI_PREFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -285,22 +294,69 @@ def rest_section(runs):
     return table(["corner", "OUT at rest (V)", "TIAO at rest (V)", "offset (mV)"], lines), spread
 
 
+def supply_curve(path):
+    """Frequency (Hz) and v(out)/v(vdd) as the psr bench wrote them."""
+    if not path.exists():
+        raise DatasheetError(f"{path}: no such file, run the signoff first")
+    try:
+        table = measure.read_table(path, measure.COLUMNS["psr"], measure.HEADERS["psr"])
+    except MeasureError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    return table[:, 0], table[:, 1] + 1j * table[:, 2]
+
+
+def allowed_ripple(frequency, gain, zt_kohm):
+    """VDD ripple (mV peak) that moves OUT by a tenth of a 0.2 uA echo, at RIPPLE_MHZ and at its least in the band."""
+    out_mv = 1e6 * ECHO_FRACTION * ECHO_A * zt_kohm
+    log_f = measure.log_frequency(frequency)
+    gain_db = measure.level_db(gain)
+    points = [out_mv / 10 ** (measure.value_at(log_f, gain_db, math.log10(1e6 * mhz)) / 20) for mhz in RIPPLE_MHZ]
+    peak_db, peak_hz = measure.band_peak(frequency, gain, measure.SUPPLY_BAND_HZ)
+    return points, (out_mv / 10 ** (peak_db / 20), peak_hz / 1e6)
+
+
+def least_ripple(found):
+    """Corner, ripple (mV) and frequency (MHz) of the least allowed ripple, from {corner: (ripple, MHz)}."""
+    corner = min(found, key=lambda name: found[name][0])
+    return corner, *found[corner]
+
+
+def ripple_section(runs):
+    lines, least = [], {}
+    for corner in CORNERS:
+        log = runs / "ac" / corner / "post.log"
+        zt_kohm = read_figures(log)["zt_kohm"]
+        if zt_kohm <= 0:
+            raise DatasheetError(f"{log}: zt_kohm = {zt_kohm:g} is no transimpedance")
+
+        path = runs / "psr" / corner / "psr.dat"
+        frequency, gain = supply_curve(path)
+        try:
+            points, least[corner] = allowed_ripple(frequency, gain, zt_kohm)
+        except MeasureError as error:
+            raise DatasheetError(f"{path}: {error}") from None
+        lines.append([corner, number(zt_kohm)] + [number(value) for value in points])
+
+    header = ["corner", "Zt (kOhm)"] + [f"{mhz} MHz (mV)" for mhz in RIPPLE_MHZ]
+    return table(header, lines), least_ripple(least)
+
+
 def supply_section(runs):
-    ripple = 0.1 * 10 ** (bench_figures(runs, "psr", "tt", "post.log")["peak_gain_db"] / 20)
     lines = []
     for corner in CORNERS:
         figures = bench_figures(runs, "psr", corner, "post.log")
         lines.append([corner, number(figures["peak_gain_db"]), number(figures["peak_freq_mhz"]),
                       number(figures["cathode_gain_db"]), number(figures["step_excursion_mv"])])
     return table(["corner", "VDD to OUT peak (dB)", "at (MHz)", "cathode to OUT peak (dB)",
-                  "10 mV step at OUT (mV)"], lines), ripple
+                  "10 mV step at OUT (mV)"], lines)
 
 
 def range_change_section(runs):
     columns = [("amplitude_high_mv", "2 uA high (mV)"), ("amplitude_low_mv", "8 uA low (mV)"),
                ("range_ratio", "gain ratio"), ("settle_low_us", "settle, to low (ns)"),
                ("settle_high_us", "settle, to high (ns)"), ("ready_low_us", "READY, to low (us)"),
-               ("ready_high_us", "READY, to high (us)"), ("ready_margin_us", "READY margin (us)")]
+               ("ready_high_us", "READY, to high (us)"), ("ready_margin_us", "READY margin (us)"),
+               ("kick_low_mv", "kick, to low (mV)"), ("kick_high_mv", "kick, to high (mV)")]
     lines = []
     for corner in CORNERS:
         path = runs / "range_change" / corner / "post.log"
@@ -645,7 +701,9 @@ WINDOW may rise only while READY is high and at least three CLK periods after
 RANGE_REQ last changed. READY stays high for up to two periods after a request
 while the request passes the synchroniser, and a window that rose sooner could
 reach GL's register after the request, so GL would switch inside the window. Each
-GL edge kicks OUT by a few hundred mV for about 20 ns, more than an echo. The
+GL edge kicks OUT through the switch gates by more than an echo. The kick columns
+give the largest departure of OUT from rest after each edge, and the settle
+columns the time until OUT stays within 4 mV of rest. The
 hold-offs are the parameters HOLDOFF and POWERUP_HOLDOFF of logic/gain_ctrl.sv.
 
 The self-checking bench drives gain_ctrl and the behavioural model together over
@@ -703,15 +761,29 @@ Over {samples} mismatch samples at tt, OUT at rest spans {rest_low} V to
 Supply rejection
 ----------------
 
-VDD reaches OUT mostly through IN: the pre-TIA's input level moves with VDD, and
-the photodiode's capacitance to its quiet cathode turns that into a current that
-the full transimpedance amplifies. At tt a ripple of 0.1 mV near 100 MHz appears
-as {ripple} mV at OUT, so the supply must be filtered in the band (run {run},
-{chain}, photodiode cathode on a quiet source of its own).
+The pre-TIA's loads return to VDD, so the rest level of every stage, and of IN
+with it, follows VDD. The photodiode's capacitance to its quiet cathode turns that
+movement into a current that the whole transimpedance amplifies, and the gain from
+VDD to OUT rises with frequency (run {run}, {chain}, photodiode cathode on a quiet
+source of its own). The rows supply_gain and supply_step are stretch rows for this
+reason, and the specification tables give their status.
 
 .. image:: plots/psr.png
 
 {supply}
+The receiver therefore needs a quiet supply in the band of the echoes. Ripple on
+VDD must move OUT by less than a tenth of the swing of the smallest echo, 0.2 uA
+at the corner's transimpedance, which is about 2 mV for 100 kOhm. The table gives
+the largest ripple amplitude (mV, peak) that meets this, from the VDD-to-OUT gain
+of the psr bench and the transimpedance of the ac bench at the same corner (run
+{run}, {chain}).
+
+{ripple}
+Over 1 to 100 MHz the least allowed ripple is {ripple_least} mV peak, at
+{ripple_mhz} MHz at {ripple_corner} (run {run}). Ripple from a laser driver on
+the same supply, which kicks VDD when near echoes return, must be held under this
+level.
+
 Behavioural model
 -----------------
 
@@ -806,7 +878,8 @@ def build(runs, records, sweep, run, records_run, sweep_run, capacitances=SWEEP_
     groups = grouped_rows(rows, values)
     rest, (samples, low, high, sigma) = rest_section(runs)
     linearity, walk, checks = records_section(records)
-    supply, ripple = supply_section(runs)
+    supply = supply_section(runs)
+    ripple, (ripple_corner, ripple_least, ripple_mhz) = ripple_section(runs)
     model, model_low = model_section(runs)
     flow, flow_figures = flow_section(runs)
     sweeps, spans, limits = sweep_section(sweep, rows["specification"], capacitances)
@@ -817,7 +890,8 @@ def build(runs, records, sweep, run, records_run, sweep_run, capacitances=SWEEP_
         rows_high=groups["high"], rows_low=groups["low"], rows_logic=groups["logic"],
         linearity=linearity, walk=walk, checks=checks, rest=rest, samples=samples,
         rest_low=number(low), rest_high=number(high), rest_sigma=number(1e3 * sigma),
-        supply=supply, ripple=number(ripple, 2), model=model, model_low=model_low,
+        supply=supply, ripple=ripple, ripple_least=number(ripple_least), ripple_mhz=number(ripple_mhz),
+        ripple_corner=ripple_corner, model=model, model_low=model_low,
         sweep_span=", ".join(f"{value:g}" for value in pf[:-1]) + f" and {pf[-1]:g} pF",
         limits_high=limits[0], limits_low=limits[1], sweep_high=sweeps[0], sweep_low=sweeps[1],
         span_high=spans[0], span_low=spans[1],

@@ -329,3 +329,160 @@ finding (run R of the README unless named otherwise).
        low_range_bw_error_pct.
      - logic bench (logic_bench); the project row low_range_model_bandwidth
        (at most 4.10%, run U)
+
+Supply regulator
+----------------
+
+The first plan for the supply rejection of the pre-TIA fed its three load
+resistors from one regulated rail, VDDT, made by a PMOS pass device, an error
+amplifier and about 20 pF. Findings 17 to 23 are the first part of the section
+"Supply rejection" of *Design review of the architecture*, found by reading and
+hand calculation, so the cases are estimates. The regulator was withdrawn and none
+of it was built. The loads stay on VDD, and supply_gain and supply_step remain
+stretch rows of the psr bench, missed at every corner (run U).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - 17
+     - A gate capacitor CG of 20 times the pass gate's other capacitance still
+       leaves 1/21 of the ripple on VSG, and the 20 mS pass device turns that
+       into 0.95 mS from VDD to VDDT. With its output resistance the rail
+       follows VDD at about -18 dB at 100 MHz and -9.5 dB at 30 MHz, against
+       a budget of -26 and -16 dB, so supply_gain would read about 0 to +1 dB
+       and supply_step 6 to 10 mV.
+     - serious
+     - Plan withdrawn. The pass device alone lets through too much ripple for
+       the supply rows.
+     - psr bench at every corner (supply_gain, supply_step), still run as
+       stretch rows and missed
+   * - 18
+     - One rail for all three loads carries TIAO's load current back into R1.
+       The added inner loop gain is about 0.175 at -90 degrees at any
+       crossover, which costs 7 to 10 degrees and takes the extracted 59.6
+       degrees at ff_cold to about 52 to 56.
+     - serious
+     - Plan withdrawn. A rail shared by the stages costs 7 to 11 degrees at
+       the crossover.
+     - none needed
+   * - 19
+     - The regulator's drop is a copy of the PTAT bias current through rppd,
+       so 0.1 V at -40 C grows to 0.17 V at 125 C, and the chain's bandwidth at
+       ss_hot falls to about 49 to 51 MHz.
+     - serious
+     - Plan withdrawn. A PTAT drop takes the ss_hot bandwidth under 50 MHz.
+     - none needed
+   * - 20
+     - The loads draw 1.58 mA at ff_cold, where a pass device at a gm/ID of 14
+       needs a VSDSAT of about 0.14 to 0.15 V, more than the 0.1 V drop. It is
+       in triode at both cold corners and passes the ripple.
+     - serious
+     - Plan withdrawn. The pass device cannot stay in saturation at ff_cold
+       with 0.1 V of drop.
+     - psr bench at every corner (supply_gain, supply_step), still run as
+       stretch rows and missed
+   * - 21
+     - After power-up the error amplifier must pull the pass gate down by
+       about 0.55 V through CG at 0.14 to 0.2 V/us, so VDDT comes 1 to 6 us
+       late and OUT settles in 10.6 to 15.4 us, over the 11 us of
+       powerup_settling.
+     - serious
+     - Plan withdrawn. The pass gate has to slew after power-up.
+     - none needed
+   * - 22
+     - A 50 uA overload changes the loads' current by about 0.16 mA. VDDT
+       moves by 50 to 65 mV when the pulse starts and again when it ends,
+       which uses most of the overload recovery window.
+     - moderate
+     - Plan withdrawn for findings 17 to 21. With the loads on VDD no rail
+       moves in an overload.
+     - none needed
+   * - 23
+     - The rail noise budget of 5 nV/√Hz is stricter than needed and costs
+       about 1 nF, because the rail's noise referred to IN is only 0.1 to 0.2
+       pA/√Hz.
+     - moderate
+     - Plan withdrawn for findings 17 to 21, so no rail noise budget is
+       needed.
+     - none needed
+
+Current-fed load tops and drawing plan
+--------------------------------------
+
+The second plan returned each load resistor to a top node of its own, fed by a
+PMOS current source from VDD and held to VSS by a capacitor CN. It was reviewed
+together with the plan for drawing the post amplifier and the bias blocks, in the
+second part of the same section of *Design review of the architecture* (findings
+24 to 28). The trial figures of the tops came from ideal current sources, and the
+review showed that no real source could give them, so the tops were withdrawn and
+none of them was built. Finding 28 changed the drawing plan. Its case includes the
+confirming run that followed the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - 24
+     - A stage's load current is (VDD - VQ)/R by construction, so an ideal top
+       source set to it holds the top node at VDD at every corner and leaves
+       no room for a real PMOS source. A real top under a PTAT current sized
+       at ss_hot carries 29 to 65% of that current, and in an overload the
+       trial's ideal source drove the second stage's top to about 2.0 V.
+     - serious
+     - Plan withdrawn, because the trial describes a circuit that cannot be
+       built. Its figures are kept only as the bound that ideal tops would
+       give.
+     - none needed
+   * - 25
+     - The 30 mV of room over saturation that a top source has at ss_hot is
+       used up by its mirror's offset (3 sigma of 42 to 56 mV across R) and
+       by the second stage's top following d2 in a 16 uA echo (about 25 mV).
+       In a few percent of parts a top would sit in triode, and those parts
+       miss supply_step.
+     - serious
+     - Plan withdrawn. A real top needs about 100 mV of room, which leaves at
+       most 0.38 V across R at ss_hot.
+     - none needed
+   * - 26
+     - A top source that fits ss_hot has about 114 fF to VDD and a gate line
+       that tracks VDD to about 94%, so CN must be 15 to 20 pF for each stage
+       (0.040 mm2 of MIM for three), and the overload recovery grows to 79 to
+       83 ns against 34 to 45 ns today.
+     - serious
+     - Plan withdrawn. The MIM is eight times the area of the drawn pre-TIA
+       and the overload recovery doubles.
+     - none needed
+   * - 27
+     - PTAT tops and bleeds follow one temperature law, while each stage's
+       current now follows VDD. A top current that matches at ss_hot leaves
+       the stages 27 to 48% short of their current at the cold and typical
+       corners, and the present gm is lost there.
+     - moderate
+     - Plan withdrawn. A PTAT top current cannot keep the present stage
+       current at every corner.
+     - none needed
+   * - 28
+     - The project row mirror_headroom has 1.32 mV of margin at ff_hot, and
+       that at the nominal point alone. The VB1 diode (2.4 um by 0.2 um) has a
+       threshold sigma near 5.6 mV, and its feed adds about 2.6 mV. About half
+       of the mismatch draws at ff_hot take a bottom or cascode device of the
+       post amplifier's mirror out of saturation. The mismatch samples at tt, with 22.5 mV of margin, cannot
+       show it. The pulse bench at ff_hot with 12 mismatch samples (commit
+       4791b8a) gave a mirror margin of -11.6 to +2.5 mV, negative in 11 of
+       the 12, against +1.32 mV at the nominal point.
+     - moderate
+     - VB1 comes from a generator in bias_dist that is robust to mismatch,
+       and a project row holds the post amplifier's mirror margin
+       (mirror_margin_mv) under 16 mismatch samples at ff_hot.
+     - MIRROR_ROW_RESULT

@@ -497,3 +497,52 @@ ngspice lowercases options as well as paths and takes $ for its own, and the dec
 that the sign-off tool writes ends a line at its first ;. A failed compile kills
 ngspice, so the run fails at once. With the fix, a hand run of `signoff sim` at
 tt in a clone under a folder named with capitals gave the figures of run U.
+
+Mirror headroom under mismatch at ff_hot
+----------------------------------------
+
+Failure: mirror_headroom held 1.32 mV at ff_hot at the nominal point, but the
+pulse bench at ff_hot with 16 mismatch samples (`signoff sim signoff/doctia.toml
+pulse --corner ff_hot --samples 16` on commit b4e9c21) gave -11.6 to +2.5 mV,
+negative in 15 of the 16 samples.
+
+Cause: VB1 came from a 2.4 um by 0.2 um diode at about seven times the cascodes'
+current density. Its threshold offset and the offset of its feed moved VB1 by
+about 6 mV at one sigma, and the nominal point left only about 22 mV of room at
+rest for a bottom and a cascode together, of which the pulse edges take about
+9 mV on each side.
+
+Attempts, sized first with operating points of the chain at the five corners,
+two hot crossings and 16 seeds at ff_hot, then with the pulse, compression and
+postloop benches (`signoff sim` on the schematic blocks):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - change
+     - mirror_margin_mv at ff_hot
+     - other effect
+   * - VB1 from a copy of the cascode on a triode stack of nine 13 um / 0.2 um
+       devices, bottoms 10 um / 0.2 um, xm8 24 um / 0.3 um
+     - 5.7 to 12.8 over 16 samples
+     - low_range_compression -1.25 dB at ff_hot, missed
+   * - as above, xm8 36 um / 0.3 um
+     - -21.9 at rest (operating point)
+     - stage1 rests too low for the output cascode
+   * - as above, xm8 36 um / 0.15 um
+     - 8.1 at rest (operating point)
+     - compression -0.91 dB, the output branch keeps only 27 mV of room
+   * - bottoms 13 um / 0.2 um, xm8 36 um / 0.15 um, stack devices 14.3 um / 0.2 um
+     - 11.8 nominal, 7.4 at worst over 16 samples
+     - compression -0.94 dB, postamp_phase_margin 63.1 degrees at ff_cold
+
+Fix: the last row. The VB1 copy runs at the cascodes' density, so a feed error
+moves VB1 little, and its stack of bottom-length devices sets the bottoms' VDS
+and follows their threshold with temperature. The copy and the stack are each
+over 20 um² of gate. The short xm8 lifts stage1's rest level by its threshold,
+which the output cascode needs, without losing the drive that the low range's
+16 uA pulse needs. The project row mirror_headroom_mismatch holds the margin over
+16 samples at ff_hot. The pulse bench reads each device's vdsat from a
+mismatch-free copy held at that device's terminal voltages, because the
+extraction gives the drawn fingers new names.

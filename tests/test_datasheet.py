@@ -199,6 +199,8 @@ def test_range_change_at_every_corner(tmp_path):
     assert found["tt"]["8 uA low (mV)"] == "195"
     assert found["tt"]["settle, to high (ns)"] == "15.9"
     assert found["tt"]["READY margin (us)"] == "1.98"
+    assert found["tt"]["kick, to low (mV)"] == "-242"
+    assert found["tt"]["kick, to high (mV)"] == "358"
 
 
 def test_range_change_corner_missing_fails(tmp_path):
@@ -285,3 +287,98 @@ def test_missing_image_fails(tmp_path):
     datasheet.images_exist(".. image:: plots/zt.png\n", tmp_path)
     with pytest.raises(DatasheetError, match="zt_low.png"):
         datasheet.images_exist(".. image:: plots/zt.png\n.. |a| image:: plots/zt_low.png\n", tmp_path)
+
+
+# supply ripple
+
+RISING_MV = [20, 6.6667, 2, 0.66667, 0.2]
+
+
+def supply_run(folder, curves, zt_kohm=None):
+    """A run folder with a psr.dat of the cases and an ac log at every corner."""
+    for corner in CORNERS:
+        one_run(folder, "psr", curves.get(corner, "datasheet_psr_rising.dat"), corner, "psr.dat")
+        one_run(folder, "ac", "datasheet_ac.log", corner, "post.log")
+    for corner, value in (zt_kohm or {}).items():
+        log = folder / "ac" / corner / "post.log"
+        log.write_text(log.read_text().replace("zt_kohm = 100", f"zt_kohm = {value}"))
+    return folder
+
+
+# |gain| = f / 10 MHz at 60 degrees, so only the magnitude in linear units gives these
+@pytest.mark.parametrize("zt_kohm, scale", [(100, 1), (50, 0.5)])
+def test_ripple_of_a_known_curve(zt_kohm, scale):
+    frequency, gain = datasheet.supply_curve(CASES / "datasheet_psr_rising.dat")
+    points, (least, mhz) = datasheet.allowed_ripple(frequency, gain, zt_kohm)
+    assert points == pytest.approx([scale * value for value in RISING_MV], rel=1e-4)
+    assert least == pytest.approx(0.2 * scale, rel=1e-4)
+    assert mhz == pytest.approx(100)
+
+
+def test_ripple_at_a_peak_inside_the_band():
+    frequency, gain = datasheet.supply_curve(CASES / "datasheet_psr_peak.dat")
+    points, (least, mhz) = datasheet.allowed_ripple(frequency, gain, 100)
+    assert points[2] == pytest.approx(0.25, rel=1e-4)
+    assert least == pytest.approx(0.125, rel=1e-4)
+    assert mhz == pytest.approx(19.95, rel=1e-3)
+
+
+@pytest.mark.parametrize("found", [{"tt": (0.2, 100), "ff_hot": (0.125, 19.95), "ss_hot": (0.31, 100)},
+                                   {"ss_hot": (0.31, 100), "ff_hot": (0.125, 19.95), "tt": (0.2, 100)}])
+def test_least_ripple_in_both_orders(found):
+    assert datasheet.least_ripple(found) == ("ff_hot", 0.125, 19.95)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ff_hot"])
+def test_ripple_table_names_the_least(tmp_path, corner):
+    text, least = datasheet.ripple_section(supply_run(tmp_path, {corner: "datasheet_psr_peak.dat"}))
+    found = cells(text)
+    assert list(found) == CORNERS
+    assert least[0] == corner and least[1] == pytest.approx(0.125, rel=1e-4)
+    assert found[corner]["10 MHz (mV)"] == "0.250"
+    rising = [found["ss_cold"][f"{mhz} MHz (mV)"] for mhz in datasheet.RIPPLE_MHZ]
+    assert rising == ["20.0", "6.67", "2.00", "0.667", "0.200"]
+
+
+def test_ripple_follows_the_transimpedance(tmp_path):
+    runs = supply_run(tmp_path, {"tt": "datasheet_psr_peak.dat"}, zt_kohm={"ss_hot": 50})
+    text, least = datasheet.ripple_section(runs)
+    assert cells(text)["ss_hot"]["Zt (kOhm)"] == "50.0"
+    assert least == ("ss_hot", pytest.approx(0.1, rel=1e-4), pytest.approx(100))
+
+
+def test_missing_supply_curve_fails(tmp_path):
+    runs = supply_run(tmp_path, {})
+    (runs / "psr" / "ss_hot" / "psr.dat").unlink()
+    with pytest.raises(DatasheetError, match=r"ss_hot/psr.dat: no such file"):
+        datasheet.ripple_section(runs)
+
+
+def test_garbled_supply_curve_fails(tmp_path):
+    runs = supply_run(tmp_path, {"ff_cold": "datasheet_psr_garbled.dat"})
+    with pytest.raises(DatasheetError, match=r"ff_cold/psr.dat: .*line 27: '1.5811388e\+0O' is not a number"):
+        datasheet.ripple_section(runs)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda lines: lines[:31], "outside the data"),
+    (lambda lines: [lines[0]] + [" ".join([line.split()[0], "0", "0"] + line.split()[3:]) for line in lines[1:]],
+     "magnitude is zero"),
+    (lambda lines: [line.replace("supply_gain    supply_gain", "supply_gain    cathode_gain") for line in lines],
+     "header is"),
+])
+def test_supply_curve_that_gives_no_ripple_fails(tmp_path, edit, message):
+    runs = supply_run(tmp_path, {})
+    path = runs / "psr" / "tt" / "psr.dat"
+    path.write_text("\n".join(edit(path.read_text().splitlines())) + "\n")
+    with pytest.raises(DatasheetError, match=f"tt/psr.dat: .*{message}"):
+        datasheet.ripple_section(runs)
+
+
+@pytest.mark.parametrize("text, message", [("bw_mhz = 121.4\n", "no zt_kohm"), ("zt_kohm = 0\n", "zt_kohm = 0"),
+                                           ("zt_kohm = 1OO\n", "not a number")])
+def test_transimpedance_missing_or_garbled_fails(tmp_path, text, message):
+    runs = supply_run(tmp_path, {})
+    (runs / "ac" / "ff_hot" / "post.log").write_text(text)
+    with pytest.raises(DatasheetError, match=f"ff_hot/post.log.*{message}"):
+        datasheet.ripple_section(runs)

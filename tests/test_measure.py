@@ -403,6 +403,108 @@ def test_startup_stems():
     assert measure.startup_stem("ramp20u.dat") == "ramp20u"
 
 
+# bias start-up
+
+BIAS_OP = {"iref": 20e-6, "vb0": 22e-6, "vb1": -84e-6, "vb2": -24.6e-6, "vb3": 19.4e-6}
+BIAS_STOPS = {"fast": (0.1e-6, 8e-6), "slow": (20e-6, 30e-6)}
+
+
+def bias_current(value, edge, below):
+    # enters the 2% band for good at edge: from 10% over along a line, or up from zero along a line
+    if below:
+        return [(0, 0), (edge - 0.98e-6, 0), (edge + 0.02e-6, value)]
+    return [(0, 0), (edge - 0.8e-6, 1.1 * value), (edge + 0.2e-6, value)]
+
+
+def write_bias_ramp(folder, stem, edges, below=()):
+    ramp, stop = BIAS_STOPS[stem]
+    supply = [(0, 0), (ramp, 1.2), (stop, 1.2)]
+    shapes = [bias_current(BIAS_OP[line], edges[line], line in below) + [(stop, BIAS_OP[line])] for line in BIAS_OP]
+    time = time_grid(stop, stop / 4000, supply + [corner for shape in shapes for corner in shape])
+    currents = [piecewise(time, shape) for shape in shapes]
+    return write_dat(folder / f"bias_startup_{stem}.dat", measure.HEADERS["bias_startup"],
+                     time, piecewise(time, supply), *currents)
+
+
+def write_bias_op(folder, drift=0.0, scale=None):
+    # drift: a line over the last 8 us, the part that must be still
+    time = np.linspace(0, 40e-6, 801)
+    currents = []
+    for line, value in BIAS_OP.items():
+        level = value * (scale or {}).get(line, 1.0)
+        currents.append(level * (1 + drift * np.clip((time - 32e-6) / 8e-6, 0, 1)))
+    return write_dat(folder / "bias_startup_op.dat", measure.HEADERS["bias_startup_op"], time, *currents)
+
+
+# fast ramp: t95 = 0.095 us, vb1 last at 3 us; slow ramp: t95 = 19 us, vb3 last at 23.5 us
+BIAS_SLOW_WORST = ({"iref": 1.5e-6, "vb0": 1.2e-6, "vb1": 3e-6, "vb2": 1.1e-6, "vb3": 1.3e-6},
+                   {"iref": 21e-6, "vb0": 20.5e-6, "vb1": 20.2e-6, "vb2": 20.4e-6, "vb3": 23.5e-6})
+# fast ramp: iref last at 6 us; slow ramp: vb2 last at 21 us
+BIAS_FAST_WORST = ({"iref": 6e-6, "vb0": 1.2e-6, "vb1": 3e-6, "vb2": 1.1e-6, "vb3": 1.3e-6},
+                   {"iref": 19.5e-6, "vb0": 20.5e-6, "vb1": 20.2e-6, "vb2": 21e-6, "vb3": 20e-6})
+
+
+def write_bias_set(folder, edges=BIAS_SLOW_WORST, below=("vb2",)):
+    write_bias_ramp(folder, "fast", edges[0], below)
+    write_bias_ramp(folder, "slow", edges[1], below)
+    write_bias_op(folder)
+
+
+def bias_figures(folder, names=("bias_startup_fast.dat", "bias_startup_slow.dat")):
+    tables = {measure.startup_stem(name, "bias_startup_"): measure.read_table(folder / name, 7) for name in names}
+    point = measure.bias_operating_point(measure.read_table(folder / "bias_startup_op.dat", 6))
+    return measure.measure_bias_startup(tables, point, 1.2)
+
+
+@pytest.mark.parametrize("names", [("bias_startup_fast.dat", "bias_startup_slow.dat"),
+                                   ("bias_startup_slow.dat", "bias_startup_fast.dat")])
+@pytest.mark.parametrize("edges, expected", [
+    (BIAS_SLOW_WORST, {"settle_us": 4.5, "settle_fast_us": 2.905, "settle_slow_us": 4.5, "settle_iref_us": 2.0,
+                       "settle_vb0_us": 1.5, "settle_vb1_us": 2.905, "settle_vb2_us": 1.4, "settle_vb3_us": 4.5}),
+    (BIAS_FAST_WORST, {"settle_us": 5.905, "settle_fast_us": 5.905, "settle_slow_us": 2.0, "settle_iref_us": 5.905,
+                       "settle_vb0_us": 1.5, "settle_vb1_us": 2.905, "settle_vb2_us": 2.0, "settle_vb3_us": 1.205}),
+])
+def test_bias_startup_worst(tmp_path, names, edges, expected):
+    write_bias_set(tmp_path, edges)
+    figures = bias_figures(tmp_path, names)
+    assert figures == {name: pytest.approx(value, rel=1e-5) for name, value in expected.items()}
+
+
+@pytest.mark.parametrize("below", [(), tuple(BIAS_OP)])
+def test_bias_startup_either_edge(tmp_path, below):
+    write_bias_set(tmp_path, below=below)
+    assert bias_figures(tmp_path)["settle_us"] == pytest.approx(4.5, rel=1e-5)
+
+
+def test_bias_startup_operating_point(tmp_path):
+    point = measure.bias_operating_point(measure.read_table(write_bias_op(tmp_path, drift=0.0015), 6))
+    assert list(point) == pytest.approx([1.0015 * value for value in BIAS_OP.values()], rel=1e-6)
+
+
+@pytest.mark.parametrize("options, reason", [
+    ({"drift": 0.003}, "i(vsense) still moves by"),
+    ({"drift": -0.003}, "i(vsense) still moves by"),
+    ({"scale": {"vb2": 0.0}}, "i(vp2) is zero"),
+])
+def test_bias_startup_operating_point_rejects(tmp_path, options, reason):
+    with pytest.raises(measure.MeasureError, match=re.escape(reason)):
+        measure.bias_operating_point(measure.read_table(write_bias_op(tmp_path, **options), 6))
+
+
+def test_bias_startup_line_never_settles(tmp_path):
+    write_bias_set(tmp_path)
+    write_bias_op(tmp_path, scale={"vb1": 1.03})
+    with pytest.raises(measure.MeasureError, match=re.escape("fast: i(vp1): iref is still outside")):
+        bias_figures(tmp_path)
+
+
+def test_bias_startup_supply_too_low(tmp_path):
+    write_bias_set(tmp_path)
+    tables = {"fast": measure.read_table(tmp_path / "bias_startup_fast.dat", 7)}
+    with pytest.raises(measure.MeasureError, match="never reaches"):
+        measure.measure_bias_startup(tables, list(BIAS_OP.values()), 1.32)
+
+
 # compression
 
 COMPRESSION_STOP = 800e-9
@@ -487,10 +589,10 @@ SLOW_TAIL = (12e-3, 1.2e-6)  # back within 4 mV 5 ns + 2/3 x 1.2 us after the ed
 FAST_TAIL = (-10e-3, 0.5e-6)  # back within 4 mV 5 ns + 0.6 x 0.5 us after the edge
 
 
-def edge_tail(time, edge, tail):
+def edge_tail(time, edge, tail, glitch=-0.2):
     # a 200 mV glitch for a few ns, then a straight line from the tail's start to the rest level
     start, span = tail
-    return piecewise(time, [(0, 0), (edge, 0), (edge + 1e-9, -0.2), (edge + 5e-9, start),
+    return piecewise(time, [(0, 0), (edge, 0), (edge + 1e-9, glitch), (edge + 5e-9, start),
                             (edge + 5e-9 + span, 0), (1, 0)])
 
 
@@ -518,7 +620,7 @@ def ready_steps(delays=READY_DELAYS, high=1.2):
 
 
 def write_range_change(folder, low_tail=SLOW_TAIL, high_tail=FAST_TAIL, drifts=(0.0, 0.0), gl=None, ready=None,
-                       currents=RANGE_CURRENTS):
+                       currents=RANGE_CURRENTS, glitches=(-0.2, -0.2)):
     gl = gl_steps() if gl is None else gl
     ready = ready_steps() if ready is None else ready
     pulse_corners = [(0, 0)]
@@ -529,8 +631,8 @@ def write_range_change(folder, low_tail=SLOW_TAIL, high_tail=FAST_TAIL, drifts=(
     tail_corners = [(edge + dt, 0) for edge in (RISE_EDGE, FALL_EDGE) for dt in (-3e-6, 0, 1e-9, 5e-9)]
     spans = [(RISE_EDGE + 5e-9 + low_tail[1], 0), (FALL_EDGE + 5e-9 + high_tail[1], 0)]
     time = time_grid(RANGE_STOP, 5e-9, pulse_corners + current_corners + tail_corners + spans + gl + ready)
-    out = (0.4 + piecewise(time, pulse_corners) + edge_tail(time, RISE_EDGE, low_tail)
-           + edge_tail(time, FALL_EDGE, high_tail) + drift_before(time, RISE_EDGE, drifts[0])
+    out = (0.4 + piecewise(time, pulse_corners) + edge_tail(time, RISE_EDGE, low_tail, glitches[0])
+           + edge_tail(time, FALL_EDGE, high_tail, glitches[1]) + drift_before(time, RISE_EDGE, drifts[0])
            + drift_before(time, FALL_EDGE, drifts[1]))
     return write_dat(folder / "range_change.dat", measure.HEADERS["range_change"], time, out, piecewise(time, gl),
                      piecewise(time, ready), piecewise(time, current_corners))
@@ -554,6 +656,23 @@ def test_range_change_worst_of_two(tmp_path, low_tail, high_tail, low, high):
     assert figures["amplitude_high_mv"] == pytest.approx(190.0, rel=1e-6)
     assert figures["amplitude_low_mv"] == pytest.approx(200.0, rel=1e-6)
     assert figures["amplitude_return_mv"] == pytest.approx(180.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("glitches, low, high", [
+    ((-0.24, 0.36), -240.0, 360.0),
+    ((0.36, -0.24), 360.0, -240.0),
+])
+def test_range_change_kick_of_each_edge(tmp_path, glitches, low, high):
+    # the glitch is the largest departure after each edge, kept with its sign
+    figures = range_figures(tmp_path, glitches=glitches)
+    assert figures["kick_low_mv"] == pytest.approx(low, abs=1e-6)
+    assert figures["kick_high_mv"] == pytest.approx(high, abs=1e-6)
+
+
+def test_peak_excursion_needs_samples():
+    time = np.array([0.0, 1e-9, 2e-9])
+    with pytest.raises(measure.MeasureError, match="no samples"):
+        measure.peak_excursion(time, np.zeros(3), 0.0, 5e-9, 6e-9)
 
 
 def test_range_change_ratio_of_transimpedances(tmp_path):
@@ -741,6 +860,11 @@ def setup_startup(folder):
     return ["startup", "--vdd", "1.2"], "startup_slow.dat"
 
 
+def setup_bias_startup(folder):
+    write_bias_set(folder)
+    return ["bias_startup", "--vdd", "1.2"], "bias_startup_slow.dat"
+
+
 def setup_psr(folder):
     write_psr(folder)
     return ["psr"], "psr.dat"
@@ -769,7 +893,8 @@ def setup_powerup(folder):
 SETUPS = {"ac": setup_ac, "loop": setup_loop, "postloop": setup_postloop,
           "pulse": setup_pulse, "noise": setup_noise, "startup": setup_startup,
           "psr": setup_psr, "psr_step": setup_psr_step, "compression": setup_compression,
-          "range_change": setup_range_change, "powerup": setup_powerup}
+          "range_change": setup_range_change, "powerup": setup_powerup,
+          "bias_startup": setup_bias_startup}
 
 
 def garble(path, how):
@@ -831,6 +956,16 @@ def test_main_garbled_operating_point(tmp_path, capsys, how):
     assert capsys.readouterr().out == ""
 
 
+@pytest.mark.parametrize("how", GARBLES)
+def test_main_garbled_bias_operating_point(tmp_path, capsys, how):
+    argv, _ = setup_bias_startup(tmp_path)
+    garble(tmp_path / "bias_startup_op.dat", how)
+    assert measure.main(argv + ["--dir", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert GARBLES[how] in captured.err
+
+
 @pytest.mark.parametrize("argv, reason", [
     (["pulse"], "--start"),
     (["pulse", "--start", "abc"], "--start"),
@@ -842,6 +977,9 @@ def test_main_garbled_operating_point(tmp_path, capsys, how):
     (["range_change"], "--start"),
     (["startup", "--vdd", "1.2", "startup_fast.dat"], "two or more"),
     (["startup", "--vdd", "1.2", "startup_fast.dat", "startup_fast.dat"], "distinct"),
+    (["bias_startup"], "--vdd"),
+    (["bias_startup", "--vdd", "1.2", "bias_startup_fast.dat"], "two or more"),
+    (["bias_startup", "--vdd", "1.2", "bias_startup_fast.dat", "bias_startup_fast.dat"], "distinct"),
     (["gain"], "invalid choice"),
     ([], "required"),
 ])
@@ -964,6 +1102,21 @@ def test_cli_startup(tmp_path):
     assert_fails(run_cli(tmp_path, "startup"), "--vdd")
 
 
+def test_cli_bias_startup(tmp_path):
+    write_bias_set(tmp_path)
+    figures = figures_of(run_cli(tmp_path, "bias_startup", "--vdd", "1.2"))
+    assert figures["settle_us"] == pytest.approx(4.5, rel=1e-4)
+    assert figures["settle_fast_us"] == pytest.approx(2.905, rel=1e-4)
+
+    copy_case("bias_startup_lines_swapped.dat", tmp_path, "bias_startup_fast.dat")
+    assert_fails(run_cli(tmp_path, "bias_startup", "--vdd", "1.2"),
+                 "bias_startup_fast.dat: header is 'time v(vdd) i(vsense) i(vp1) i(vp0)")
+
+    write_bias_set(tmp_path)
+    assert_fails(run_cli(tmp_path, "bias_startup", "--vdd", "1.2", "--op", "bias_startup_slow.dat"),
+                 "bias_startup_slow.dat line 2: expected 6 columns")
+
+
 def test_cli_compression(tmp_path):
     setup_compression(tmp_path)
     figures = figures_of(run_cli(tmp_path, "compression", "--start", "50e-9", "650e-9"))
@@ -989,7 +1142,8 @@ def test_cli_range_change(tmp_path):
     assert figures["ready_margin_us"] == pytest.approx(1.195, abs=1e-4)
     assert set(figures) == {"settle_low_us", "settle_high_us", "range_settle_us", "rest_drift_mv",
                             "ready_low_us", "ready_high_us", "ready_margin_us", "range_ratio",
-                            "amplitude_high_mv", "amplitude_low_mv", "amplitude_return_mv"}
+                            "amplitude_high_mv", "amplitude_low_mv", "amplitude_return_mv", "kick_low_mv",
+                            "kick_high_mv"}
 
     copy_case("range_change_truncated_row.dat", tmp_path, "range_change.dat")
     assert_fails(run_cli(tmp_path, *argv), "range_change.dat line 4: expected 5 columns")
