@@ -21,6 +21,11 @@ rpd in vdd 100meg
 * comparator input and routing
 cload out 0 100f
 
+* the reference's live state near its tt levels, and the range select inverters
+* at their logic levels, so the operating point converges without a transient
+.nodeset v(xdut.xref.pgate)=0.7 v(xdut.xref.ngate)=0.3 v(xdut.xref.cascode)=0.65
+.nodeset v(xdut.xpre.lo)={low_range*vdd} v(xdut.xpre.lo_b)={vdd-low_range*vdd}
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -546,3 +546,58 @@ which the output cascode needs, without losing the drive that the low range's
 16 samples at ff_hot. The pulse bench reads each device's vdsat from a
 mismatch-free copy held at that device's terminal voltages, because the
 extraction gives the drawn fingers new names.
+
+Post amplifier drawing
+----------------------
+
+Failure: four 80 um by 80 um MIMs for CBP failed the kit's DRC (MIM.g).
+
+Cause: the kit allows at most 5625 um² of MIM in one device.
+
+Fix: CBP is six units of 80 um by 53.32 um (38.46 pF against 38.45 pF), listed
+one by one in the schematic.
+
+Failure: in the first drawing of CF2 and C7, the 4 um units with abutted bottom
+plates left their top plates 1.42 um apart, under the 1.64 um TopMetal1 spacing,
+and a via pad at the joint of the two arrays left a 0.8 um notch. LVS then found
+the follower's drain and the CBP ground plate open, because the supply and ground
+rails were drawn in Metal1 and Metal2 with no vias between them.
+
+Fix: a 1.6 um gap between units with 1.64 um straps, a pad as tall as the plate,
+and Via1 arrays along both rails. The units were later made 3.94 um square (23.9
+fF with the kit model's edge term), so that each unit is 24 fF or less: CF2 is 25
+units and C7 19 units. With 4 um units, a hand run at tt of the extracted block
+put v(inn)/v(FB) within 0.4% of the schematic divider from 1 to 100 MHz; the
+3.94 um units were checked in the chain rows only.
+
+Failure: postamp_loop, the post amplifier alone, depends strongly on the source
+impedance of INP: 71 degrees at 1 Ohm, 64.6 at 590 Ohm and 60.7 at 1.2 kOhm at
+ff_cold.
+
+Cause: TIAO's impedance rises with frequency like an inductor, and a resistor of
+its size at the crossover (684 Ohm at 180 MHz at tt) holds less phase.
+
+Fix: none in the circuit. The bench feeds INP through 680 Ohm and states that it
+reads about 3 degrees above the chain's postamp_phase_margin (63.9 against 61.0
+degrees at ff_cold on the netlists of run U). The chain's row stays the one that
+counts for the receiver.
+
+Bias block drawing
+------------------
+
+Failure: LVS of bias_ref found the outermost source of the left cascode half
+floating, and DRC of bias_dist found a 0.16 um Metal1 notch (M1.b) beside xm5.
+
+Cause: the inner Metal2 bus spanned only the drain strips of xm2, while the
+cascode row's source stubs land on that bus; and a 0.4 um via pad on the 0.38 um
+VB2 gate strap overhung it by 0.01 um next to the drain tie.
+
+Fix: the bus runs from the first source strip to the last, and the drain tie
+starts under the via.
+
+Failure: the four upright 18.25 um units of xr1 need 19.1 um with their heads,
+where about 13.6 um was free under the mirror row.
+
+Fix: the units lie along x. Each unit adds the model's two heads of about 35
+Ohm, so xr1 reads about 1.1% high and the extracted IB at tt is 19.84 uA against
+20.14 uA on the schematic (bias_startup bench at tt).
