@@ -2,6 +2,7 @@
 import argparse
 import csv
 import itertools
+import json
 import math
 import re
 import statistics
@@ -20,7 +21,7 @@ LOGIC = ROOT / "logic" / "gain_ctrl.sv"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 RECORD_CORNERS = ("tt", "ss_hot", "ff_cold")
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
-CHAIN = "chain, pre-TIA extracted"
+CHAIN = "chain, four blocks extracted"
 CLOCK_MHZ = 100
 
 # capacitance sweep of make cdiode, at the corners of least bandwidth and least phase margin
@@ -575,9 +576,9 @@ range request on a 100 MHz clock and changes the range only outside the windows 
 which the receiver listens for echoes.
 
 Figures are from three runs. Run {run} (`signoff run signoff/doctia.toml`)
-simulates every chain bench with the pre-TIA as drawn and extracted and the post
-amplifier and the bias blocks as schematics, runs the logic's RTL in Icarus and
-takes it through the OpenROAD flow. Run {records_run} (`make records`) fits the
+simulates every chain bench with all four blocks (pre-TIA, post amplifier, bias
+reference and distribution) as drawn and extracted, runs the logic's RTL in
+Icarus and takes it through the OpenROAD flow. Run {records_run} (`make records`) fits the
 behavioural model at three corners and checks its long records against the chain.
 Run {sweep_run} (`make cdiode`) repeats the ac and loop benches of the chain over
 the photodiode capacitance. In the tables, "chain" marks a figure of the chain on
@@ -790,8 +791,7 @@ Behavioural model
 model/doctia_model.sv is a real-number SystemVerilog model of the chain that takes
 GL and holds a parameter set for each range. The parameters are fitted at each
 corner from block runs of the pre-TIA (loaded by a post amplifier), its feedback
-network and the post amplifier (run {run}, block runs with the pre-TIA
-extracted). The high range's set:
+network and the post amplifier (run {run}, block runs of the extracted blocks). The high range's set:
 
 {model}
 The low range has a pre-TIA and feedback network of its own, fitted with GL high,
@@ -801,20 +801,37 @@ and shares the post amplifier's parameters with the high range:
 Layout
 ------
 
-+-----------+-----------+
-| |pretia|  | |logic|   |
-+-----------+-----------+
+Every block of the chain is drawn from the kit's PCells, passes the kit's DRC deck
+and LVS in its own configuration, and is simulated extracted in every chain bench
+(last `signoff run` of each configuration, each SIGNOFF PASS).
 
-.. |pretia| image:: pretia_layout.png
+{blocks}
+.. image:: pretia_layout.png
+   :width: 480px
+
+The pre-TIA.
+
+.. image:: postamp_layout.png
+   :width: 480px
+
+The post amplifier. CBP fills the lower part.
+
+.. image:: bias_ref_layout.png
    :width: 360px
 
-.. |logic| image:: gain_ctrl_layout.png
+The bias reference.
+
+.. image:: bias_dist_layout.png
+   :width: 300px
+
+The bias distribution.
+
+.. image:: gain_ctrl_layout.png
    :width: 240px
 
-The pre-TIA as drawn (left), 88.31 um by 58.65 um, DRC clean and matched by LVS,
-and gain_ctrl as routed by the flow (right). gain_ctrl has {cells} cells
-({cells_with_fill} with fillers) in {area} um2 of standard cells, on a core of
-{core_area} um2 (run {run}, routed logic).
+gain_ctrl as routed by the flow. It has {cells} cells ({cells_with_fill} with
+fillers) in {area} um2 of standard cells, on a core of {core_area} um2 (run {run},
+routed logic).
 """
 
 PORTS = table(["port", "direction", "description"], [
@@ -872,7 +889,48 @@ def images_exist(text, folder):
             raise DatasheetError(f"{folder / name}: no such file, draw it first")
 
 
-def build(runs, records, sweep, run, records_run, sweep_run, capacitances=SWEEP_PF, logic=LOGIC):
+# drawn blocks: the configuration of each, and the block row that it signs off
+BLOCKS = [("pretia", "pretia", "pretia_phase_margin", "deg"), ("postamp", "postamp", "postamp_phase_margin", "deg"),
+          ("bias_ref", "bias", "bias_startup", "us"), ("bias_dist", "bias", None, None)]
+
+
+def read_report(path):
+    try:
+        report = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise DatasheetError(f"{path}: no such file, run signoff run on its configuration first") from None
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{path}: not a report ({error})") from None
+    if not isinstance(report, dict) or not isinstance(report.get("figures"), dict):
+        raise DatasheetError(f"{path}: no figures in the report")
+    if report.get("verdict") != "PASS":
+        raise DatasheetError(f"{path}: verdict is {report.get('verdict')!r}, not PASS")
+    return report["figures"]
+
+
+def block_figure(figures, name, path):
+    value = figures.get(name)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise DatasheetError(f"{path}: no figure {name}")
+    return float(value)
+
+
+def blocks_section(reports):
+    lines, total = [], 0.0
+    for cell, config, row, unit in BLOCKS:
+        path = reports / config / "report.json"
+        figures = read_report(path)
+        area = block_figure(figures, f"{cell}.area_um2", path)
+        wiring = block_figure(figures, f"{cell}.wiring_fF", path)
+        own = f"{row} {number(block_figure(figures, f'spec.{row}', path))} {unit}" if row else "with bias_ref"
+        total += area
+        lines.append([cell, f"signoff/{config}.toml", number(area, 5), number(wiring), own])
+    lines.append(["all four", "", number(total, 5), "", ""])
+    return table(["block", "configuration", "area (um2)", "extracted wiring (fF)", "own row, worst corner"], lines)
+
+
+def build(runs, records, sweep, run, records_run, sweep_run, capacitances=SWEEP_PF, logic=LOGIC,
+          reports=ROOT / "build" / "signoff"):
     rows = read_rows()
     values = read_values(runs / "values.csv")
     groups = grouped_rows(rows, values)
@@ -896,7 +954,7 @@ def build(runs, records, sweep, run, records_run, sweep_run, capacitances=SWEEP_
         limits_high=limits[0], limits_low=limits[1], sweep_high=sweeps[0], sweep_low=sweeps[1],
         span_high=spans[0], span_low=spans[1],
         logic_ports=LOGIC_PORTS, logic_timing=logic_timing(holdoffs), logic_bench=logic_bench_table(logic_bench(runs)),
-        flow=flow, range_change=range_change_section(runs),
+        flow=flow, range_change=range_change_section(runs), blocks=blocks_section(reports),
         cells=f"{flow_figures['cells']:.0f}", cells_with_fill=f"{flow_figures['cells_with_fill']:.0f}",
         area=flow_value("area_um2", flow_figures["area_um2"]),
         core_area=flow_value("core_area_um2", flow_figures["core_area_um2"]))

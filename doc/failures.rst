@@ -601,3 +601,15 @@ where about 13.6 um was free under the mirror row.
 Fix: the units lie along x. Each unit adds the model's two heads of about 35
 Ohm, so xr1 reads about 1.1% high and the extracted IB at tt is 19.84 uA against
 20.14 uA on the schematic (bias_startup bench at tt).
+
+Miller capacitor fault hung a run
+---------------------------------
+
+Failure: with the post amplifier extracted, the planted fault cc_small had to
+patch the layout as well as the schematic. At 5.7 um square the Miller capacitor
+left the loop so unstable that the postloop run at ff_hot had not finished after
+30 minutes, and the fault was reported as not caught (run of `signoff run
+signoff/doctia.toml` on commit ea884d7).
+
+Fix: the fault draws the capacitor at 9 um square, half the side. The loop then
+has -2.4 to 13.3 degrees of margin at the five corners and every run finishes.

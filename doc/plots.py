@@ -37,7 +37,7 @@ LOW_PULSE_START_S = 18.1e-6
 LOW_PULSE_A = 8e-6
 LOW_PULSE_SHOWN_S = 210e-9
 
-NETLIST = "pre-TIA extracted, rest schematic"
+NETLIST = "four blocks extracted"
 
 FIGSIZE = (6.4, 4)
 DPI = 100

@@ -1,3 +1,4 @@
+import json
 import re
 import shutil
 import sys
@@ -382,3 +383,54 @@ def test_transimpedance_missing_or_garbled_fails(tmp_path, text, message):
     (runs / "ac" / "ff_hot" / "post.log").write_text(text)
     with pytest.raises(DatasheetError, match=f"ff_hot/post.log.*{message}"):
         datasheet.ripple_section(runs)
+
+
+# drawn blocks
+
+BLOCK_REPORTS = {
+    "pretia": {"pretia.area_um2": 5179.4, "pretia.wiring_fF": 269.9, "spec.pretia_phase_margin": 63.0},
+    "postamp": {"postamp.area_um2": 38495.5, "postamp.wiring_fF": 589.9, "spec.postamp_phase_margin": 62.5},
+    "bias": {"bias_ref.area_um2": 3130.9, "bias_ref.wiring_fF": 231.1, "bias_dist.area_um2": 1029.9,
+             "bias_dist.wiring_fF": 51.3, "spec.bias_startup": 2.19},
+}
+
+
+def write_reports(folder, verdicts=None, figures=BLOCK_REPORTS):
+    for config, found in figures.items():
+        (folder / config).mkdir(parents=True, exist_ok=True)
+        verdict = (verdicts or {}).get(config, "PASS")
+        (folder / config / "report.json").write_text(json.dumps({"verdict": verdict, "figures": found}))
+
+
+def test_blocks_areas_add_up(tmp_path):
+    write_reports(tmp_path)
+    found = cells(datasheet.blocks_section(tmp_path))
+    assert found["postamp"]["area (um2)"] == "38496"
+    assert found["bias_dist"]["extracted wiring (fF)"] == "51.3"
+    assert found["bias_ref"]["own row, worst corner"] == "bias_startup 2.19 us"
+    assert found["all four"]["area (um2)"] == "47836"
+
+
+@pytest.mark.parametrize("config", ["pretia", "bias"])
+def test_blocks_need_a_passing_report(tmp_path, config):
+    write_reports(tmp_path, verdicts={config: "FAIL"})
+    with pytest.raises(DatasheetError, match="not PASS"):
+        datasheet.blocks_section(tmp_path)
+
+
+def test_blocks_missing_or_garbled_report_fails(tmp_path):
+    write_reports(tmp_path)
+    (tmp_path / "postamp" / "report.json").unlink()
+    with pytest.raises(DatasheetError, match="no such file"):
+        datasheet.blocks_section(tmp_path)
+    (tmp_path / "postamp" / "report.json").write_text("{\"verdict\": \"PASS\", \"figures\": {")
+    with pytest.raises(DatasheetError, match="not a report"):
+        datasheet.blocks_section(tmp_path)
+
+
+def test_blocks_missing_figure_fails(tmp_path):
+    figures = {name: dict(found) for name, found in BLOCK_REPORTS.items()}
+    del figures["bias"]["bias_dist.wiring_fF"]
+    write_reports(tmp_path, figures=figures)
+    with pytest.raises(DatasheetError, match="bias_dist.wiring_fF"):
+        datasheet.blocks_section(tmp_path)

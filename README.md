@@ -186,9 +186,14 @@ would be about 22 minutes, an estimate that was not timed.
 
 ## Layout
 
-The pre-TIA is drawn by layout/pretia.py, which places the kit's PCells (nmos,
-pmos, rppd, cmim, ptap1, ntap1) one at a time and wires them (`make layout` writes
-build/gds/pretia.gds). It is 88.31 um by 58.65 um (5179 um²) and passes the kit's
+Every block is drawn by a short KLayout script of its own, which places the kit's
+PCells (nmos, pmos, rppd, cmim, ptap1, ntap1) one at a time and wires them with
+the helpers of layout/draw.py. `make layout` writes the four GDS files under
+build/gds, and each chain bench simulates all four extracted.
+
+### Pre-TIA
+
+The pre-TIA is drawn by layout/pretia.py. It is 88.31 um by 58.65 um (5179 um²) and passes the kit's
 DRC deck and LVS against circuits/pretia.spice (run S). The extraction adds
 269.9 fF of wiring in all. doc/pretia_layout.png is drawn from the GDS by
 layout/plot.py (`make doc/pretia_layout.png`).
@@ -236,6 +241,92 @@ the tap, so layout/pretia.py keeps one copy of each strip.
 The off low-range branch couples FB to IN through about 0.6 fF (RL into SL's
 drain, whose strips lie beside IN), which the model fit carries as a feedthrough
 capacitance across the feedback network (model.network_feedthrough_ff).
+
+### Post amplifier
+
+layout/postamp.py draws the post amplifier (`make build/gds/postamp.gds`). It is
+181.36 um by 212.26 um (38495 um²) and passes DRC and LVS against
+circuits/postamp.spice in `signoff run signoff/postamp.toml`. Six CBP units of
+80 um by 53.32 um (38.46 pF) fill the lower five sixths, because the kit allows at
+most 5625 um² of MIM in one device. The input pair is one 36-finger row of 9 um
+fingers, xm1 and xm2 in ABBA units with a dummy unit at each end, in one n-well
+tied to tail. The tail and the second stage's load share one row of 4 um fingers
+(the VB0 unit's), in a well on VDD. The mirror bottoms are interleaved ABBA, and
+the two cascodes stand side by side. R8 and R7 are five 31.1 um rppd units each,
+interleaved 8 7 7 8 8 7 7 8 8 7 between two grounded dummies. CF2 and C7 are 25
+and 19 units of one 3.94 um square MIM (23.9 fF), listed one by one in the
+schematic.
+
+![post amplifier layout](doc/postamp_layout.png)
+
+| net | extracted wiring (fF) |
+|---|---|
+| inn | 73.8 |
+| tail | 85.3 |
+| stage1 | 66.6 |
+| stage2 | 66.0 |
+| diode | 64.2 |
+| foot1, foot2 | 39.2, 39.3 |
+| VB0 | 64.1 |
+| VB1 | 61.2 |
+| INP | 20.6 |
+| FB | 23.0 |
+| OUT | 23.5 |
+| bypass | 100.7 |
+| all nets | 589.9 |
+
+Of inn's 73.8 fF, 18.0 fF is to FB and 18.0 fF to bypass, and so acts as part of
+CF2 and of C7. The figures are read from build/extracted/postamp.spice (`signoff
+extract signoff/postamp.toml postamp` on commit ea884d7), each net's capacitance
+to every other net added up.
+
+### Bias blocks
+
+layout/bias_ref.py and layout/bias_dist.py draw the two bias blocks. bias_ref is
+82.36 um by 38.02 um (3130.9 um²) and bias_dist 48.58 um by 21.20 um
+(1029.9 um²), and both pass DRC and LVS in `signoff run signoff/bias.toml`. In
+bias_ref, xm1 sits between the two four-finger halves of xm2 with a dummy at each
+end, and the cascode row above repeats that order. xm3, xm4 and xm5 form one
+12-finger PMOS row, and xr1 is four straight 18.25 um units between two dummies,
+laid along x. In bias_dist the three VB0 units form one 12-finger PMOS row, the
+VB1 copy of the cascode stands beside its nine-device foot stack, VB2's diode
+sits under its feed and VB3's diode beside its 600 fF MIM.
+
+![bias reference layout](doc/bias_ref_layout.png)
+
+![bias distribution layout](doc/bias_dist_layout.png)
+
+| net | extracted wiring (fF) |
+|---|---|
+| bias_ref: pgate | 156.1 |
+| bias_ref: ngate | 24.3 |
+| bias_ref: cascode | 21.6 |
+| bias_ref: IB | 12.6 |
+| bias_ref: all nets | 231.1 |
+| bias_dist: VB1 | 15.1 |
+| bias_dist: VB0 | 8.3 |
+| bias_dist: VB3 | 7.0 |
+| bias_dist: all nets | 51.3 |
+
+About 131 fF of pgate's wiring is the mirror's gate poly over its well, about
+1% of the gate capacitance (build/extracted/bias_ref.spice and bias_dist.spice,
+commit 6f938c2). Each unit of xr1 adds the model's two heads of about 35 Ohm, so
+xr1 reads 1.1% high and the extracted IB at tt is 19.84 uA against 20.14 uA on
+the schematic.
+
+### Area
+
+| block | area (um²) |
+|---|---|
+| pretia | 5179.4 |
+| postamp | 38495 |
+| bias_ref | 3130.9 |
+| bias_dist | 1029.9 |
+| the analog IP | 47835 (0.048 mm²) |
+
+The range control logic adds its own routed block of 141.12 um by 147.42 um (see
+Flow). The layout pictures are drawn by
+layout/plot.py (`make doc/NAME_layout.png`).
 
 ## Range control logic
 
@@ -373,20 +464,21 @@ make check                     # the test command: own tests, signoff run, pendi
 |---|---|
 | `make sim CORNER=... TEMP=...` | ac and pulse benches of the chain. CORNER is tt, ss or ff (also typical, slow and fast), each at its own supply (1.20, 1.08 or 1.32 V), TEMP in °C |
 | `make noise` | the noise bench at tt |
-| `make layout` | build/gds/pretia.gds from layout/pretia.py |
-| `make drc`, `make lvs` | the kit's DRC deck, and LVS against circuits/pretia.spice, through signoff |
-| `make pex` | extracts the pre-TIA and reruns the ac, pulse, loop and postloop benches of the chain on it at the five corners |
-| `make crossings` | the crossings of doc/crossings.rst, outside CI |
+| `make layout` | the four GDS files under build/gds, from layout/pretia.py, postamp.py, bias_ref.py and bias_dist.py |
+| `make drc`, `make lvs` | the kit's DRC deck, and LVS against the schematics, for the four blocks through signoff/pretia.toml, postamp.toml and bias.toml |
+| `make pex` | extracts the four blocks and reruns the ac, pulse, loop, postloop and compression benches of the chain on them at the five corners, both ranges, and fails on any missed row |
+| `make crossings` | the crossings of doc/crossings.rst, outside CI, and fails on any missed row |
+| `make doc/NAME_layout.png` | the picture of a drawn block from its GDS |
 | `make model CORNER=...` | refits the behavioural model at one corner and writes its parameters to build/model/CORNER.svh |
 | `make records` | `make linearity` and `make walk`: the model's long records at tt, ss_hot and ff_cold, outside CI, in build/records |
 | `make logic` | the logic's self-checking bench and its reset test in Icarus, in build/logic |
 | `make flow` | the logic through the stock OpenROAD flow, in build/flow, with its slack, violations, area and cell count |
 | `make cdiode` | the ac and loop benches at ss_hot and ff_cold in both ranges over 1.4 to 3 pF of photodiode capacitance in steps of 0.1 pF, outside CI, in build/signoff/cdiode |
 | `make datasheet RUN=... RECORDS_RUN=... SWEEP_RUN=...` | doc/datasheet.rst and doc/plots/*.png from the last `signoff run` of signoff/doctia.toml, the last records and the last capacitance sweep, naming the three runs |
-| `make check` | the own tests, `signoff run` of signoff/doctia.toml and signoff/pretia.toml, and the pending list |
+| `make check` | the own tests, `signoff run` of every configuration in signoff/ (bias, doctia, postamp, pretia), and the pending list |
 
-Every chain bench simulates the extracted pre-TIA once the GDS exists, so `make
-sim` and `make noise` build the layout first. CI runs `.ci/run`, which installs
+Every chain bench simulates the four extracted blocks, so `make sim` and `make
+noise` build the layout first. CI runs `.ci/run`, which installs
 what it uses and calls `make check`.
 
 ## Blocks
@@ -394,9 +486,9 @@ what it uses and calls `make check`.
 | block | file | ports |
 |---|---|---|
 | pre-TIA | circuits/pretia.spice, layout/pretia.py | IN TIAO FB GL VB VDD VSS |
-| post amplifier | circuits/postamp.spice | INP OUT FB VB0 VB1 VB2 VDD VSS |
-| bias reference | circuits/bias_ref.spice | IB VDD VSS |
-| bias distribution | circuits/bias_dist.spice | IB VB0 VB1 VB2 VB3 VDD VSS |
+| post amplifier | circuits/postamp.spice, layout/postamp.py | INP OUT FB VB0 VB1 VB2 VDD VSS |
+| bias reference | circuits/bias_ref.spice, layout/bias_ref.py | IB VDD VSS |
+| bias distribution | circuits/bias_dist.spice, layout/bias_dist.py | IB VB0 VB1 VB2 VB3 VDD VSS |
 | range control logic | logic/gain_ctrl.sv, logic/flow/ | CLK RST_N RANGE_REQ WINDOW GL RANGE READY |
 | top | circuits/doctia.spice | IN OUT GL VDD VSS |
 
@@ -404,7 +496,10 @@ FB is brought out of each amplifier so that the loop benches can open the loop
 where the specification places it. In doctia FB is joined to TIAO and to OUT. VB3,
 the gate line of the pre-TIA's bleed sources, is a fourth line of the bias
 distribution beside VB0 to VB2. It is made by its own PMOS diode and held to VDD by
-600 fF.
+600 fF. VB1, the gate line of the post amplifier's cascodes, comes from a copy of
+a cascode at the cascodes' current density on a triode stack of nine devices of
+the bottoms' length, so that the bottoms' VDS follows their threshold over
+corners and VB1's offset stays near 1 mV at one sigma (doc/failures.rst).
 
 ## Benches
 
@@ -432,11 +527,13 @@ tests.
 | overload | recovery_ns from an in-deck bisection of at most 6 runs, in_peak_v |
 | compare | rise_gain_pct against benches/pretia_conventional.spice, generated by tools/conventional.sh |
 | pretia_loop | pm_deg, ugf_mhz, a0_db of the pre-TIA alone (signoff/pretia.toml), with 190 fF on TIAO |
+| postamp_loop | pm_deg, ugf_mhz, a0_db of the post amplifier alone (signoff/postamp.toml), INP fed from a self-biased copy of a pre-TIA stage through 680 Ohm, OUT loaded with 100 fF |
+| bias_startup | settle_us, worst of 0.1 µs and 20 µs supply ramps from 0 V, until IB and a unit device's current on each of VB0 to VB3 are within 2% of their operating points, the bias blocks alone (signoff/bias.toml) |
 | postamp_cin | cin_ff, the post amplifier's input capacitance at 100 MHz (188.6 fF at tt, `signoff sim` on commit ac59672), the load of pretia_loop |
 | pmos_fingers | VSG of sg13_lv_pmos diodes of equal current density and different finger widths |
 | psr | peak_gain_db (VDD to OUT over 1 to 100 MHz) and peak_freq_mhz, cathode_gain_db (photodiode cathode to OUT), step_excursion_mv (OUT after a 10 mV, 1 ns VDD step), the cathode on a quiet source of its own |
-| compression | compression_db, the gain for a 16 µA pulse over the gain for an 8 µA pulse in the low range, in one transient, with both amplitudes and baseline_shift_mv |
-| range_change | with gain_ctrl acting: settle_low_us, settle_high_us and range_settle_us, the time from each GL edge until OUT stays within 4 mV of its rest level; ready_low_us and ready_high_us, READY's rise after each edge, and ready_margin_us, the least of READY's rise less OUT's settling; the three pulse amplitudes, range_ratio (the high range's transimpedance over the low range's) and rest_drift_mv |
+| compression | compression_db, the gain for a 16 µA pulse over the gain for an 8 µA pulse in the low range, in one transient, with both amplitudes and baseline_shift_mv; clamp_share_pct, the overload clamp's peak current over the 16 µA pulse |
+| range_change | with gain_ctrl acting: settle_low_us, settle_high_us and range_settle_us, the time from each GL edge until OUT stays within 4 mV of its rest level; ready_low_us and ready_high_us, READY's rise after each edge, and ready_margin_us, the least of READY's rise less OUT's settling; kick_low_mv and kick_high_mv, the largest departure of OUT from rest after each edge, with its sign; the three pulse amplitudes, range_ratio (the high range's transimpedance over the low range's) and rest_drift_mv |
 | powerup | powerup_us, from the start of a 100 ns supply ramp until OUT stays within 4 mV of the rest level of a forced operating point |
 | switch_ron | on-resistance of SL, S2 and S3 at the corner's VQ as a share of their resistors, and of S3 with its source 45 mV higher |
 | model | the behavioural model's fitted parameters, bw_model_mhz, bw_transistor_mhz and bw_error_pct of the high range, and the same with the prefix low_range_ for the low range (command model/fit.py with benches/model_blocks.sp) |
@@ -451,8 +548,12 @@ are tested.
 
 In the pulse bench, offset_mv is OUT minus TIAO at rest, and mirror_margin_mv is
 the least VDS minus VDSAT of the post amplifier's cascode mirror (xm4 to xm7), from
-the rest window before the pulse to the end of the record. The deck reads VDS and
-VDSAT from the kit's PSP instances, so it needs the schematic device names.
+the rest window before the pulse to the end of the record. The extraction gives
+the drawn fingers new names, so the deck takes each VDS from the mirror's nodes
+and each VDSAT from a copy of the device outside the chain, held at the device's
+own terminal voltages with no mismatch of its own (mm_ok=0). The copy leaves out
+the device's own threshold offset, about 1 mV of VDSAT at one sigma. The
+compression bench reads the clamp's current from such a copy in the same way.
 
 When overload prints recovered_in_range = 0, the probe had not recovered at the
 largest gap of 120 ns, and recovery_ns is a lower bound.
@@ -471,9 +572,12 @@ step, so the 24.75 µs run takes about 3.4 minutes of CPU at each corner. It and
 the compression bench run without a maximum time step. The post lines of both
 repeat the pulse starts of their decks.
 
-The pretia_loop bench takes its bleed gate from the chain's bias blocks, which it
-simulates as schematics from its own include (the tool notes them as kit devices in
-no layout). postamp_cin, pmos_fingers and switch_ron gate no row and run only by hand, and
+The pretia_loop bench takes its bleed gate from the chain's bias blocks, and
+postamp_loop its gate lines, each simulated as schematics from the bench's own
+include (the tool notes them as kit devices in no layout). The postamp_loop
+margin depends on the source resistance of INP, and a resistor of TIAO's size at
+the crossover reads about 3 degrees above the chain's postamp_phase_margin
+(doc/failures.rst). postamp_cin, pmos_fingers and switch_ron gate no row and run only by hand, and
 linearity and walk run from `make records`.
 
 ## Planted faults
@@ -484,7 +588,7 @@ LVS faults in run S and the others in run U.
 
 | patch | slip | caught by |
 |---|---|---|
-| cc_small.patch | post amplifier's Miller capacitor 5.7 um square instead of 18 um | postamp_phase_margin |
+| cc_small.patch | post amplifier's Miller capacitor 9 um square instead of 18 um, schematic and layout | postamp_phase_margin |
 | cf1_large.patch | CF1 10 um square instead of 7 um, schematic and layout | split_feedback_pole (model fit) |
 | low_local_length.patch | RS2L and RF1L drawn at the length of RS2 and RF1, schematic and layout | low_range_phase_margin |
 | rf1_decimal.patch | RF1 ten times too long in the schematic | LVS of the pre-TIA |
