@@ -139,6 +139,6 @@ $(PLOT_PYTHON): doc/requirements-plots.txt
 	touch $@
 
 datasheet: $(PLOT_PYTHON)
-	@test -n "$(RUN)" -a -n "$(RECORDS_RUN)" -a -n "$(SWEEP_RUN)" || { echo "name the signoff run, the records run and the capacitance sweep, e.g. make datasheet RUN=U RECORDS_RUN=W SWEEP_RUN=V"; exit 1; }
+	@test -n "$(RUN)" -a -n "$(RECORDS_RUN)" -a -n "$(SWEEP_RUN)" -a -n "$(BLOCKS_RUN)" || { echo "name the signoff run, the records run, the capacitance sweep and the blocks' runs, e.g. make datasheet RUN=Y RECORDS_RUN=AC SWEEP_RUN=AB BLOCKS_RUN=Z"; exit 1; }
 	$(PLOT_PYTHON) doc/plots.py --runs build/signoff/doctia/spec --out doc/plots --label "run $(RUN)"
-	python3 doc/datasheet.py --runs build/signoff/doctia/spec --records build/records --sweep build/signoff/cdiode/spec --cdiode $(CDIODE) --run "$(RUN)" --records-run "$(RECORDS_RUN)" --sweep-run "$(SWEEP_RUN)" --out doc/datasheet.rst
+	python3 doc/datasheet.py --runs build/signoff/doctia/spec --records build/records --sweep build/signoff/cdiode/spec --cdiode $(CDIODE) --run "$(RUN)" --records-run "$(RECORDS_RUN)" --sweep-run "$(SWEEP_RUN)" --blocks-run "$(BLOCKS_RUN)" --out doc/datasheet.rst

@@ -485,4 +485,6 @@ confirming run that followed the review.
      - VB1 comes from a generator in bias_dist that is robust to mismatch,
        and a project row holds the post amplifier's mirror margin
        (mirror_margin_mv) under 16 mismatch samples at ff_hot.
-     - MIRROR_ROW_RESULT
+     - pulse bench at ff_hot under 16 mismatch samples, project row
+       mirror_headroom_mismatch: 8.48 to 13.1 mV with all four blocks
+       extracted (run Y of the README)

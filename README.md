@@ -42,52 +42,56 @@ new range.
 ```
 ## Results
 
-Run U is `signoff run signoff/doctia.toml` on commit 2065b61, verdict SIGNOFF
+Run Y is `signoff run signoff/doctia.toml` on commit 6673248, verdict SIGNOFF
 PASS. Every row is met except three stretch rows, which gate nothing and are
-listed in signoff/pending. Every chain bench of run U simulates the pre-TIA as
-drawn and extracted (build/gds/pretia.gds through Magic), and the post amplifier,
-the bias blocks and the range select buffer of the benches (the kit's
-sg13g2_buf_1) as schematics. The model rows compare the behavioural model, fitted
-from block runs with the same netlists, with the chain. The logic rows come from
-Icarus and from the routed logic. Run S is `signoff run signoff/pretia.toml` on
-commit 0369b42, the drawn pre-TIA alone, verdict SIGNOFF PASS. The pre-TIA has not
-changed since, and the chain figures of run U equal those of run R. Corners are tt
-(1.20 V, 27 °C), ss_cold and ss_hot (ss, 1.08 V, -40 and 125 °C, passives wcs)
-and ff_cold and ff_hot (ff, 1.32 V, -40 and 125 °C, passives bcs).
+listed in signoff/pending. Every chain bench of run Y simulates all four blocks
+(pre-TIA, post amplifier, bias reference and bias distribution) as drawn and
+extracted through Magic, and the range select buffer of the benches (the kit's
+sg13g2_buf_1) as its schematic. The model rows compare the behavioural model,
+fitted from block runs with the same netlists, with the chain. The logic rows
+come from Icarus and from the routed logic. Run Z is `signoff run` of
+signoff/pretia.toml, signoff/postamp.toml and signoff/bias.toml on commit 6f938c2,
+each block alone, extracted, each SIGNOFF PASS. Corners are tt (1.20 V, 27 °C),
+ss_cold and ss_hot (ss, 1.08 V, -40 and 125 °C, passives wcs) and ff_cold and
+ff_hot (ff, 1.32 V, -40 and 125 °C, passives bcs).
 
 | row | limit | netlist | tt | worst corner | worst |
 |---|---|---|---|---|---|
-| transimpedance | 80 to 125 kOhm | chain, pre-TIA extracted | 97.0 | ff_cold | 87.3 |
-| bandwidth | at least 50 MHz | chain, pre-TIA extracted | 136.0 | ss_hot | 64.7 |
-| rise_time | at most 9 ns | chain, pre-TIA extracted | 3.86 | ss_hot | 6.16 |
-| pretia_phase_margin | at least 55° | chain, pre-TIA extracted | 70.4 | ff_cold | 59.6 |
-| pretia_phase_margin (pre-TIA alone, run S) | at least 55° | pre-TIA extracted | 71.7 | ff_cold | 63.0 |
-| bias_startup | at most 5 µs | chain, pre-TIA extracted | 1.27 | ss_hot | 1.94 |
-| input_noise (tt only) | at most 3 pA/√Hz | chain, pre-TIA extracted | 0.899 | | |
-| power (tt only) | at most 6.5 mW | chain, pre-TIA extracted | 3.22 | | |
-| model_bandwidth | at most 10% | model against chain, pre-TIA extracted | 1.14 | ff_hot | 5.13 |
-| pulse_amplitude (tt, 16 mismatch samples) | 160 to 250 mV | chain, pre-TIA extracted | 190.4 to 192.1 | sample 12 | 190.4 |
-| pulse_droop | at most 7% | chain, pre-TIA extracted | 0.78 | ff_hot | 1.78 |
-| postamp_phase_margin | at least 55° | chain, pre-TIA extracted | 65.9 | ff_cold | 61.0 |
-| overload_recovery (stretch) | at most 30 ns | chain, pre-TIA extracted | 37.5 | ss_cold | 45, missed |
-| split_feedback_rise_gain (stretch) | at least 30% | chain, pre-TIA extracted | 44.6 | ff_cold | 32.0 |
-| low_range_transimpedance | 20 to 31.25 kOhm | chain, pre-TIA extracted | 24.7 | ff_hot | 22.4 |
-| low_range_bandwidth | at least 50 MHz | chain, pre-TIA extracted | 143.7 | ss_hot | 69.9 |
-| low_range_phase_margin | at least 55° | chain, pre-TIA extracted | 73.9 | ff_cold | 63.9 |
-| low_range_pulse_amplitude (8 µA, tt, 16 mismatch samples) | 160 to 250 mV | chain, pre-TIA extracted | 194.1 to 196.9 | sample 10 | 194.1 |
-| low_corner (project row) | at most 100 kHz | chain, pre-TIA extracted | 70.1 | ff_cold | 88.2 |
-| pretia_crossover (project row, ff_cold only) | at most 200 MHz | chain, pre-TIA extracted | | ff_cold | 184 |
-| mirror_headroom (project row) | at least 0 mV | chain, pre-TIA extracted | 22.5 | ff_hot | 1.32 |
-| output_offset (project stretch row, tt, 16 samples) | -15 to 15 mV | chain, pre-TIA extracted | -8.16 to 2.34 | sample 3 | -8.16 |
+| transimpedance | 80 to 125 kOhm | chain, four blocks extracted | 96.9 | ff_cold | 87.2 |
+| bandwidth | at least 50 MHz | chain, four blocks extracted | 138.1 | ss_hot | 64.9 |
+| rise_time | at most 9 ns | chain, four blocks extracted | 3.83 | ss_hot | 6.15 |
+| pretia_phase_margin | at least 55° | chain, four blocks extracted | 70.3 | ff_cold | 59.3 |
+| pretia_phase_margin (pre-TIA alone, run Z) | at least 55° | pre-TIA extracted | 71.7 | ff_cold | 63.0 |
+| bias_startup | at most 5 µs | chain, four blocks extracted | 1.19 | ss_hot | 2.06 |
+| bias_startup (bias blocks alone, run Z) | at most 5 µs | bias blocks extracted | 1.38 | ss_hot | 2.19 |
+| input_noise (tt only) | at most 3 pA/√Hz | chain, four blocks extracted | 0.899 | | |
+| power (tt only) | at most 6.5 mW | chain, four blocks extracted | 3.20 | | |
+| model_bandwidth | at most 10% | model against chain, four blocks extracted | 1.71 | ff_hot | 6.05 |
+| pulse_amplitude (tt, 16 mismatch samples) | 160 to 250 mV | chain, four blocks extracted | 190.3 to 192.0 | sample 11 | 190.3 |
+| pulse_droop | at most 7% | chain, four blocks extracted | 0.94 | ff_hot | 2.02 |
+| postamp_phase_margin | at least 55° | chain, four blocks extracted | 65.6 | ff_cold | 59.9 |
+| postamp_phase_margin (post amplifier alone, run Z) | at least 55° | post amplifier extracted | 67.7 | ff_cold | 62.5 |
+| overload_recovery (stretch) | at most 30 ns | chain, four blocks extracted | 37.5 | ss_cold | 48.75, missed |
+| split_feedback_rise_gain (stretch) | at least 30% | chain, four blocks extracted | 45.3 | ff_cold | 36.0 |
+| low_range_transimpedance | 20 to 31.25 kOhm | chain, four blocks extracted | 24.7 | ff_hot | 22.4 |
+| low_range_bandwidth | at least 50 MHz | chain, four blocks extracted | 145.6 | ss_hot | 70.1 |
+| low_range_phase_margin | at least 55° | chain, four blocks extracted | 73.9 | ff_cold | 63.8 |
+| low_range_pulse_amplitude (8 µA, tt, 16 mismatch samples) | 160 to 250 mV | chain, four blocks extracted | 194.2 to 197.1 | sample 10 | 194.2 |
+| low_corner (project row) | at most 100 kHz | chain, four blocks extracted | 69.6 | ff_cold | 87.4 |
+| pretia_crossover (project row, ff_cold only) | at most 200 MHz | chain, four blocks extracted | | ff_cold | 184 |
+| mirror_headroom (project row) | at least 0 mV | chain, four blocks extracted | 27.3 | ff_hot | 11.0 |
+| mirror_headroom_mismatch (project row, ff_hot, 16 samples) | at least 0 mV | chain, four blocks extracted | | sample 3 | 8.48 |
+| clamp_share (project row) | at most 1% | chain, four blocks extracted | 0.62 | ff_hot | 0.98 |
+| output_offset (project stretch row, tt, 16 samples) | -15 to 15 mV | chain, four blocks extracted | -4.26 to 4.32 | sample 4 | 4.32 |
 | split_feedback_pole (project row) | 150 to 400 MHz | fitted from the block runs | 242 | ss_hot | 201 |
-| supply_gain (project stretch row) | at most 0 dB | chain, pre-TIA extracted | 17.3 | ss_cold | 17.7, missed |
-| supply_step (project stretch row) | at most 5 mV | chain, pre-TIA extracted | 64.1 | ff_cold | 74.4, missed |
-| low_range_input_noise (project row, tt only) | at most 3 pA/√Hz | chain, pre-TIA extracted | 1.61 | | |
-| low_range_compression (project row) | -1 to 1 dB | chain, pre-TIA extracted | -0.02 | ff_hot | -0.81 |
-| range_change_settling (project row) | at most 2 µs | chain, pre-TIA extracted | 0.016 | ff_cold | 0.019 |
-| powerup_settling (project row) | at most 11 µs | chain, pre-TIA extracted | 7.34 | ss_cold | 9.54 |
-| range_ready_after_settling (project row) | at least 0 µs | chain with the logic in d_cosim, pre-TIA extracted | 1.984 | ff_cold | 1.981 |
-| low_range_model_bandwidth (project row) | at most 10% | model against chain in the low range, pre-TIA extracted | 0.79 | ff_hot | 4.10 |
+| supply_gain (project stretch row) | at most 0 dB | chain, four blocks extracted | 17.4 | ss_cold | 17.9, missed |
+| supply_step (project stretch row) | at most 5 mV | chain, four blocks extracted | 64.3 | ff_cold | 74.7, missed |
+| low_range_input_noise (project row, tt only) | at most 3 pA/√Hz | chain, four blocks extracted | 1.61 | | |
+| low_range_compression (project row) | -1 to 1 dB | chain, four blocks extracted | -0.07 | ff_hot | -0.95 |
+| range_change_settling (project row) | at most 2 µs | chain, four blocks extracted | 0.016 | ff_cold | 0.019 |
+| powerup_settling (project row) | at most 11 µs | chain, four blocks extracted | 7.42 | ss_cold | 9.64 |
+| range_ready_after_settling (project row) | at least 0 µs | chain with the logic in d_cosim, four blocks extracted | 1.984 | ff_cold | 1.981 |
+| low_range_model_bandwidth (project row) | at most 10% | model against chain in the low range, four blocks extracted | 1.26 | ff_hot | 4.97 |
 | logic_bench (no corner) | 0 failures | logic and model in Icarus | 0 | | |
 | logic_reset (no corner) | 0 unknown outputs | logic in Icarus | 0 | | |
 | flow_setup_slack | at least 0 ns | routed logic, slow and fast Liberty, 5% derate | | slow | 2.29 |
@@ -95,57 +99,72 @@ and ff_cold and ff_hot (ff, 1.32 V, -40 and 125 °C, passives bcs).
 | flow_violations | 0 | routed logic | 0 | | |
 
 The sign-off tool's table and values.csv label the chain's rows "on the
-schematic", although the pre-TIA in each chain bench is the extracted one (the run
-folders' cells.spice hold Magic's netlist), so the netlist column above is the one
-to read. This is listed in signoff/pending. In the compare bench (split_feedback_rise_gain) the
+schematic", although the four blocks in each chain bench are the extracted ones
+(the run folders' cells.spice hold Magic's netlists), so the netlist column above
+is the one to read. This is listed in signoff/pending. In the compare bench (split_feedback_rise_gain) the
 split pre-TIA is the extracted one, while the conventional variant is generated
 from the pre-TIA schematic and carries no wiring. That favours the conventional
 variant, so the rise gain is if anything understated.
 
 The low range compresses most at the hot corners, where OUT runs out of room
 under its rest level (16 µA at 25 kOhm asks for 0.4 V below 0.34 V at ff_hot), not
-where its switches are weakest. Each GL edge kicks OUT by a few hundred mV for
-about 20 ns through the switch gates (-242 mV on the rising edge and +360 mV on the
-falling edge at tt, a hand run of the range_change bench on the schematic pre-TIA
-of commit 589a112), which is larger than an echo. The range must therefore change
-only outside a listening window, which is the control logic's rule. CBP is not disturbed by more than 4 mV, so OUT
-is back within 4 mV of rest in under 20 ns.
+where its switches are weakest. Each GL edge kicks OUT through the switch gates,
+by more than an echo. The range_change bench prints the largest departure of OUT
+from rest after each edge (run Y, chain with the logic acting, four blocks
+extracted):
+
+| corner | kick of the edge to the low range (mV) | kick of the edge back (mV) | settled within 4 mV, each edge (ns) |
+|---|---|---|---|
+| tt | -240 | +361 | 6.8 / 16.3 |
+| ss_cold | -138 | +167 | 7.2 / 9.2 |
+| ss_hot | -124 | +261 | 10.7 / 12.1 |
+| ff_cold | -316 | +423 | 7.2 / 19.4 |
+| ff_hot | -244 | +559 | 7.3 / 17.4 |
+
+The range must therefore change only outside a listening window, which is the
+control logic's rule. CBP is not disturbed by more than 4 mV, so OUT is back
+within 4 mV of rest in under 20 ns.
 
 Over the 16 mismatch samples at tt, the output offset (OUT at rest minus TIAO at
-rest) spans -8.16 to 2.34 mV, with a mean of -2.37 mV and a sigma of 2.82 mV (runs
-R and U). A comparator threshold on OUT must sit clear of that spread.
+rest) spans -4.26 to 4.32 mV, with a mean of -0.04 mV and a sigma of 2.54 mV (run
+Y). A comparator threshold on OUT must sit clear of that spread.
 
 The pulse bench gives the headroom of the chain at rest (VQ, the pair's tail and
 the second stage's load), the lowest OUT during a 2 µA pulse and the least VDS
-minus VDSAT of the post amplifier's cascode mirror (run R).
+minus VDSAT of the post amplifier's cascode mirror (run Y).
 
 | corner | VQ (V) | tail VSD (V) | load VSD (V) | lowest OUT (V) | mirror margin (mV) |
 |---|---|---|---|---|---|
-| tt | 0.405 | 0.360 | 0.420 | 0.211 | 22.5 |
-| ss_cold | 0.464 | 0.134 | 0.190 | 0.254 | 37.1 |
-| ss_hot | 0.389 | 0.256 | 0.294 | 0.177 | 18.6 |
-| ff_cold | 0.400 | 0.506 | 0.568 | 0.223 | 25.5 |
-| ff_hot | 0.338 | 0.611 | 0.644 | 0.162 | 1.32 |
+| tt | 0.405 | 0.360 | 0.421 | 0.211 | 27.3 |
+| ss_cold | 0.464 | 0.134 | 0.190 | 0.254 | 36.1 |
+| ss_hot | 0.389 | 0.256 | 0.295 | 0.178 | 27.9 |
+| ff_cold | 0.400 | 0.506 | 0.569 | 0.223 | 27.1 |
+| ff_hot | 0.338 | 0.612 | 0.646 | 0.161 | 11.0 |
 
-In the low range at ff_hot the overload clamp takes 0.157 µA of a 16 µA pulse
-(0.98%, inside the plan's 1%), from a hand run of the pulse bench on the
-schematic pre-TIA of commit 589a112 with the clamp's drain current saved. The
+Under 16 mismatch samples at ff_hot, the mirror margin is 8.48 to 13.1 mV (project
+row mirror_headroom_mismatch, run Y). VB1 comes from a copy of the cascode on a
+triode stack of the bottoms' length in bias_dist, which follows the bottoms'
+threshold and keeps VB1's own offset small (doc/failures.rst).
+
+In the low range the overload clamp takes at most 0.98% of a 16 µA pulse (ff_hot,
+project row clamp_share, run Y; 0.58 to 0.69% at the other corners). The
 review's estimate had been about 0.1%.
 
 The range switches were sized from their on-resistance at each corner's VQ (run
 Q). At ss_cold SL is 2.8% of RL, S2 and S3 are 4.5% of their 2.7 kOhm resistors at
 rest, and S3 is 7.0% at the peak of a 16 µA pulse (doc/failures.rst).
 
-The crossings of process, supply and passives (doc/crossings.rst, run T) meet
-every locked row of both ranges. The mirror margin is negative at two hot ff
-crossings, which is listed in signoff/pending. The overload recovery misses its
-stretch limit at every corner but ff_hot, and the supply rows supply_gain and
+The crossings of process, supply and passives (doc/crossings.rst, run AA) meet
+every locked row of both ranges. At the hot ff crossings three project rows are
+missed (the mirror margin, the low range's compression and the clamp's share),
+which is listed in signoff/pending. The overload recovery misses its
+stretch limit at tt, ss_cold and ss_hot, and the supply rows supply_gain and
 supply_step miss at every corner. doc/failures.rst gives the causes. Items that are
 not met or not built are listed in signoff/pending, which `make check` prints.
 
-The datasheet (doc/datasheet.rst) covers both ranges and the logic, from runs U, W
-and X. Over the photodiode's capacitance (run X, ac and loop benches at ss_hot and
-ff_cold), the high range keeps its margins from 1.8 to 2.6 pF and the low range
+The datasheet (doc/datasheet.rst) covers both ranges, the logic and each drawn
+block, from runs Y, AC and AB and the blocks' own runs Z. Over the photodiode's
+capacitance (run AB, ac and loop benches at ss_hot and ff_cold), the high range keeps its margins from 1.8 to 2.6 pF and the low range
 from 1.5 to 2.9 pF. The phase margin at ff_cold sets the lower end and the
 bandwidth at ss_hot the upper one, so a photodiode must stay within about 10% under
 and 30% over its 2 pF.
@@ -174,6 +193,11 @@ and 30% over its 2 pF.
 | V | `make cdiode` (1 to 4 pF in steps of 0.5 pF) | 2065b61 | pre-TIA extracted, both ranges |
 | X | `make cdiode` | c04ff44 | pre-TIA extracted, both ranges |
 | W | `make records` | 2065b61 | model fitted at tt, ss_hot and ff_cold, chain checks with the pre-TIA extracted |
+| Y | `signoff run signoff/doctia.toml` | 6673248 | four blocks extracted, both ranges, the logic in d_cosim in the range change |
+| Z | `signoff run` of signoff/pretia.toml, postamp.toml and bias.toml | 6f938c2 | each block alone, extracted |
+| AA | `make crossings` | 6673248 | four blocks extracted, both ranges |
+| AB | `make cdiode` | 6673248 | four blocks extracted, both ranges |
+| AC | `make records` | 6673248 | model fitted at tt, ss_hot and ff_cold, chain checks with the four blocks extracted |
 
 The whole of CI (`.ci/run` on a clean clone of commit 5bea0d0 with an empty HOME)
 took 665 s of wall time and 2610 s of CPU on an 8-core machine, with 342 tests and
@@ -354,13 +378,13 @@ Reset sets GL and READY to 0 and loads POWERUP_HOLDOFF.
 
 | parameter | cycles | time at 100 MHz | covers |
 |---|---|---|---|
-| HOLDOFF | 200 | 2 us | the limit of range_change_settling; OUT settles in at most 0.019 us (run U) |
-| POWERUP_HOLDOFF | 1,100 | 11 us from the release of reset | the limit of powerup_settling; OUT settles 9.54 us after a supply ramp at ss_cold (run U) |
+| HOLDOFF | 200 | 2 us | the limit of range_change_settling; OUT settles in at most 0.019 us (run Y) |
+| POWERUP_HOLDOFF | 1,100 | 11 us from the release of reset | the limit of powerup_settling; OUT settles 9.64 us after a supply ramp at ss_cold (run Y) |
 
 The controller must keep one rule: WINDOW may rise only while READY is high and at
 least three CLK periods after RANGE_REQ last changed. A controller that keeps it
-never sees the range change during a shot. Each GL edge kicks OUT by a few hundred
-mV for about 20 ns, so a change inside a window would look like an echo.
+never sees the range change during a shot. Each GL edge kicks OUT by 124 to 559 mV
+for up to 20 ns (run Y), so a change inside a window would look like an echo.
 
 ### Logic benches
 
@@ -380,11 +404,11 @@ WINDOW 1 ns after it, reset in the middle of a hold-off with a request pending,
 and the ratio of OUT's swing between the ranges for one pulse inside a window,
 3.6 to 4.4. The bench runs with no corner, so it uses the model's declared
 nominal parameters (a feedback ratio of exactly 4) and gives 4.000. It prints
-failures = 0 (run U). gain_ctrl_reset_tb.sv starts with the clock, the inputs and
+failures = 0 (runs U and Y). gain_ctrl_reset_tb.sv starts with the clock, the inputs and
 every register unknown, asserts RST_N 401 times at seeded random points for 50 ps
 to 40 cycles with random RANGE_REQ and WINDOW activity around them, and samples
 GL, RANGE and READY 1 ps after every clock and reset edge from the first assertion
-on. It prints reset_unknowns = 0 (run U). The planted fault
+on. It prints reset_unknowns = 0 (runs U and Y). The planted fault
 tests/faults/window_gate_dropped.patch makes the first bench count 848 failures in
 a trial on a patched copy, and run U catches it.
 
@@ -402,7 +426,7 @@ dropped. The outputs have 2 ns of output delay and 10 fF of load. The script the
 reads the routed design in OpenROAD once for each Liberty corner, with a 5% derate
 of its own, and prints the worst slack of both.
 
-| figure | run U |
+| figure | run Y |
 |---|---|
 | setup slack, worst (slow corner) | 2.29 ns |
 | hold slack, worst (fast corner) | 0.109 ns |
@@ -425,15 +449,15 @@ layout/plot.py (`make doc/gain_ctrl_layout.png` after `make flow`).
 
 In the range_change bench gain_ctrl runs in d_cosim and drives the chain (Benches
 below). READY rises 11.02 us after reset is released, and 2.00 us after each GL
-edge at every corner, against OUT's settling within 0.019 us (run U).
+edge at every corner, against OUT's settling within 0.019 us (run Y).
 
 | corner | 2 µA, high range (mV) | 8 µA, low range (mV) | transimpedance ratio | settling after GL rise / fall (µs) | READY after GL rise / fall (µs) |
 |---|---|---|---|---|---|
-| tt | 191.0 | 194.9 | 3.92 | 0.007 / 0.016 | 2.000 / 2.000 |
+| tt | 190.9 | 194.7 | 3.92 | 0.007 / 0.016 | 2.000 / 2.000 |
 | ss_cold | 208.1 | 215.1 | 3.87 | 0.007 / 0.009 | 2.000 / 2.000 |
-| ss_hot | 210.9 | 211.5 | 3.99 | 0.011 / 0.012 | 2.000 / 2.000 |
-| ff_cold | 172.0 | 176.7 | 3.89 | 0.006 / 0.019 | 2.000 / 2.000 |
-| ff_hot | 173.5 | 175.7 | 3.95 | 0.007 / 0.017 | 2.000 / 2.000 |
+| ss_hot | 210.8 | 211.3 | 3.99 | 0.011 / 0.012 | 2.000 / 2.000 |
+| ff_cold | 171.7 | 176.4 | 3.89 | 0.007 / 0.019 | 2.000 / 2.000 |
+| ff_hot | 173.2 | 175.4 | 3.95 | 0.007 / 0.017 | 2.000 / 2.000 |
 
 The transimpedance ratio is the high range's over the low range's, from the two
 pulses, and follows the ratio of the feedback networks with the rppd spread. The
@@ -474,7 +498,7 @@ make check                     # the test command: own tests, signoff run, pendi
 | `make logic` | the logic's self-checking bench and its reset test in Icarus, in build/logic |
 | `make flow` | the logic through the stock OpenROAD flow, in build/flow, with its slack, violations, area and cell count |
 | `make cdiode` | the ac and loop benches at ss_hot and ff_cold in both ranges over 1.4 to 3 pF of photodiode capacitance in steps of 0.1 pF, outside CI, in build/signoff/cdiode |
-| `make datasheet RUN=... RECORDS_RUN=... SWEEP_RUN=...` | doc/datasheet.rst and doc/plots/*.png from the last `signoff run` of signoff/doctia.toml, the last records and the last capacitance sweep, naming the three runs |
+| `make datasheet RUN=... RECORDS_RUN=... SWEEP_RUN=... BLOCKS_RUN=...` | doc/datasheet.rst and doc/plots/*.png from the last `signoff run` of signoff/doctia.toml, the last records, the last capacitance sweep and the last runs of the blocks' own configurations, naming the four runs |
 | `make check` | the own tests, `signoff run` of every configuration in signoff/ (bias, doctia, postamp, pretia), and the pending list |
 
 Every chain bench simulates the four extracted blocks, so `make sim` and `make
@@ -583,8 +607,8 @@ linearity and walk run from `make records`.
 ## Planted faults
 
 Each planted fault is a patch in tests/faults that the sign-off tool applies to a
-copy of the project, and each must make its check fail. All six are caught, the
-LVS faults in run S and the others in run U.
+copy of the project, and each must make its check fail. All eight are caught, the
+LVS faults in run Z and the others in run Y.
 
 | patch | slip | caught by |
 |---|---|---|
@@ -593,6 +617,8 @@ LVS faults in run S and the others in run U.
 | low_local_length.patch | RS2L and RF1L drawn at the length of RS2 and RF1, schematic and layout | low_range_phase_margin |
 | rf1_decimal.patch | RF1 ten times too long in the schematic | LVS of the pre-TIA |
 | rf1_wrong_track.patch | RF1's top dropped to the d2 track in the layout | LVS of the pre-TIA |
+| pair_dummy_on_diode.patch | the input pair's two dummies drawn with their drains on the diode bus | LVS of the post amplifier |
+| bias_mirror_diode.patch | bias_ref's mirror diode tied on xm4's drain instead of xm3's | LVS of the bias blocks |
 | window_gate_dropped.patch | gain_ctrl applies a range change without the window gate | logic_bench |
 
 ## Behavioural model
@@ -629,7 +655,7 @@ and fits the low range the same way, except that the low range's feedback networ
 keeps the high range's zero, because RL moves only the pole, and its feedthrough
 may be negative (doc/failures.rst). It prints the low range's figures with the
 prefix low_range_, and the row low_range_model_bandwidth holds
-low_range_bw_error_pct to 10% (at most 4.10%, ff_hot, run U). `make model`
+low_range_bw_error_pct to 10% (at most 4.97%, ff_hot, run Y). `make model`
 writes both sets to one file. The records run in the high range.
 
 model/records.py carries the records that CI does not run. linearity reads the
@@ -638,7 +664,7 @@ compression point, and walk the time at which OUT crosses 10 mV under its baseli
 for pulses of 0.2 to 50 uA. Each record reruns the fit, then checks the model
 against three pulses of the chain (1, 4 and 6 uA; 0.2, 2 and 50 uA). The records
 run with the noise source off, so they give the mean response. The results are in
-doc/datasheet.rst (run W): the checks agree within 1.8% in transimpedance
+doc/datasheet.rst (run AC): the checks agree within 2.3% in transimpedance
 and 37 ps in crossing time.
 
 tests/test_model.py checks the fits on responses of known poles, the reading of
