@@ -199,14 +199,16 @@ and 30% over its 2 pF.
 | AB | `make cdiode` | 6673248 | four blocks extracted, both ranges |
 | AC | `make records` | 6673248 | model fitted at tt, ss_hot and ff_cold, chain checks with the four blocks extracted |
 
-The whole of CI (`.ci/run` on a clean clone of commit 5bea0d0 with an empty HOME)
-took 665 s of wall time and 2610 s of CPU on an 8-core machine, with 342 tests and
-both configurations at SIGNOFF PASS. It took 232 s and 935 s before the range
-control logic (commit 589a112). Most of the rise is the range change with the
-logic acting, about 3.4 minutes of CPU at each corner because every clock edge
-cuts ngspice's time step, and the second range of the model fit. The flow takes
-about 50 s and the logic benches about 25 s. Spread over two cores that CPU time
-would be about 22 minutes, an estimate that was not timed.
+The whole of CI (`.ci/run` on a clean clone of commit aa17b46, in a folder named
+with capitals, with an empty HOME) took 2347 s of wall time and 10169 s of CPU on
+an 8-core machine, with 397 tests and all four configurations at SIGNOFF PASS.
+With only the pre-TIA drawn it took 665 s and 2610 s (commit 5bea0d0), and 232 s
+and 935 s before the range control logic (commit 589a112). The rise comes from the
+extracted post amplifier and bias blocks: the drawn fingers are separate devices
+and their wiring adds some 870 fF of capacitors, so every chain run solves a much
+larger netlist. The per-bench split of the time was not measured. The flow takes about 50 s and the logic
+benches about 25 s. Spread over two cores that CPU time would be about 85
+minutes, an estimate that was not timed.
 
 ## Layout
 
