@@ -11,12 +11,23 @@ vdd vdd 0 {vdd}
 vgl glset 0 {low_range*vdd}
 xgl gl glset vdd 0 sg13g2_buf_1
 
-xdut in out gl vdd 0 doctia
+* ambient loop controls through kit buffers
+.param hold=0 acq=0
+vhold holdset 0 {hold*vdd}
+xhold hold holdset vdd 0 sg13g2_buf_1
+vacq acqset 0 {acq*vdd}
+xacq acq acqset vdd 0 sg13g2_buf_1
+
+xdut in out gl hold acq settled vdd 0 doctia
 
 * photodiode
 ipd vdd in dc 0 ac 1
 cpd in vdd {cdiode}
 rpd in vdd 100meg
+
+* steady photocurrent
+.param ambient_current=0
+iamb vdd in dc {ambient_current}
 
 * comparator input and routing
 cload out 0 100f

@@ -8,7 +8,7 @@ vdd vdd 0 dc {vdd} pwl(0 {start*vdd} {ramp} {vdd})
 * reference and distribution with an ammeter in IB
 xref ibref vdd 0 bias_ref
 vsense ibref ib 0
-xdist ib vb0 vb1 vb2 vb3 vdd 0 bias_dist
+xdist ib vb0 vb1 vb2 vb3 vb5 vdd 0 bias_dist
 
 * one unit device on each gate line, drains held by ammeters
 xp0 d0 vb0 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4

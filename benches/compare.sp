@@ -10,10 +10,10 @@ vdd vdd 0 {vdd}
 vgl glset 0 {low_range*vdd}
 xgl gl glset vdd 0 sg13g2_buf_1
 xref ib vdd 0 bias_ref
-xdist ib vb0 vb1 vb2 vb3 vdd 0 bias_dist
+xdist ib vb0 vb1 vb2 vb3 vb5 vdd 0 bias_dist
 
 * split feedback chain, loop opened at TIAO
-xpres ins tiaos fbs gl vb3 vdd 0 pretia
+xpres ins tiaos fbs gl 0 vb3 vdd 0 pretia
 xposts tiaos outs outs vb0 vb1 vb2 vdd 0 postamp
 vinjs fbs tiaos dc 0 ac 0
 iinjs 0 fbs dc 0 ac 0
@@ -23,7 +23,7 @@ rpds ins vdd 100meg
 cloads outs 0 100f
 
 * conventional chain, equal gain and current
-xprec inc tiaoc fbc gl vb3 vdd 0 pretia_conventional cfw={cfw}
+xprec inc tiaoc fbc gl 0 vb3 vdd 0 pretia_conventional cfw={cfw}
 xpostc tiaoc outc outc vb0 vb1 vb2 vdd 0 postamp
 vinjc fbc tiaoc dc 0 ac 0
 iinjc 0 fbc dc 0 ac 0

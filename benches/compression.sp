@@ -7,7 +7,14 @@ vdd vdd 0 {vdd}
 vgl glset 0 {vdd}
 xgl gl glset vdd 0 sg13g2_buf_1
 
-xdut in out gl vdd 0 doctia
+* ambient loop controls through kit buffers
+.param hold=0 acq=0
+vhold holdset 0 {hold*vdd}
+xhold hold holdset vdd 0 sg13g2_buf_1
+vacq acqset 0 {acq*vdd}
+xacq acq acqset vdd 0 sg13g2_buf_1
+
+xdut in out gl hold acq settled vdd 0 doctia
 
 * photodiode, 8 uA at 50 ns and 16 uA at 5.2 us
 * The 16 uA pulse waits until the 4.5 mV tail of the first has decayed to a few
@@ -19,6 +26,10 @@ ipd vdd pd dc 0 pwl(0 0 50n 0 54n {small} 150n {small} 154n 0
 vpd pd in 0
 cpd in vdd 2p
 rpd in vdd 100meg
+
+* steady photocurrent
+.param ambient_current=0
+iamb vdd in dc {ambient_current}
 
 * comparator input and routing
 cload out 0 100f

@@ -11,13 +11,22 @@ vdd vdd 0 {vdd}
 vgl glset 0 {low_range*vdd}
 xgl gl glset vdd 0 sg13g2_buf_1
 
+* ambient loop controls through kit buffers
+.param hold=0 acq=0 ambient_current=0
+vhold holdset 0 {hold*vdd}
+xhold hold holdset vdd 0 sg13g2_buf_1
+vacq acqset 0 {acq*vdd}
+xacq acq acqset vdd 0 sg13g2_buf_1
+
 * the chain of doctia with the pre-TIA loop opened at TIAO
-xpre in tiao fb gl vb3 vdd 0 pretia
+xpre in tiao fb gl amb vb3 vdd 0 pretia
+xamb in tiao tiao gl hold acq amb settled vb5 vdd 0 ambient
 xpost tiao out out vb0 vb1 vb2 vdd 0 postamp
 xref ib vdd 0 bias_ref
-xdist ib vb0 vb1 vb2 vb3 vdd 0 bias_dist
+xdist ib vb0 vb1 vb2 vb3 vb5 vdd 0 bias_dist
 cpd in vdd {cdiode}
 rpd in vdd 100meg
+iamb vdd in dc {ambient_current}
 cload out 0 100f
 
 * double injection: series voltage, then shunt current

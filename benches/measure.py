@@ -22,6 +22,7 @@ STEP_LEAST_V = 1e-4
 STEP_EDGE_FRACTION = 0.01
 SETTLED_FRACTION = 0.1
 SETTLE_BAND_V = 4e-3
+AMBIENT_BAND_V = 10e-3
 REST_CHECK_S = 1e-6
 GL_LEAST_V = 0.5
 SUPPLY_OFF_FRACTION = 0.05
@@ -30,9 +31,9 @@ BIAS_LINES = {"i(vsense)": "iref", "i(vp0)": "vb0", "i(vp1)": "vb1", "i(vp2)": "
 OP_TAIL_FRACTION = 0.2
 OP_DRIFT_FRACTION = 0.002
 
-COLUMNS = {"ac": 3, "loop": 3, "postloop": 3, "pulse": 9, "noise": 2, "startup": 3, "compare": 2,
+COLUMNS = {"ac": 3, "loop": 3, "postloop": 3, "ambloop": 3, "pulse": 9, "noise": 2, "startup": 3, "compare": 2,
            "psr": 5, "psr_step": 3, "compression": 3, "range_change": 5, "powerup": 3,
-           "bias_startup": 7, "bias_startup_op": 6}
+           "bias_startup": 7, "bias_startup_op": 6, "ambient": 3}
 HEADERS = {"ac": ["frequency", "zt", "zt"],
            "loop": ["frequency", "t", "t"],
            "pulse": ["time", "v(out)", "v(xdut.tiao)", "tail_vsd", "load_vsd",
@@ -47,7 +48,8 @@ HEADERS = {"ac": ["frequency", "zt", "zt"],
            "range_change": ["time", "v(out)", "v(gl)", "v(ready)", "i(vpd)"],
            "powerup": ["time", "v(out)", "v(vdd)"],
            "bias_startup": ["time", "v(vdd)", *BIAS_LINES],
-           "bias_startup_op": ["time", *BIAS_LINES]}
+           "bias_startup_op": ["time", *BIAS_LINES],
+           "ambient": ["time", "v(xdut.tiao)", "v(settled)"]}
 
 
 class MeasureError(Exception):
@@ -525,22 +527,44 @@ def window_mean(time, out, end):
     return trapezoid(t, v) / BASELINE_S
 
 
-def settled_after(time, out, rest, start, stop):
-    """Time from which out stays within SETTLE_BAND_V of rest, searched from start to stop; start if it never leaves."""
+def settled_after(time, out, rest, start, stop, band=SETTLE_BAND_V, name="v(out)"):
+    """Time from which out stays within band of rest, searched from start to stop; start if it never leaves."""
     inside = (time >= start) & (time <= stop)
     t, v = time[inside], out[inside]
     if t.size < 2:
         raise MeasureError(f"fewer than two samples from {start:.5g} to {stop:.5g} s")
-    outside = np.abs(v - rest) > SETTLE_BAND_V
+    outside = np.abs(v - rest) > band
     if outside[-1]:
-        raise MeasureError(f"v(out) is {1e3 * (v[-1] - rest):.4g} mV from its rest level at {t[-1]:.5g} s, "
-                           f"outside the {1e3 * SETTLE_BAND_V:g} mV band")
+        raise MeasureError(f"{name} is {1e3 * (v[-1] - rest):.4g} mV from its rest level at {t[-1]:.5g} s, "
+                           f"outside the {1e3 * band:g} mV band")
     if not outside.any():
         return float(start)
 
     k = int(np.flatnonzero(outside)[-1])
-    edge = rest + SETTLE_BAND_V if v[k] > rest else rest - SETTLE_BAND_V
+    edge = rest + band if v[k] > rest else rest - band
     return float(t[k] + (edge - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k]))
+
+
+def measure_ambient(table, rest, start, flag):
+    """Time from start until TIAO stays within AMBIENT_BAND_V of its rest level and, with flag, SETTLED stays high."""
+    time, tiao, settled = table.T
+    if not time[0] - 1e-3 * (time[-1] - time[0]) <= start < time[-1]:
+        raise MeasureError(f"the event at {start:.5g} s is outside the record, {time[0]:.5g} to {time[-1]:.5g} s")
+    done = settled_after(time, tiao, rest, start, time[-1], AMBIENT_BAND_V, "v(xdut.tiao)")
+    figures = {"tiao_error_mv": 1e3 * float(tiao[-1] - rest)}
+    if flag:
+        high = float(settled.max())
+        if high < GL_LEAST_V:
+            raise MeasureError(f"v(settled) peaks at {1e3 * high:.4g} mV, it never rises")
+        above = settled > high / 2
+        if not above[-1]:
+            raise MeasureError(f"v(settled) is low at the end of the record, {time[-1]:.5g} s")
+        falls = np.flatnonzero(~above & (time >= start))
+        if falls.size:
+            k = int(falls[-1])
+            done = max(done, float(time[k + 1]))
+    figures["settle_us"] = 1e6 * (done - start)
+    return figures
 
 
 def level_crossings(time, level, name):
@@ -673,6 +697,7 @@ def build_parser():
     kinds.add_parser("ac", parents=[common], help="transimpedance and bandwidth")
     kinds.add_parser("loop", parents=[common], help="pre-TIA loop phase margin")
     kinds.add_parser("postloop", parents=[common], help="post-amplifier loop phase margin")
+    kinds.add_parser("ambloop", parents=[common], help="ambient loop phase margin")
     kinds.add_parser("noise", parents=[common], help="input-referred noise current")
     kinds.add_parser("psr", parents=[common], help="supply and cathode coupling to the output")
 
@@ -694,6 +719,10 @@ def build_parser():
     range_change.add_argument("--width", type=finite_float, default=100e-9, help="pulse width (s)")
 
     kinds.add_parser("powerup", parents=[common], help="output settling after the supply ramps from 0 V")
+
+    ambient = kinds.add_parser("ambient", parents=[common], help="TIAO's return to rest under steady light")
+    ambient.add_argument("--start", type=finite_float, required=True, help="time of the event (s)")
+    ambient.add_argument("--flag", action="store_true", help="also wait for SETTLED to stay high")
 
     startup = kinds.add_parser("startup", parents=[common], help="bias start-up time")
     startup.add_argument("files", nargs="*", default=["startup_fast.dat", "startup_slow.dat"])
@@ -719,6 +748,9 @@ def run(argv=None):
             figures = measure_ac(read_table(folder / "ac.dat", COLUMNS["ac"], HEADERS["ac"]))
         elif args.kind in ("loop", "postloop"):
             figures = measure_loop(read_table(folder / f"{args.kind}.dat", COLUMNS["loop"], HEADERS["loop"]))
+        elif args.kind == "ambloop":
+            figures = measure_loop(read_table(folder / "ambloop.dat", COLUMNS["loop"], HEADERS["loop"]))
+            figures = {"pm_deg": figures["pm_deg"], "crossover_khz": 1e3 * figures["ugf_mhz"], "a0_db": figures["a0_db"]}
         elif args.kind == "pulse":
             figures = measure_pulse(read_table(folder / "pulse.dat", COLUMNS["pulse"], HEADERS["pulse"]), args.start, args.width)
         elif args.kind == "noise":
@@ -738,6 +770,10 @@ def run(argv=None):
         elif args.kind == "powerup":
             table = read_table(folder / "powerup.dat", COLUMNS["powerup"], HEADERS["powerup"])
             figures = measure_powerup(table, read_operating_point(folder / "powerup_op.dat"))
+        elif args.kind == "ambient":
+            table = read_table(folder / "ambient.dat", COLUMNS["ambient"], HEADERS["ambient"])
+            rest = read_operating_point(folder / "ambient_op.dat")
+            figures = measure_ambient(table, rest, args.start, args.flag)
         elif args.kind == "bias_startup":
             if len(args.files) < 2:
                 raise MeasureError("give two or more start-up files")

@@ -9,13 +9,24 @@ vdd vdd 0 {vdd}
 vgl glset 0 {low_range*vdd}
 xgl gl glset vdd 0 sg13g2_buf_1
 
-xdut in out gl vdd 0 doctia
+* ambient loop controls through kit buffers
+.param hold=0 acq=0
+vhold holdset 0 {hold*vdd}
+xhold hold holdset vdd 0 sg13g2_buf_1
+vacq acqset 0 {acq*vdd}
+xacq acq acqset vdd 0 sg13g2_buf_1
+
+xdut in out gl hold acq settled vdd 0 doctia
 
 * overload from 20 ns to 124 ns, 2 uA probe after the gap
 iovl vdd in dc 0 pulse(0 {overload} 20n 4n 4n 96n 1)
 iprb vdd in dc 0 pulse(0 2u {124n+gap} 4n 4n 96n 1)
 cpd in vdd 2p
 rpd in vdd 100meg
+
+* steady photocurrent
+.param ambient_current=0
+iamb vdd in dc {ambient_current}
 cload out 0 100f
 
 .control

@@ -4,7 +4,7 @@ post amplifier input capacitance, the load that the pre-TIA drives on TIAO
 vdd vdd 0 {vdd}
 xpost tiao out out vb0 vb1 vb2 vdd 0 postamp
 xref ib vdd 0 bias_ref
-xdist ib vb0 vb1 vb2 vb3 vdd 0 bias_dist
+xdist ib vb0 vb1 vb2 vb3 vb5 vdd 0 bias_dist
 cload out 0 100f
 
 * TIAO held at the pre-TIA's rest level, 0.4 V

@@ -4,7 +4,7 @@ post amplifier loop gain, the drawn block alone, broken between OUT and FB
 
 vdd vdd 0 {vdd}
 xref ib vdd 0 bias_ref
-xdist ib vb0 vb1 vb2 vb3 vdd 0 bias_dist
+xdist ib vb0 vb1 vb2 vb3 vb5 vdd 0 bias_dist
 
 * pre-TIA rest level
 * A self-biased copy of one pre-TIA stage with its load and bleed source, so

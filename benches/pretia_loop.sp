@@ -9,9 +9,9 @@ vgl glset 0 {low_range*vdd}
 xgl gl glset vdd 0 sg13g2_buf_1
 
 * pre-TIA with its bias, the loop opened at TIAO
-xpre in tiao fb gl vb3 vdd 0 pretia
+xpre in tiao fb gl 0 vb3 vdd 0 pretia
 xref ib vdd 0 bias_ref
-xdist ib vb0 vb1 vb2 vb3 vdd 0 bias_dist
+xdist ib vb0 vb1 vb2 vb3 vb5 vdd 0 bias_dist
 cpd in vdd 2p
 rpd in vdd 100meg
 

@@ -9,7 +9,14 @@ vdd vdd 0 dc {vdd} ac 1 pwl(0 {vdd} 50n {vdd} 51n {vdd+0.01})
 vgl glset 0 {low_range*vdd}
 xgl gl glset vdd 0 sg13g2_buf_1
 
-xdut in out gl vdd 0 doctia
+* ambient loop controls through kit buffers
+.param hold=0 acq=0
+vhold holdset 0 {hold*vdd}
+xhold hold holdset vdd 0 sg13g2_buf_1
+vacq acqset 0 {acq*vdd}
+xacq acq acqset vdd 0 sg13g2_buf_1
+
+xdut in out gl hold acq settled vdd 0 doctia
 
 * photodiode, its cathode on a quiet supply of its own so that VDD
 * reaches the chain only through the VDD pin
@@ -17,6 +24,14 @@ vpd vpd 0 dc {vdd} ac 0
 ipd vpd in dc 0
 cpd in vpd 2p
 rpd in vpd 100meg
+
+* steady photocurrent
+.param ambient_current=0
+iamb vpd in dc {ambient_current}
+
+* steady photocurrent
+.param ambient_current=0
+iamb vdd in dc {ambient_current}
 
 * comparator input and routing
 cload out 0 100f

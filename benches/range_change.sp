@@ -41,10 +41,17 @@ ain [clk rst_n range_req window] [dclk drst_n drange_req dwindow] logic_in
 actrl [dclk drst_n drange_req dwindow] [dgl drange dready] gain_ctrl
 aout [dgl drange dready] [glset range ready] logic_out
 xgl gl glset vdd 0 sg13g2_buf_1
+
+* ambient loop controls through kit buffers
+.param hold=0 acq=0
+vhold holdset 0 {hold*vdd}
+xhold hold holdset vdd 0 sg13g2_buf_1
+vacq acqset 0 {acq*vdd}
+xacq acq acqset vdd 0 sg13g2_buf_1
 cready ready 0 10f
 crange range 0 10f
 
-xdut in out gl vdd 0 doctia
+xdut in out gl hold acq settled vdd 0 doctia
 
 * photodiode, 2 uA, 8 uA and 2 uA, each 0.2 us into its window; vpd is an
 * ammeter, and the post line repeats the three pulse starts
@@ -55,6 +62,10 @@ ipd vdd pd dc 0 pwl(0 0 {first} 0 {first+4n} 2u {first+100n} 2u {first+104n} 0
 vpd pd in 0
 cpd in vdd 2p
 rpd in vdd 100meg
+
+* steady photocurrent
+.param ambient_current=0
+iamb vdd in dc {ambient_current}
 
 * comparator input and routing
 cload out 0 100f

@@ -9,14 +9,23 @@ vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 vgl glset 0 {low_range*vdd}
 xgl gl glset vdd 0 sg13g2_buf_1
 
+* ambient loop controls through kit buffers
+.param hold=0 acq=0 ambient_current=0
+vhold holdset 0 {hold*vdd}
+xhold hold holdset vdd 0 sg13g2_buf_1
+vacq acqset 0 {acq*vdd}
+xacq acq acqset vdd 0 sg13g2_buf_1
+
 * the chain of doctia with an ammeter in IB
-xpre in tiao tiao gl vb3 vdd 0 pretia
+xpre in tiao tiao gl amb vb3 vdd 0 pretia
+xamb in tiao tiao gl hold acq amb settled vb5 vdd 0 ambient
 xpost tiao out out vb0 vb1 vb2 vdd 0 postamp
 xref ibref vdd 0 bias_ref
 vsense ibref ib 0
-xdist ib vb0 vb1 vb2 vb3 vdd 0 bias_dist
+xdist ib vb0 vb1 vb2 vb3 vb5 vdd 0 bias_dist
 cpd in vdd 2p
 rpd in vdd 100meg
+iamb vdd in dc {ambient_current}
 cload out 0 100f
 
 * forced operating point: the reference's live state, near its tt levels

@@ -8,10 +8,21 @@ vdd vdd 0 {vdd}
 vgl glset 0 {low_range*vdd}
 xgl gl glset vdd 0 sg13g2_buf_1
 
+* ambient loop controls through kit buffers
+.param hold=0 acq=0
+vhold holdset 0 {hold*vdd}
+xhold hold holdset vdd 0 sg13g2_buf_1
+vacq acqset 0 {acq*vdd}
+xacq acq acqset vdd 0 sg13g2_buf_1
+
 * chain at rest, for VQ
-xdut in out gl vdd 0 doctia
+xdut in out gl hold acq settled vdd 0 doctia
 cpd in vdd 2p
 rpd in vdd 100meg
+
+* steady photocurrent
+.param ambient_current=0
+iamb vdd in dc {ambient_current}
 cload out 0 100f
 
 * copies of the switches, gate at VDD, 10 mV across each, source at vs

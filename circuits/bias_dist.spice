@@ -1,4 +1,4 @@
-.subckt bias_dist IB VB0 VB1 VB2 VB3 VDD VSS
+.subckt bias_dist IB VB0 VB1 VB2 VB3 VB5 VDD VSS
 
 * reference input
 xm1 IB IB VSS VSS sg13_lv_nmos w=2u l=1u ng=1 ; holds ib at 0.38 to 0.6 V over corners and current
@@ -34,5 +34,9 @@ xm7i foot9 VB1 VSS VSS sg13_lv_nmos w=14.3u l=0.2u ng=1 ; same
 xm8 VB3 IB VSS VSS sg13_lv_nmos w=2u l=1u ng=1 ; 1:1 copy of xm1
 xm9 VB3 VB3 VDD VDD sg13_lv_pmos w=4u l=2u ng=1 ; vb3 unit, long for low noise and drain capacitance in the bleeds
 xc3 VB3 VDD cap_cmim w=20u l=20u ; 600 fF holds vsg of the bleeds through supply steps and drain kicks
+
+* ambient block gate
+xm10 VB5 IB VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 ; about 1/16 of ib, 1.25 uA
+xm11 VB5 VB5 VDD VDD sg13_lv_pmos w=1u l=4u ng=1 ; vb5 unit, the ambient block's sources repeat it
 
 .ends bias_dist

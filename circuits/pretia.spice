@@ -1,4 +1,4 @@
-.subckt pretia IN TIAO FB GL VB VDD VSS
+.subckt pretia IN TIAO FB GL AMB VB VDD VSS
 
 * gain stages
 * W places VQ at 0.34 V (ff_hot) to 0.46 V (ss_cold) with the bleed, and L = 0.3 um keeps fT with little threshold spread
@@ -52,6 +52,11 @@ xrs2l d2 s2_x VSS rppd w=1u l=10.37u b=0 ; 2.7 kOhm, with rf1l cuts the loop gai
 xs2 s2_x lo d1 VSS sg13_lv_nmos w=40u l=0.3u ng=8 ; 5% of rs2l at ss_cold; at the d1 end, whose level falls with the signal
 xrf1l TIAO s3_x VSS rppd w=1u l=10.37u b=0 ; equal to rs2l
 xs3 s3_x lo d2 VSS sg13_lv_nmos w=40u l=0.3u ng=8 ; 5% of rf1l at ss_cold; at the d2 end, off the output node
+
+* ambient sink
+* Long enough to stay under 1 pA/rtHz of drain noise at 5 uA, wide enough to
+* saturate at 20 uA with its drain at VQ at ff_hot, and no source resistor.
+xma IN AMB VSS VSS sg13_lv_nmos w=2u l=1u ng=1 ; off with AMB at VSS, about 2 fF on IN
 
 * range select
 xinv1n lo_b GL VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; the only load on GL

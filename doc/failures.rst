@@ -613,3 +613,82 @@ signoff/doctia.toml` on commit ea884d7).
 
 Fix: the fault draws the capacitor at 9 um square, half the side. The loop then
 has -2.4 to 13.3 degrees of margin at the five corners and every run finishes.
+
+Deck parameter named like a subcircuit
+--------------------------------------
+
+Failure: every chain bench stopped with "Undefined parameter [ambient]" once the
+block ambient was in the netlist.
+
+Cause: ngspice's parameter table does not tell a subcircuit from a parameter of
+the same name (a five-line deck shows it).
+
+Fix: the steady photocurrent is the deck parameter ambient_current.
+
+Ambient amplifier gain
+----------------------
+
+Failure: the first error amplifier, a single stage of 5 transistors, moved the
+settled V(FB) - V(IN) by 5.7 mV between 0 and 20 uA of light at tt, a gain of
+about 60 (hand operating points on the schematic).
+
+Fix: a second stage (xa5, xa6) with CC and RZ. The settled error now moves by
+under 0.2 mV over the range. The vm side of the pair is one finger narrower, so
+with no light the amplifier runs AMB to VSS. The first try, 11 against 12
+fingers, offset it by 3.6 mV, which left 0.29 uA of the light uncancelled in the
+low range. The pair now uses 23 against 24 fingers.
+
+Acquisition
+-----------
+
+Failure: after power-up with 20 uA, TIAO swung between its floor and VDD with a
+period of about 20 us while ACQ was high, and it took 150 us to settle (hand
+runs at tt).
+
+Cause: sp reached VQ only through RS1 and CF1 (10 us), so the amplifier held
+AMB near sp while sp was still rising. The second stage could also source only
+1.25 uA into CI, which is less than the acquisition resistors ask for, so the
+loop slewed in both directions.
+
+Fix: RB1 and RB2 (100 kOhm) shorten both sense filters to 0.5 us while ACQ is
+high, and the second stage runs at four VB5 units (5 uA). At tt the loop
+acquires in 2.9 us.
+
+HOLD kick
+---------
+
+Failure: each HOLD edge moved OUT by 32 to 122 mV (ambhold bench, five
+corners).
+
+Cause: the integrator's input switch sat at vm. Through CI, AMB follows any
+charge put on vm, so the switch's charge reached MA's gate at once.
+
+Fix: every switch of the integrator sits at the FB end of its resistor. The
+switch on sp is minimum size and has a half-size dummy. The kick is now 0.5 to
+1.4 mV and the droop in 10 us is at most 0.17 mV (ff_hot).
+
+Overload between shots
+----------------------
+
+Failure: a 50 uA overload between shots under 20 uA of light leaves TIAO 5 to
+12 mV off its level 2 us later, against 2 mV. The row stays in signoff/pending.
+
+Cause: in overload the clamp lifts IN by about 0.2 V. Through MA's gate overlap
+this kicks AMB, and the amplifier's first stage, moving to correct it, couples
+into sp through the pair's gate overlap. sp then holds the error and returns
+only with its 10 us filter.
+
+Attempts (ambovl bench, five corners, schematic of the ambient block beside the
+extracted chain):
+
+1. The hold opened the integrator at vm with 0.5 um switches: 7.3 to 13.4 mV.
+2. Minimum switches at the FB end of each resistor, with a dummy on sp: 5.2 to
+   12.4 mV.
+3. 1 pF from AMB to VSS, to divide MA's gate kick: 9.2 to 12.4 mV. The
+   comparators of SETTLED sat on sa then, and their gates shared charge with sp
+   when the hold ended.
+4. The comparators back on sp, at half their width so that the hold's droop
+   stays under 0.2 mV: 5.4 to 12.4 mV.
+
+A hold that also holds for a fixed time after TIAO has recovered, or a cascode
+on the amplifier's pair, is the next step.

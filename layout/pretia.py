@@ -17,6 +17,7 @@ CF1 = {"w": "7u", "l": "7u"}
 CLAMP = {"w": "2u", "l": "0.13u", "ng": 1}
 INPUT_SWITCH = {"w": "10u", "l": "0.3u", "ng": 2}
 SWITCH = {"w": "40u", "l": "0.3u", "ng": 8}
+SINK = {"w": "2u", "l": "1u", "ng": 1}
 INVERTERS = [
     ({"w": "1u", "l": "0.13u", "ng": 1}, {"w": "2u", "l": "0.13u", "ng": 1}),
     ({"w": "2u", "l": "0.13u", "ng": 1}, {"w": "4u", "l": "0.13u", "ng": 1}),
@@ -299,6 +300,19 @@ for (n_size, p_size), x0 in zip(INVERTERS, inverter_x):
 box(top, "Metal1", contacts[1] - 0.13, gate_y - 0.13, drains[0].right, gate_y + 0.13)
 via(top, contacts[0], gate_y, "Metal1", "Metal2")
 
+# ambient sink, its drain straight down onto the input line
+sink = pcell("nmos", SINK)
+sink_x = (contacts[0] + n_active.left - max(b.right for b in shapes_of(sink, "Activ"))) / 2
+sink_y = IN_LINE[1] + 0.4
+place(top, sink, sink_x, sink_y)
+sink_drains, sink_sources, sink_gates, _ = parts(sink, sink_x, sink_y)
+box(top, "Metal1", sink_drains[0].left, IN_LINE[1] - 0.1, sink_drains[0].right, sink_y + 0.1)
+source_vias(top, sink_sources, [sink_y + 0.3 + 0.48 * j for j in range(3)], RAIL_TOP - 0.4)
+sink_ends, AMB_STRAP = gate_bar(top, sink_gates, sink_gates[0].top, down=False)
+box(top, "Metal1", sink_ends[0], AMB_STRAP[0], sink_ends[1], AMB_STRAP[1])
+amb_x, amb_y = sum(sink_ends) / 2, sum(AMB_STRAP) / 2
+via(top, amb_x, amb_y, "Metal1", "Metal2")
+
 # lo to the input switch, and up to the switch row
 box(top, "Metal1", input_ends[0], LO_STRAP[0], drains[1].right, LO_STRAP[1])
 lo_y = sum(LO_LINE) / 2
@@ -371,6 +385,7 @@ label("IN", "Metal1", -STAGE_GAP / 2 - 0.8, IN_LINE[0], -STAGE_GAP / 2 - 0.3, IN
 label("TIAO", "Metal3", taps[2] - 0.3, BAR[1] + 0.5, taps[2] + 0.3, BAR[1] + 1.0)
 label("VB", "Metal1", row_left, VB_STRAP[0], row_left + 0.5, VB_STRAP[1])
 label("GL", "Metal2", contacts[0] - 0.2, gate_y - 0.2, contacts[0] + 0.2, gate_y + 0.2)
+label("AMB", "Metal2", amb_x - 0.2, amb_y - 0.2, amb_x + 0.2, amb_y + 0.2)
 label("FB", "Metal3", fb_x - 0.3, fb_top[1] - 2.0, fb_x + 0.3, fb_top[1] - 1.0)
 label("VDD", "Metal1", array_left, VDD_RAIL[0] + 0.5, array_left + 1.0, VDD_RAIL[1] - 0.5)
 label("VSS", "Metal1", block_left + 0.2, VSS_RAIL[0] + 0.1, block_left + 1.2, VSS_RAIL[1] - 0.1)

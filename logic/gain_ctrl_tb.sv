@@ -47,7 +47,9 @@ module gain_ctrl_tb;
   // the model idles under restart outside its pulses, which keeps the run short
   doctia_model model (
       .photocurrent(photocurrent),
+      .ambient(0.0),
       .gl(gl[0]),
+      .hold(1'b0),
       .noise_on(1'b0),
       .restart(restart),
       .tiao(tiao),

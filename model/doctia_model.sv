@@ -38,10 +38,15 @@ module doctia_model #(
     // input noise, white, one-sided
     parameter real NOISE_A_RTHZ = 0.9e-12,
     parameter real NOISE_LOW_A_RTHZ = 1.3e-12,  // RL adds its own thermal noise
+
+    // ambient light loop, the corner of the sink's low pass (0 opens the loop)
+    parameter real AMBIENT_HZ = 0.0,
     parameter integer SEED = 1
 ) (
     input real photocurrent,
+    input real ambient,
     input logic gl,
+    input logic hold,
     input logic noise_on,
     input logic restart,
     output real tiao,
@@ -52,6 +57,7 @@ module doctia_model #(
   localparam real STEP_PS = STEP_S * 1e12;
   localparam real NOISE_SIGMA_A = NOISE_A_RTHZ * $sqrt(1.0 / (2.0 * STEP_S));
   localparam real NOISE_SIGMA_LOW_A = NOISE_LOW_A_RTHZ * $sqrt(1.0 / (2.0 * STEP_S));
+  localparam real SINK_STEP = 1.0 - $exp(-2.0 * PI * AMBIENT_HZ * STEP_S);
 
   localparam int PRE_PAIR = 0;
   localparam int PRE_INNER = 1;
@@ -69,7 +75,7 @@ module doctia_model #(
   real x1[SECTIONS], x2[SECTIONS], y1[SECTIONS], y2[SECTIONS];
 
   integer seed = SEED;
-  real current, pre, pre_low, post;
+  real current, sink, residual, pre, pre_low, post;
 
   // bilinear map of (n0 + n1 s + n2 s^2) / (d0 + d1 s + d2 s^2)
   function automatic void discretize(input int k, input real n0, input real n1, input real n2,
@@ -122,6 +128,7 @@ module doctia_model #(
       y1[k] = 0.0;
       y2[k] = 0.0;
     end
+    sink = 0.0;
     tiao = TIAO_REST_V;
     out = OUT_REST_V;
   endfunction
@@ -143,13 +150,17 @@ module doctia_model #(
     if (restart) begin
       clear();
     end else begin
-      current = photocurrent + (noise_on ? (gl ? NOISE_SIGMA_LOW_A : NOISE_SIGMA_A) * normal() : 0.0);
+      current = photocurrent + ambient + (noise_on ? (gl ? NOISE_SIGMA_LOW_A : NOISE_SIGMA_A) * normal() : 0.0);
+
+      // ambient loop
+      residual = current - sink;
+      if (!hold) sink += SINK_STEP * residual;
 
       // pre-TIA, inverting, clipped where its last stage leaves saturation
       // Both ranges run on every step, so a range change switches between settled
       // responses and carries none of the circuit's switching kick.
-      pre = PRE_GAIN_OHM * section(LAG, section(PRE_INNER, section(PRE_PAIR, current)));
-      pre_low = PRE_GAIN_LOW_OHM * section(LAG_LOW, section(PRE_INNER_LOW, section(PRE_PAIR_LOW, current)));
+      pre = PRE_GAIN_OHM * section(LAG, section(PRE_INNER, section(PRE_PAIR, residual)));
+      pre_low = PRE_GAIN_LOW_OHM * section(LAG_LOW, section(PRE_INNER_LOW, section(PRE_PAIR_LOW, residual)));
       tiao = TIAO_REST_V - (gl ? pre_low : pre);
       if (gl && tiao < TIAO_MIN_LOW_V) tiao = TIAO_MIN_LOW_V;
       if (!gl && tiao < TIAO_MIN_V) tiao = TIAO_MIN_V;

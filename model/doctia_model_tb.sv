@@ -19,8 +19,12 @@ module doctia_model_tb;
   localparam real RECORD_S = 260e-9;
   localparam int RECORD_EVERY = 5;
 
-  real photocurrent;
+  // ambient current step
+  localparam int STEP_ROWS = 2000;
+
+  real photocurrent, ambient;
   logic low_range;
+  logic hold;
   logic noise_on;
   logic restart;
   real tiao, out;
@@ -52,10 +56,13 @@ module doctia_model_tb;
       .OUT_MIN_V(OUT_MIN_V),
       .OUT_MAX_V(OUT_MAX_V),
       .NOISE_A_RTHZ(NOISE_A_RTHZ),
-      .NOISE_LOW_A_RTHZ(NOISE_LOW_A_RTHZ)
+      .NOISE_LOW_A_RTHZ(NOISE_LOW_A_RTHZ),
+      .AMBIENT_HZ(AMBIENT_HZ)
   ) dut (
       .photocurrent(photocurrent),
+      .ambient(ambient),
       .gl(low_range),
+      .hold(hold),
       .noise_on(noise_on),
       .restart(restart),
       .tiao(tiao),
@@ -64,15 +71,21 @@ module doctia_model_tb;
 
   string mode, list_name, result_name;
   integer list, result, count;
-  real value;
+  real value, span_s, hold_from_s;
 
   // inputs change half a step away from the model's own steps
   task automatic start_record();
     photocurrent = 0.0;
+    ambient = 0.0;
+    hold = 0;
     restart = 1;
     #(STEP_PS);
     restart = 0;
   endtask
+
+  function automatic logic holding(input real t);
+    return hold_from_s >= 0.0 && t >= hold_from_s;
+  endfunction
 
   function automatic real trapezoid(input real t, input real amplitude);
     real rise_end, fall_start;
@@ -98,6 +111,7 @@ module doctia_model_tb;
     for (int n = 0; n < settle + span; n++) begin
       t = n * STEP_S;
       photocurrent = SWEEP_AMPLITUDE_A * $sin(2.0 * PI * hz * t);
+      hold = holding(t);
       #(STEP_PS);
       if (n >= settle) begin
         in_phase += (out - OUT_REST_V) * $sin(2.0 * PI * hz * t);
@@ -116,23 +130,50 @@ module doctia_model_tb;
     for (int n = 0; n <= steps; n++) begin
       t = n * STEP_S;
       photocurrent = trapezoid(t, amplitude);
+      hold = holding(t);
       #(STEP_PS);
       if (n % RECORD_EVERY == 0) $fdisplay(result, "%0d %.6e %.9e %.9e", index, t, out, tiao);
     end
   endtask
 
+  task automatic ambient_step(input int index, input real amplitude);
+    int steps, every;
+    real t;
+    steps = $rtoi(span_s / STEP_S);
+    every = steps / STEP_ROWS;
+    if (every < 1) every = 1;
+    start_record();
+    for (int n = 0; n <= steps; n++) begin
+      t = n * STEP_S;
+      ambient = amplitude;
+      hold = holding(t);
+      #(STEP_PS);
+      if (n % every == 0) $fdisplay(result, "%0d %.9e %.9e %.9e", index, t, out, tiao);
+    end
+  endtask
+
   initial begin
     photocurrent = 0.0;
+    ambient = 0.0;
     low_range = 0;
+    hold = 0;
     noise_on = 0;
     restart = 1;
     if (!$value$plusargs("mode=%s", mode) || !$value$plusargs("list=%s", list_name) ||
         !$value$plusargs("result=%s", result_name)) begin
-      $display("ERROR: give +mode=sweep|pulse, +list=FILE and +result=FILE");
+      $display("ERROR: give +mode=sweep|pulse|step, +list=FILE and +result=FILE");
       $finish;
     end
     if ($test$plusargs("low_range")) low_range = 1;
     if ($test$plusargs("noise")) noise_on = 1;
+
+    // hold rises this long after each record starts, and never when negative
+    if (!$value$plusargs("hold_from=%f", hold_from_s)) hold_from_s = -1.0;
+    if (!$value$plusargs("span=%f", span_s)) span_s = 0.0;
+    if (mode == "step" && span_s <= 0.0) begin
+      $display("ERROR: +mode=step needs +span=SECONDS");
+      $finish;
+    end
 
     list = $fopen(list_name, "r");
     result = $fopen(result_name, "w");
@@ -144,6 +185,7 @@ module doctia_model_tb;
     #(STEP_PS / 2.0);
     if (mode == "sweep") $fdisplay(result, "frequency zt zt");
     else if (mode == "pulse") $fdisplay(result, "pulse time out tiao");
+    else if (mode == "step") $fdisplay(result, "step time out tiao");
     else begin
       $display("ERROR: unknown mode %s", mode);
       $finish;
@@ -152,7 +194,8 @@ module doctia_model_tb;
     count = 0;
     while ($fscanf(list, "%f\n", value) == 1) begin
       if (mode == "sweep") sine(value);
-      else pulse(count, value);
+      else if (mode == "pulse") pulse(count, value);
+      else ambient_step(count, value);
       count++;
     end
     if (!$feof(list) || count == 0) $display("ERROR: %s is not a list of numbers", list_name);

@@ -25,6 +25,7 @@ NETWORK_BAND_HZ = (100e3, 500e6)
 POST_LOW_BAND_HZ = (1e3, 1e6)
 HIGH_BAND_START_HZ = 1e6
 POST_TOP_HZ = 300e6
+AMBIENT_REFERENCE_HZ = 1e6
 FIT_SPAN = 1.5
 CLIP_SLOPE = 0.5
 SWEEP_POINTS = 16
@@ -200,6 +201,23 @@ def input_noise(folder):
     return measure.measure_noise(np.column_stack([frequency, columns["inoise_spectrum"].real]))["in_parthz"]
 
 
+def ambient_corner(frequency, response):
+    """High-pass corner of the ambient loop, where abs(response) has fallen 3 dB under its 1 MHz value."""
+    log_f = measure.log_frequency(frequency)
+    gain_db = measure.level_db(response)
+    reference = math.log10(AMBIENT_REFERENCE_HZ)
+    target_db = measure.value_at(log_f, gain_db, reference) - measure.HALF_POWER_DB
+    corner = measure.first_crossing(log_f, gain_db, target_db, reference, backward=True)
+    if corner is None:
+        raise FitError("the ambient loop's transimpedance does not fall by 3 dB under 1 MHz within the data")
+    return 10 ** corner
+
+
+def ambient_loop(folder):
+    frequency, columns = read_columns(Path(folder) / "model_ambient.dat", ["zamb"])
+    return {"ambient_corner_khz": ambient_corner(frequency, columns["zamb"]) / 1e3}
+
+
 def check_step(*hz):
     fastest = max(hz)
     if fastest * STEPS_PER_PERIOD * MODEL_STEP_S > 1:
@@ -239,6 +257,7 @@ def fit_blocks(folder):
     out_min = float(columns["out_step"].min())
 
     noise = input_noise(folder)
+    ambient = ambient_loop(folder)
 
     check_step(1 / (2 * math.pi * tz), 1 / (2 * math.pi * tp), pre_hz, inner_hz, post_hz, post_pole_hz)
 
@@ -263,6 +282,7 @@ def fit_blocks(folder):
         "out_min_v": out_min,
         "out_max_v": out_max,
         "noise_parthz": noise,
+        **ambient,
     }
 
 
@@ -328,6 +348,7 @@ PARAMETERS = {
     "OUT_MAX_V": ("out_max_v", 1),
     "NOISE_A_RTHZ": ("noise_parthz", 1e-12),
     "NOISE_LOW_A_RTHZ": (LOW + "noise_parthz", 1e-12),
+    "AMBIENT_HZ": ("ambient_corner_khz", 1e3),
 }
 
 
@@ -385,19 +406,32 @@ def model_bandwidth(folder, image, estimate_hz, low_range=False):
     return {"zt_model_kohm": 10 ** (reference_db / 20) / 1e3, "bw_model_mhz": upper / 1e6}
 
 
-def model_pulses(folder, image, amplitudes, noise=False, low_range=False):
+def hold_plusargs(hold_from_s):
+    return [] if hold_from_s is None else [f"hold_from={hold_from_s:.9g}"]
+
+
+def model_pulses(folder, image, amplitudes, noise=False, low_range=False, hold_from_s=None):
     """OUT and TIAO of the model for photocurrent pulses of the given amplitudes, as (time, out, tiao) each."""
     folder = Path(folder)
     (folder / "pulses.txt").write_text("".join(f"{a:.9g}\n" for a in amplitudes))
     plusargs = ["mode=pulse", "list=pulses.txt", "result=pulses.dat"] + (["noise"] if noise else [])
-    run_model(folder, image, plusargs + range_plusargs(low_range))
+    run_model(folder, image, plusargs + range_plusargs(low_range) + hold_plusargs(hold_from_s))
     return read_pulses(folder / "pulses.dat", len(amplitudes))
 
 
-def read_pulses(path, count):
+def model_steps(folder, image, amplitudes, span_s, hold_from_s=None, low_range=False):
+    """OUT and TIAO of the model after steps of ambient current from 0 at the record's start, as (time, out, tiao) each."""
+    folder = Path(folder)
+    (folder / "steps.txt").write_text("".join(f"{a:.9g}\n" for a in amplitudes))
+    plusargs = ["mode=step", "list=steps.txt", "result=steps.dat", f"span={span_s:.9g}"]
+    run_model(folder, image, plusargs + range_plusargs(low_range) + hold_plusargs(hold_from_s))
+    return read_pulses(folder / "steps.dat", len(amplitudes), "step")
+
+
+def read_pulses(path, count, kind="pulse"):
     lines = [(number, line.split()) for number, line in enumerate(measure.read_text(path).splitlines(), 1) if line.strip()]
-    if not lines or lines[0][1] != ["pulse", "time", "out", "tiao"]:
-        raise FitError(f"{Path(path).name}: header must be 'pulse time out tiao'")
+    if not lines or lines[0][1] != [kind, "time", "out", "tiao"]:
+        raise FitError(f"{Path(path).name}: header must be '{kind} time out tiao'")
     rows = []
     for number, tokens in lines[1:]:
         where = f"{Path(path).name} line {number}"
@@ -410,12 +444,12 @@ def read_pulses(path, count):
     for index in range(count):
         record = table[table[:, 0] == index]
         if len(record) < 3:
-            raise FitError(f"{Path(path).name}: no record for pulse {index}")
+            raise FitError(f"{Path(path).name}: no record for {kind} {index}")
         if np.any(np.diff(record[:, 1]) <= 0):
-            raise FitError(f"{Path(path).name}: time does not increase in pulse {index}")
+            raise FitError(f"{Path(path).name}: time does not increase in {kind} {index}")
         records.append((record[:, 1], record[:, 2], record[:, 3]))
     if len(table) != sum(len(record[0]) for record in records):
-        raise FitError(f"{Path(path).name}: rows for pulses beyond the {count} asked for")
+        raise FitError(f"{Path(path).name}: rows for {kind}s beyond the {count} asked for")
     return records
 
 

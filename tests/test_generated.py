@@ -26,7 +26,7 @@ def test_conventional_variant_moves_only_cf1():
 
 def test_generator_refuses_a_netlist_without_cf1(tmp_path):
     source = tmp_path / "pretia.spice"
-    source.write_text(".subckt pretia IN TIAO FB GL VB VDD VSS\nxrf2 IN mid VSS rppd w=1u l=10u b=0\n.ends\n")
+    source.write_text(".subckt pretia IN TIAO FB GL AMB VB VDD VSS\nxrf2 IN mid VSS rppd w=1u l=10u b=0\n.ends\n")
     result = generate(source)
     assert result.returncode == 1
     assert "xcf1" in result.stderr

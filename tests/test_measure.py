@@ -1312,3 +1312,87 @@ def test_cli_refuses_columns_of_another_vector(tmp_path):
     frequency = np.geomspace(1e5, 1e9, 50)
     write_dat(tmp_path / "ac.dat", ["frequency", "t"], frequency, 1e5 / (1 + 1j * frequency / 100e6))
     assert_fails(run_cli(tmp_path, "ac"), "header")
+
+
+# ambient loop
+
+AMBIENT_REST = 0.40
+AMBIENT_START = 10e-6
+AMBIENT_TAU = 20e-6
+
+
+def write_ambient(folder, settled_rise, stop=200e-6, depth=-0.05, rest=AMBIENT_REST):
+    time = np.unique(np.concatenate((np.linspace(0, stop, 4001), [AMBIENT_START, min(settled_rise, stop)])))
+    after = np.clip(time - AMBIENT_START, 0, None)
+    tiao = AMBIENT_REST + np.where(time < AMBIENT_START, 0.0, depth * np.exp(-after / AMBIENT_TAU))
+    settled = np.where((time >= AMBIENT_START) & (time < settled_rise), 0.0, 1.2)
+    (folder / "ambient_op.dat").write_text(f" xdut.tiao      v(xdut.tiao)\n {rest: .7e}  {rest: .7e}\n")
+    return write_dat(folder / "ambient.dat", measure.HEADERS["ambient"], time, tiao, settled)
+
+
+def ambient_figures(folder, flag=True, start=AMBIENT_START):
+    return measure.run(["ambient", "--dir", str(folder), "--start", str(start)] + (["--flag"] if flag else []))
+
+
+def test_ambient_return_known(tmp_path):
+    # 50 mV decaying with 20 us reaches the 10 mV band after 20 us ln 5
+    write_ambient(tmp_path, settled_rise=20e-6)
+    figures = ambient_figures(tmp_path)
+    assert figures["settle_us"] == pytest.approx(20 * math.log(5), rel=5e-3)
+    assert figures["tiao_error_mv"] == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("depth", [-0.05, 0.05])
+def test_ambient_return_either_side(tmp_path, depth):
+    write_ambient(tmp_path, settled_rise=20e-6, depth=depth)
+    assert ambient_figures(tmp_path)["settle_us"] == pytest.approx(20 * math.log(5), rel=5e-3)
+
+
+def test_ambient_waits_for_settled(tmp_path):
+    # SETTLED rising after TIAO's return sets the time, and only with the flag
+    write_ambient(tmp_path, settled_rise=90e-6)
+    assert ambient_figures(tmp_path)["settle_us"] == pytest.approx(80, rel=5e-3)
+    assert ambient_figures(tmp_path, flag=False)["settle_us"] == pytest.approx(20 * math.log(5), rel=5e-3)
+
+
+@pytest.mark.parametrize("options, start, reason", [
+    ({"settled_rise": 20e-6, "rest": 0.42}, AMBIENT_START, "outside the 10 mV band"),
+    ({"settled_rise": 1.0}, AMBIENT_START, "low at the end"),
+    ({"settled_rise": 20e-6}, 300e-6, "outside the record"),
+])
+def test_ambient_rejects(tmp_path, options, start, reason):
+    write_ambient(tmp_path, **options)
+    with pytest.raises(measure.MeasureError, match=reason):
+        ambient_figures(tmp_path, start=start)
+
+
+def test_ambient_rejects_missing_and_garbled(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        ambient_figures(tmp_path)
+    write_ambient(tmp_path, settled_rise=20e-6)
+    (tmp_path / "ambient.dat").write_text(" time v(xdut.tiao) v(settled)\n 0 0.4 nan-ish\n")
+    with pytest.raises(measure.MeasureError):
+        ambient_figures(tmp_path)
+
+
+def test_ambient_loop_integrator(tmp_path):
+    # a leaky integrator, 60 dB from 12 Hz, with a pole at 120 kHz
+    frequency = np.logspace(1, 8, 1401)
+
+    def response(f):
+        return 1e3 / (1 + 1j * f / 12) / (1 + 1j * f / 120e3)
+
+    write_loop(tmp_path / "ambloop.dat", response, frequency)
+    figures = measure.run(["ambloop", "--dir", str(tmp_path)])
+    ugf = bisect(lambda f: abs(response(f)) - 1, 1e3, 1e5)
+    assert 11e3 < ugf < 13e3
+    assert figures["crossover_khz"] == pytest.approx(ugf / 1e3, rel=2e-3)
+    margin = 180 - math.degrees(math.atan(ugf / 12)) - math.degrees(math.atan(ugf / 120e3))
+    assert figures["pm_deg"] == pytest.approx(margin, abs=0.1)
+
+
+def test_ambient_loop_rejects_turned_sign(tmp_path):
+    frequency = np.logspace(1, 8, 1401)
+    write_loop(tmp_path / "ambloop.dat", lambda f: -1e3 / (1 + 1j * f / 12), frequency)
+    with pytest.raises(measure.MeasureError, match="feedback sign"):
+        measure.run(["ambloop", "--dir", str(tmp_path)])

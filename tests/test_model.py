@@ -209,6 +209,47 @@ def test_range_deck_sets_gl_from_the_parameter():
         fit.range_deck(text.replace(".param low_range=0", ""), True)
 
 
+# ambient loop
+
+AMBIENT_FREQUENCY = np.geomspace(10, 10e6, 241)
+
+
+def write_ambient(path, corner_hz, rows=None):
+    """The ambient block run's table: a first-order high pass under a 50 kOhm pre-TIA with its pole at 300 MHz."""
+    s = 2j * np.pi * AMBIENT_FREQUENCY
+    zamb = -5e4 * s / (s + 2 * math.pi * corner_hz) * real_pole(AMBIENT_FREQUENCY, 300e6)
+    write_complex(path / "model_ambient.dat", "zamb", AMBIENT_FREQUENCY, zamb)
+    if rows is not None:
+        lines = (path / "model_ambient.dat").read_text().splitlines()
+        (path / "model_ambient.dat").write_text("\n".join(rows(lines)) + "\n")
+
+
+@pytest.mark.parametrize("corner_hz", [1.3e3, 4.2e3, 26e3])
+def test_ambient_fit_gives_the_corner_back(tmp_path, corner_hz):
+    write_ambient(tmp_path, corner_hz)
+    figures = fit.ambient_loop(tmp_path)
+    assert figures == {"ambient_corner_khz": pytest.approx(corner_hz / 1e3, rel=0.01)}
+
+    # and the model gets it in Hz
+    figures = {**{figure: 1.0 for figure, _ in fit.PARAMETERS.values()}, **figures}
+    written = re.search(r"^localparam real AMBIENT_HZ = (\S+);$", fit.parameter_file(figures, "tt"), re.MULTILINE)
+    assert float(written.group(1)) == pytest.approx(corner_hz, rel=0.01)
+
+
+@pytest.mark.parametrize("damage", ["garbled", "missing", "flat", "short", "reversed"])
+def test_ambient_fit_fails_on_a_bad_table(tmp_path, damage):
+    if damage == "garbled":
+        write_ambient(tmp_path, 4.2e3, lambda lines: lines[:100] + [lines[100].replace("e", "x", 1)] + lines[101:])
+    elif damage == "flat":
+        write_complex(tmp_path / "model_ambient.dat", "zamb", AMBIENT_FREQUENCY, -5e4 * np.ones_like(AMBIENT_FREQUENCY))
+    elif damage == "short":
+        write_ambient(tmp_path, 4.2e3, lambda lines: lines[:150])
+    elif damage == "reversed":
+        write_ambient(tmp_path, 4.2e3, lambda lines: lines[:1] + lines[:0:-1])
+    with pytest.raises((FitError, MeasureError)):
+        fit.ambient_loop(tmp_path)
+
+
 # reading
 
 def test_read_columns_pairs_real_and_imaginary(tmp_path):
@@ -283,6 +324,7 @@ FLAT = {
     "NOISE_A_RTHZ": 1e-12,
     "PRE_GAIN_LOW_OHM": 1.25e4, "PRE_PAIR_LOW_HZ": 100e6, "PRE_Q_LOW": 1 / math.sqrt(2), "PRE_INNER_LOW_HZ": 1e12,
     "LAG_ZERO_LOW_HZ": 200e6, "LAG_POLE_LOW_HZ": 200e6, "TIAO_MIN_LOW_V": 0.05, "NOISE_LOW_A_RTHZ": 1e-12,
+    "AMBIENT_HZ": 0.0,
 }
 
 
@@ -381,6 +423,62 @@ def test_model_low_range_noise_scales_with_its_density(tmp_path):
     (_, low, _), = fit.model_pulses(tmp_path, image, [0.0], noise=True, low_range=True)
     # same seed and gain, so the two records differ by the density ratio alone
     assert np.std(low) / np.std(high) == pytest.approx(2, rel=1e-6)
+
+
+AMBIENT_TEST_HZ = 1e6
+AMBIENT_TAU_S = 1 / (2 * math.pi * AMBIENT_TEST_HZ)
+
+
+def ambient_error(tmp_path, corner_hz, amplitude, span_s, hold_from_s=None):
+    """TIAO's fall under its rest level after a step of ambient current, against time."""
+    image = build(tmp_path, AMBIENT_HZ=corner_hz)
+    (time, _, tiao), = fit.model_steps(tmp_path, image, [amplitude], span_s, hold_from_s)
+    return time, FLAT["TIAO_REST_V"] - tiao
+
+
+def test_model_default_corner_leaves_the_loop_open(tmp_path):
+    assert declared_defaults()["AMBIENT_HZ"] == 0
+    (tmp_path / "open").mkdir()
+    (tmp_path / "held").mkdir()
+    open_loop = build(tmp_path / "open", AMBIENT_HZ=0.0)
+    held = build(tmp_path / "held", AMBIENT_HZ=AMBIENT_TEST_HZ)
+
+    # a sink held from the start stays at zero, so the loop has no effect
+    for noise in (False, True):
+        (_, out, tiao), = fit.model_pulses(tmp_path / "open", open_loop, [1e-6], noise=noise)
+        (_, held_out, held_tiao), = fit.model_pulses(tmp_path / "held", held, [1e-6], noise=noise, hold_from_s=0.0)
+        assert np.array_equal(out, held_out) and np.array_equal(tiao, held_tiao)
+
+    # open, the chain is DC-coupled and a steady current stays at TIAO
+    time, error = ambient_error(tmp_path, 0.0, 1e-6, 200e-9)
+    assert error[time > 50e-9] == pytest.approx(0.05, rel=1e-6)
+
+
+def test_model_removes_a_steady_ambient_in_its_time_constant(tmp_path):
+    time, error = ambient_error(tmp_path, AMBIENT_TEST_HZ, 1e-6, 6 * AMBIENT_TAU_S)
+    step = FLAT["PRE_GAIN_OHM"] * 1e-6
+    assert error.max() == pytest.approx(step, rel=0.05)
+    fallen = fit.measure.first_crossing(time, error, step / math.e, float(time[np.argmax(error)]))
+    assert fallen == pytest.approx(AMBIENT_TAU_S, rel=0.1)
+    assert abs(error[-1]) < 0.01 * step
+
+
+def test_model_hold_freezes_the_sink(tmp_path):
+    step = FLAT["PRE_GAIN_OHM"] * 1e-6
+    time, error = ambient_error(tmp_path, AMBIENT_TEST_HZ, 1e-6, 4 * AMBIENT_TAU_S, hold_from_s=AMBIENT_TAU_S)
+    held = error[time > 1.1 * AMBIENT_TAU_S]
+    assert held == pytest.approx(step / math.e, rel=0.05)
+    assert np.ptp(held) < 1e-3 * step
+
+    time, error = ambient_error(tmp_path, AMBIENT_TEST_HZ, 1e-6, 2 * AMBIENT_TAU_S, hold_from_s=0.0)
+    assert error[time > 50e-9] == pytest.approx(step, rel=0.01)
+
+
+def test_model_step_needs_a_span(tmp_path):
+    image = build(tmp_path, AMBIENT_HZ=AMBIENT_TEST_HZ)
+    (tmp_path / "steps.txt").write_text("1e-06\n")
+    with pytest.raises(FitError, match="span"):
+        fit.run_model(tmp_path, image, ["mode=step", "list=steps.txt", "result=steps.dat"])
 
 
 def test_model_run_fails_on_an_empty_list(tmp_path):

@@ -2,7 +2,7 @@
 # writes the conventional pre-TIA of the compare bench from the pre-TIA netlist
 set -e
 test -f "$1" || { echo "usage: conventional.sh circuits/pretia.spice" >&2; exit 1; }
-body=$(sed -e 's/^\.subckt pretia IN TIAO FB GL VB VDD VSS$/.subckt pretia_conventional IN TIAO FB GL VB VDD VSS cfw=9/' \
+body=$(sed -e 's/^\.subckt pretia IN TIAO FB GL AMB VB VDD VSS$/.subckt pretia_conventional IN TIAO FB GL AMB VB VDD VSS cfw=9/' \
            -e 's/^xcf1 mid FB cap_cmim .*/xcf1 IN FB cap_cmim w={cfw*1u} l={cfw*1u}/' "$1")
 
 # both edits must land, or the variant is not the one compared
