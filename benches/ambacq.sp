@@ -41,7 +41,7 @@ wrdata ambient_op.dat v(xdut.tiao)
 
 * from 0 V on every node under steady light; the loop acquires within about
 * 50 us, so 150 us shows TIAO staying at rest with the normal gain
-tran 50n 150u 0 100n uic
+tran 50n 150u 0 50n uic
 wrdata ambient.dat v(xdut.tiao) v(settled)
 .endc
 .end

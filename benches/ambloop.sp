@@ -41,6 +41,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+
+* settled V(FB) - V(IN), the amplifier's offset as the loop holds it
+op
+let sense_mv = 1e3 * (v(tiao) - v(in))
+echo "sense_mv = $&sense_mv"
+
 alter vinj ac = 1
 ac dec 40 10 100meg
 let tv = -v(ambo)/v(ambg)

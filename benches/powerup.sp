@@ -9,10 +9,13 @@ vgl glset 0 0
 xgl gl glset vdd 0 sg13g2_buf_1
 
 * ambient loop controls through kit buffers
-.param hold=0 acq=0
+.param hold=0 acq_time=40u
 vhold holdset 0 {hold*vdd}
 xhold hold holdset vdd 0 sg13g2_buf_1
-vacq acqset 0 {acq*vdd}
+
+* The range control logic will raise ACQ for a fixed time after power-up, so
+* that the ambient integrator charges CI to its operating point quickly.
+vacq acqset 0 dc 0 pwl(0 {vdd} {acq_time} {vdd} {acq_time+10n} 0)
 xacq acq acqset vdd 0 sg13g2_buf_1
 
 * no photocurrent
@@ -41,8 +44,8 @@ op
 wrdata powerup_op.dat v(out)
 
 * from 0 V on every node, the supply ramp starting at time 0; OUT settles by
-* about 10 us at ss_cold, so 20 us shows it staying there
-tran 20n 20u 0 uic
+* about 10 us at ss_cold, and 60 us shows it staying there past the end of ACQ
+tran 20n 60u 0 50n uic
 wrdata powerup.dat v(out) v(vdd)
 .endc
 .end

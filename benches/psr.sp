@@ -29,10 +29,6 @@ rpd in vpd 100meg
 .param ambient_current=0
 iamb vpd in dc {ambient_current}
 
-* steady photocurrent
-.param ambient_current=0
-iamb vdd in dc {ambient_current}
-
 * comparator input and routing
 cload out 0 100f
 

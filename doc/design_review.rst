@@ -488,3 +488,88 @@ confirming run that followed the review.
      - pulse bench at ff_hot under 16 mismatch samples, project row
        mirror_headroom_mismatch: 8.48 to 13.1 mV with all four blocks
        extracted (run Y of the README)
+
+Ambient-light cancellation
+--------------------------
+
+The plan for ambient-light cancellation was reviewed by reading and hand
+calculation only, with the specification, the plan, the built circuits and their
+measured figures, before any design work. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - 29
+     - A sink degenerated to meet half the shot noise at 5 uA needs about
+       35 kOhm (0.7 V at 20 uA). Sized for that noise it sits in triode at
+       every corner but ss_cold at 20 uA, and at ss_hot it sinks only 13 to
+       17 uA, which leaves 3 to 7 uA in the feedback network.
+     - serious
+     - No degeneration. MA (2 um by 1 um) was sized from a dc sweep at the
+       five corners with its drain at the corner's VQ, saturated up to 20 uA
+       at ff_hot, with about 1 pA/rtHz of drain noise at 5 uA.
+     - rows ambient_transimpedance, ambient_rise_time and
+       ambient_pulse_amplitude at 5 and 20 uA, ambient_input_noise at 5 uA
+       (run AD)
+   * - 30
+     - MA's gm spreads about 8 times over 0.5 to 20 uA, temperature adds 1.5
+       to 1.9 times and the low range cuts the loop gain 4 times, against a
+       2 to 20 kHz window. A 0 to 10 uA step in the low range takes about
+       260 us against a 200 us row.
+     - serious
+     - The integrator's gain steps by 4 with GL, the window is 1 to 20 kHz
+       and the settling row 400 us.
+     - ambloop bench in both ranges at 0.5 and 20 uA (row
+       ambient_loop_phase_margin), ambstep bench (row ambient_settling),
+       run AD
+   * - 31
+     - MA starts off at power-up, so the integrator must first charge AMB to
+       MA's threshold, 103 to 300 us with 10 uA of light, while READY rises
+       after 11 us.
+     - serious
+     - An acquisition gain about 30 times higher while ACQ is high, a reset
+       of the integrator for the first 4 us of ACQ, and a SETTLED flag. READY
+       waiting for SETTLED belongs to the range control logic's share, which
+       is not built yet (signoff/pending).
+     - ambacq bench with 20 uA at every corner (row
+       ambient_powerup_acquisition), run AD
+   * - 32
+     - With a replica of VQ 5 mV (3 sigma) off the real VQ, the loop leaves
+       offset / 50 kOhm in the feedback network, and a range change steps
+       TIAO by three times the offset.
+     - serious
+     - No replica. The loop senses V(FB) - V(IN), so only the amplifier's
+       offset remains, and it acquires again after each GL edge.
+     - ambrange bench in both directions (row ambient_range_acquisition) and
+       the ambient block's offset under 16 mismatch samples (row
+       ambient_offset), run AD
+   * - 33
+     - A replica at the stage's density within 20 uA has an offset near
+       11 mV at 3 sigma.
+     - moderate
+     - The replica is dropped (finding 32).
+     - none needed
+   * - 34
+     - 1 mV of droop on AMB at 20 uA and 125 C moves OUT by about 6 mV in
+       10 us.
+     - moderate
+     - The droop is held under 0.2 mV in 10 us. The comparators of SETTLED
+       were halved in width because their gate leakage on sp set the droop
+       at ff_hot.
+     - ambhold bench (rows ambient_hold_droop and ambient_hold_kick), run AD
+   * - 35
+     - A 50 uA overload between shots holds TIAO near its floor for about
+       140 ns and moves the loop by about 6 mV, which HOLD then freezes into
+       the next shot.
+     - moderate
+     - The integrator and sp hold while TIAO is more than about 150 mV under
+       its filtered level, for up to about 1 us, and close again 0.5 us after
+       the hold ends. Four causes of a residual shift were found and mended
+       (doc/failures.rst).
+     - ambovl bench (row ambient_overload), run AD

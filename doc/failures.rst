@@ -670,25 +670,46 @@ switch on sp is minimum size and has a half-size dummy. The kick is now 0.5 to
 Overload between shots
 ----------------------
 
-Failure: a 50 uA overload between shots under 20 uA of light leaves TIAO 5 to
-12 mV off its level 2 us later, against 2 mV. The row stays in signoff/pending.
+Failure: a 50 uA overload between shots under 20 uA of light left TIAO 5 to
+12 mV off its level 2 us later, against 2 mV (ambovl bench, five corners,
+the ambient block's schematic beside the extracted chain).
 
-Cause: in overload the clamp lifts IN by about 0.2 V. Through MA's gate overlap
-this kicks AMB, and the amplifier's first stage, moving to correct it, couples
-into sp through the pair's gate overlap. sp then holds the error and returns
-only with its 10 us filter.
+Causes, found one at a time:
 
-Attempts (ambovl bench, five corners, schematic of the ambient block beside the
-extracted chain):
+- The overload comparator's output swings only to TIAO's floor plus a vsg, which
+  at ff_hot stays under an inverter's threshold, so the hold never engaged there
+  (12.5 mV). A strong sink on a weak load now follows each comparator.
+- The timers' current sources hung on VB5 and kicked it through their gate
+  overlap whenever their drains swung, which moved the amplifier's bias. They now
+  hang on local lines of their own, and VB5 has 1 pF to VDD.
+- Before the switch opened, FB's fall reached the resistors' bodies on the
+  integrator's side, and their charge went into CI. A 20 kOhm, 2 pF filter now
+  delays FB by 40 ns.
+- When the hold ended, RS1's body, lifted with IN by the clamp, shared its charge
+  with sp, and the integrator took in TIAO's recovery. Both switches now close
+  0.5 us after the hold ends.
 
-1. The hold opened the integrator at vm with 0.5 um switches: 7.3 to 13.4 mV.
-2. Minimum switches at the FB end of each resistor, with a dummy on sp: 5.2 to
-   12.4 mV.
-3. 1 pF from AMB to VSS, to divide MA's gate kick: 9.2 to 12.4 mV. The
-   comparators of SETTLED sat on sa then, and their gates shared charge with sp
-   when the hold ended.
-4. The comparators back on sp, at half their width so that the hold's droop
-   stays under 0.2 mV: 5.4 to 12.4 mV.
+Attempts: the input switch at vm (7.3 to 13.4 mV); minimum switches at the FB
+end with a dummy on sp (5.2 to 12.4 mV); 1 pF on AMB (9.2 to 12.4 mV); the
+comparators of SETTLED moved to sa and back (5.4 to 12.4 mV); the switch of sp
+at the IN end (1.3 to 12.5 mV, with a 11 to 38 mV HOLD kick, withdrawn); the
+release delay and the local lines (1.6 to 2.7 mV at four corners); the
+comparator's output stage (1.3 to 2.7 mV at all five); the FB filter, 0.14 to
+0.31 mV.
 
-A hold that also holds for a fixed time after TIAO has recovered, or a cascode
-on the amplifier's pair, is the next step.
+Power-up without light
+----------------------
+
+Failure: after power-up with no light OUT took about 40 us to come within 4 mV
+of rest (powerup bench, 103 mV off at 20 us in CI on commit f8547fc), against the
+project row's 11 us.
+
+Cause: CI starts empty, so AMB rises with sp as the amplifier brings vm up to
+it, and MA sinks a few uA. The loop can only turn MA off again as fast as its gm
+allows, which falls with its current, so OUT returned as 1/t.
+
+Fix: for the first 4 us of ACQ, and from power-up, a reset holds AMB at VSS and
+vm at FB, so CI starts from the dark state. The powerup bench raises ACQ for the
+first 40 us, as the range control logic will. The switches of ACQ move in about
+100 ns, because at the end of ACQ their charge reached IN through RB1 and kicked
+OUT by 4 mV at ff_cold.

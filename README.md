@@ -22,6 +22,22 @@ pre-TIA, and none carries dc. The range control logic gain_ctrl sets GL from a
 range request, only between shots, and raises READY once OUT has settled in the
 new range.
 
+Steady light (sunlight behind the filter) adds a dc photocurrent under every
+echo, and the DC-coupled pre-TIA would pass it on as a drop of TIAO by 50 kOhm per
+uA. The ambient block cancels up to 20 uA. It senses the dc voltage across the
+whole feedback network, V(FB) - V(IN), which is the steady current times the
+feedback resistance in either range, and a Miller integrator on CI (10 pF) drives
+AMB, the gate of the sink MA from IN to VSS in the pre-TIA, until that voltage is
+gone. No replica of VQ is needed, so only the amplifier's offset remains. The
+loop crosses over at 1 to 20 kHz, far under the post amplifier's low corner, so
+an echo passes untouched. The integrator's gain steps by 4 with GL, follows ACQ
+at about 30 times while a fixed acquisition time runs after power-up or a range
+change, and holds while HOLD is high (during a shot) or for up to about 1 us
+while TIAO is more than about 150 mV under its rest level (an overload). For the
+first 4 us of ACQ, and from power-up, a reset starts the integrator from the
+dark state. SETTLED is high while the sensed voltage is within about 8 mV of
+zero.
+
 ```
   VPD                 +-------------- pretia --------------+        +------ postamp ------+
    |                  |                                     |        |  PMOS pair, LV      |
@@ -32,8 +48,12 @@ new range.
   GL (range) -------> | inverter pair -> switch gates       |        +---------------------+
                       | NMOS clamp IN -> FB                 |
                       +-------------------------------------+
+  IN, FB --> ambient: RS1, RS2 + filters, integrator CI, ACQ and GL gain steps --AMB--> MA (in pretia)
+  HOLD, ACQ -->       overload hold on TIAO, window comparators --> SETTLED
+
   bias_ref (constant-gm beta multiplier, start-up) --IB--> bias_dist --VB0, VB1, VB2--> postamp
                                                                             --VB3--> pretia bleeds
+                                                                            --VB5--> ambient
 
   gain_ctrl (CLK, RST_N, RANGE_REQ, WINDOW) --GL--> standard-cell buffer --> GL
             RANGE, READY --> controller
@@ -511,12 +531,13 @@ what it uses and calls `make check`.
 
 | block | file | ports |
 |---|---|---|
-| pre-TIA | circuits/pretia.spice, layout/pretia.py | IN TIAO FB GL VB VDD VSS |
+| pre-TIA | circuits/pretia.spice, layout/pretia.py | IN TIAO FB GL AMB VB VDD VSS |
+| ambient-light loop | circuits/ambient.spice (not drawn yet) | IN FB TIAO GL HOLD ACQ AMB SETTLED VB5 VDD VSS |
 | post amplifier | circuits/postamp.spice, layout/postamp.py | INP OUT FB VB0 VB1 VB2 VDD VSS |
 | bias reference | circuits/bias_ref.spice, layout/bias_ref.py | IB VDD VSS |
-| bias distribution | circuits/bias_dist.spice, layout/bias_dist.py | IB VB0 VB1 VB2 VB3 VDD VSS |
+| bias distribution | circuits/bias_dist.spice, layout/bias_dist.py | IB VB0 VB1 VB2 VB3 VB5 VDD VSS |
 | range control logic | logic/gain_ctrl.sv, logic/flow/ | CLK RST_N RANGE_REQ WINDOW GL RANGE READY |
-| top | circuits/doctia.spice | IN OUT GL VDD VSS |
+| top | circuits/doctia.spice | IN OUT GL HOLD ACQ SETTLED VDD VSS |
 
 FB is brought out of each amplifier so that the loop benches can open the loop
 where the specification places it. In doctia FB is joined to TIAO and to OUT. VB3,
@@ -526,6 +547,18 @@ distribution beside VB0 to VB2. It is made by its own PMOS diode and held to VDD
 a cascode at the cascodes' current density on a triode stack of nine devices of
 the bottoms' length, so that the bottoms' VDS follows their threshold over
 corners and VB1's offset stays near 1 mV at one sigma (doc/failures.rst).
+VB5, the ambient block's gate line, is a PMOS diode fed by a 1/16 copy of IB
+(1.25 uA).
+
+| doctia pin | direction | description |
+|---|---|---|
+| IN | input | photodiode anode |
+| OUT | output | to the comparator, rests near VQ and falls with an echo |
+| GL | input | range select, high for the low range |
+| HOLD | input | high during a shot, holds the ambient loop |
+| ACQ | input | high for the acquisition time after power-up and after each GL edge |
+| SETTLED | output | high while the ambient loop has cancelled the steady light |
+| VDD, VSS | supply | 1.08 to 1.32 V |
 
 ## Benches
 
@@ -609,8 +642,8 @@ linearity and walk run from `make records`.
 ## Planted faults
 
 Each planted fault is a patch in tests/faults that the sign-off tool applies to a
-copy of the project, and each must make its check fail. All eight are caught, the
-LVS faults in run Z and the others in run Y.
+copy of the project, and each must make its check fail. The LVS faults were
+caught in run Z and the others in run AD.
 
 | patch | slip | caught by |
 |---|---|---|
@@ -622,6 +655,7 @@ LVS faults in run Z and the others in run Y.
 | pair_dummy_on_diode.patch | the input pair's two dummies drawn with their drains on the diode bus | LVS of the post amplifier |
 | bias_mirror_diode.patch | bias_ref's mirror diode tied on xm4's drain instead of xm3's | LVS of the bias blocks |
 | window_gate_dropped.patch | gain_ctrl applies a range change without the window gate | logic_bench |
+| sense_swapped.patch | the ambient block's integrator resistors taken from IN and its non-inverting sense resistor from FB | ambient_off_input_noise |
 
 ## Behavioural model
 
