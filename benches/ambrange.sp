@@ -27,6 +27,10 @@ iamb vdd in dc 0 pwl(0 {ambient_current} 1 {ambient_current})
 * forced operating point: the reference's live state, near its tt levels
 .nodeset v(xdut.xref.pgate)=0.7 v(xdut.xref.ngate)=0.3 v(xdut.xref.cascode)=0.65
 
+* the range inverters in the state of the rest level's range, whose operating
+* point otherwise falls back to a transient one at ss_cold
+.nodeset v(xdut.xpre.lo)={(1-low_range)*vdd} v(xdut.xpre.lo_b)={low_range*vdd}
+
 .control
 set num_threads=1
 set wr_singlescale
