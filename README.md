@@ -62,14 +62,21 @@ zero.
 ```
 ## Results
 
-Run Y is `signoff run signoff/doctia.toml` on commit 6673248, verdict SIGNOFF
-PASS. Every row is met except three stretch rows, which gate nothing and are
-listed in signoff/pending. Every chain bench of run Y simulates all four blocks
-(pre-TIA, post amplifier, bias reference and bias distribution) as drawn and
-extracted through Magic, and the range select buffer of the benches (the kit's
-sg13g2_buf_1) as its schematic. The model rows compare the behavioural model,
-fitted from block runs with the same netlists, with the chain. The logic rows
-come from Icarus and from the routed logic. Run Z is `signoff run` of
+Run AD is the `signoff run signoff/doctia.toml` inside `.ci/run` on a clean clone
+of commit 75cdcab. Its spec phase judged every row. Two items failed there and
+were mended in commit 3662a2f, after which the run was stopped in its fault
+phase: ambient_offset, which the sign-off tool refused because a signed figure
+met its lone maximum by being negative (the bench now declares sense_mv as
+printed), and one of the ten runs of ambient_range_acquisition, whose operating
+point for the rest level failed at ss_cold in the high range (the bench now sets
+the range inverters' nodeset, as the ac bench does). Every other row is met
+except three stretch rows, which gate nothing and are listed in signoff/pending.
+Every chain bench of run AD simulates the four drawn blocks (pre-TIA, post
+amplifier, bias reference and bias distribution) as extracted through Magic, and
+the ambient block, which is not drawn yet, and the kit buffers of the benches
+(sg13g2_buf_1) as their schematics. The model rows compare the behavioural
+model, fitted from block runs with the same netlists, with the chain. The logic
+rows come from Icarus and from the routed logic. Run Z is `signoff run` of
 signoff/pretia.toml, signoff/postamp.toml and signoff/bias.toml on commit 6f938c2,
 each block alone, extracted, each SIGNOFF PASS. Corners are tt (1.20 V, 27 °C),
 ss_cold and ss_hot (ss, 1.08 V, -40 and 125 °C, passives wcs) and ff_cold and
@@ -77,46 +84,62 @@ ff_hot (ff, 1.32 V, -40 and 125 °C, passives bcs).
 
 | row | limit | netlist | tt | worst corner | worst |
 |---|---|---|---|---|---|
-| transimpedance | 80 to 125 kOhm | chain, four blocks extracted | 96.9 | ff_cold | 87.2 |
-| bandwidth | at least 50 MHz | chain, four blocks extracted | 138.1 | ss_hot | 64.9 |
-| rise_time | at most 9 ns | chain, four blocks extracted | 3.83 | ss_hot | 6.15 |
-| pretia_phase_margin | at least 55° | chain, four blocks extracted | 70.3 | ff_cold | 59.3 |
+| transimpedance | 80 to 125 kOhm | chain, four blocks extracted, ambient block schematic | 96.9 | ff_cold | 87.2 |
+| bandwidth | at least 50 MHz | chain, four blocks extracted, ambient block schematic | 133.3 | ss_hot | 62.4 |
+| rise_time | at most 9 ns | chain, four blocks extracted, ambient block schematic | 3.88 | ss_hot | 6.31 |
+| pretia_phase_margin | at least 55° | chain, four blocks extracted, ambient block schematic | 70.9 | ff_cold | 60.3 |
 | pretia_phase_margin (pre-TIA alone, run Z) | at least 55° | pre-TIA extracted | 71.7 | ff_cold | 63.0 |
-| bias_startup | at most 5 µs | chain, four blocks extracted | 1.19 | ss_hot | 2.06 |
+| bias_startup | at most 5 µs | chain, four blocks extracted, ambient block schematic | 1.19 | ss_hot | 2.06 |
 | bias_startup (bias blocks alone, run Z) | at most 5 µs | bias blocks extracted | 1.38 | ss_hot | 2.19 |
-| input_noise (tt only) | at most 3 pA/√Hz | chain, four blocks extracted | 0.899 | | |
-| power (tt only) | at most 6.5 mW | chain, four blocks extracted | 3.20 | | |
-| model_bandwidth | at most 10% | model against chain, four blocks extracted | 1.71 | ff_hot | 6.05 |
-| pulse_amplitude (tt, 16 mismatch samples) | 160 to 250 mV | chain, four blocks extracted | 190.3 to 192.0 | sample 11 | 190.3 |
-| pulse_droop | at most 7% | chain, four blocks extracted | 0.94 | ff_hot | 2.02 |
-| postamp_phase_margin | at least 55° | chain, four blocks extracted | 65.6 | ff_cold | 59.9 |
+| input_noise (tt only) | at most 3 pA/√Hz | chain, four blocks extracted, ambient block schematic | 0.915 | tt | 0.915 |
+| power (tt only) | at most 6.5 mW | chain, four blocks extracted, ambient block schematic | 3.22 | tt | 3.22 |
+| model_bandwidth | at most 10% | model against chain, four blocks extracted, ambient block schematic | 1.61 | ff_cold | 3.8 |
+| pulse_amplitude (tt, 16 mismatch samples) | 160 to 250 mV | chain, four blocks extracted, ambient block schematic | 190.4 to 192.5 | tt sample 9 | 190.4 |
+| pulse_droop | at most 7% | chain, four blocks extracted, ambient block schematic | 0.949 | ff_hot | 2.07 |
+| postamp_phase_margin | at least 55° | chain, four blocks extracted, ambient block schematic | 65.8 | ff_cold | 60.2 |
 | postamp_phase_margin (post amplifier alone, run Z) | at least 55° | post amplifier extracted | 67.7 | ff_cold | 62.5 |
-| overload_recovery (stretch) | at most 30 ns | chain, four blocks extracted | 37.5 | ss_cold | 48.75, missed |
-| split_feedback_rise_gain (stretch) | at least 30% | chain, four blocks extracted | 45.3 | ff_cold | 36.0 |
-| low_range_transimpedance | 20 to 31.25 kOhm | chain, four blocks extracted | 24.7 | ff_hot | 22.4 |
-| low_range_bandwidth | at least 50 MHz | chain, four blocks extracted | 145.6 | ss_hot | 70.1 |
-| low_range_phase_margin | at least 55° | chain, four blocks extracted | 73.9 | ff_cold | 63.8 |
-| low_range_pulse_amplitude (8 µA, tt, 16 mismatch samples) | 160 to 250 mV | chain, four blocks extracted | 194.2 to 197.1 | sample 10 | 194.2 |
-| low_corner (project row) | at most 100 kHz | chain, four blocks extracted | 69.6 | ff_cold | 87.4 |
-| pretia_crossover (project row, ff_cold only) | at most 200 MHz | chain, four blocks extracted | | ff_cold | 184 |
-| mirror_headroom (project row) | at least 0 mV | chain, four blocks extracted | 27.3 | ff_hot | 11.0 |
-| mirror_headroom_mismatch (project row, ff_hot, 16 samples) | at least 0 mV | chain, four blocks extracted | | sample 3 | 8.48 |
-| clamp_share (project row) | at most 1% | chain, four blocks extracted | 0.62 | ff_hot | 0.98 |
-| output_offset (project stretch row, tt, 16 samples) | -15 to 15 mV | chain, four blocks extracted | -4.26 to 4.32 | sample 4 | 4.32 |
-| split_feedback_pole (project row) | 150 to 400 MHz | fitted from the block runs | 242 | ss_hot | 201 |
-| supply_gain (project stretch row) | at most 0 dB | chain, four blocks extracted | 17.4 | ss_cold | 17.9, missed |
-| supply_step (project stretch row) | at most 5 mV | chain, four blocks extracted | 64.3 | ff_cold | 74.7, missed |
-| low_range_input_noise (project row, tt only) | at most 3 pA/√Hz | chain, four blocks extracted | 1.61 | | |
-| low_range_compression (project row) | -1 to 1 dB | chain, four blocks extracted | -0.07 | ff_hot | -0.95 |
-| range_change_settling (project row) | at most 2 µs | chain, four blocks extracted | 0.016 | ff_cold | 0.019 |
-| powerup_settling (project row) | at most 11 µs | chain, four blocks extracted | 7.42 | ss_cold | 9.64 |
-| range_ready_after_settling (project row) | at least 0 µs | chain with the logic in d_cosim, four blocks extracted | 1.984 | ff_cold | 1.981 |
-| low_range_model_bandwidth (project row) | at most 10% | model against chain in the low range, four blocks extracted | 1.26 | ff_hot | 4.97 |
-| logic_bench (no corner) | 0 failures | logic and model in Icarus | 0 | | |
-| logic_reset (no corner) | 0 unknown outputs | logic in Icarus | 0 | | |
-| flow_setup_slack | at least 0 ns | routed logic, slow and fast Liberty, 5% derate | | slow | 2.29 |
-| flow_hold_slack | at least 0 ns | routed logic, slow and fast Liberty, 5% derate | | fast | 0.109 |
-| flow_violations | 0 | routed logic | 0 | | |
+| overload_recovery (stretch) | at most 30 ns | chain, four blocks extracted, ambient block schematic | 37.5 | ss_cold | 48.8, missed |
+| split_feedback_rise_gain (stretch) | at least 30% | chain, four blocks extracted, ambient block schematic | 45.3 | ff_cold | 36.0 |
+| low_range_transimpedance | 20 to 31.25 kOhm | chain, four blocks extracted, ambient block schematic | 24.7 | ff_hot low_range=1 | 22.4 |
+| low_range_bandwidth | at least 50 MHz | chain, four blocks extracted, ambient block schematic | 142.2 | ss_hot low_range=1 | 68.1 |
+| low_range_phase_margin | at least 55° | chain, four blocks extracted, ambient block schematic | 74.3 | ff_cold low_range=1 | 64.3 |
+| low_range_pulse_amplitude (8 µA, tt, 16 mismatch samples) | 160 to 250 mV | chain, four blocks extracted, ambient block schematic | 193.8 to 197.1 | tt low_range=1 photocurrent=8u sample 9 | 193.8 |
+| low_corner (project row) | at most 100 kHz | chain, four blocks extracted, ambient block schematic | 69.7 | ff_cold | 87.4 |
+| pretia_crossover (project row, ff_cold only) | at most 200 MHz | chain, four blocks extracted, ambient block schematic |  | ff_cold | 177.4 |
+| mirror_headroom (project row) | at least 0 mV | chain, four blocks extracted, ambient block schematic | 27.4 | ff_hot | 11.2 |
+| mirror_headroom_mismatch (project row, ff_hot, 16 samples) | at least 0 mV | chain, four blocks extracted, ambient block schematic |  | ff_hot sample 1 | 7.41 |
+| clamp_share (project row) | at most 1% | chain, four blocks extracted, ambient block schematic | 0.618 | ff_hot | 0.956 |
+| output_offset (project stretch row, tt, 16 samples) | -15 to 15 mV | chain, four blocks extracted, ambient block schematic | -5.07 to 6.26 | tt sample 15 | 6.26 |
+| split_feedback_pole (project row) | 150 to 400 MHz | fitted from the block runs | 241.6 | ss_hot | 200.7 |
+| supply_gain (project stretch row) | at most 0 dB | chain, four blocks extracted, ambient block schematic | 17.3 | ss_cold | 17.9, missed |
+| supply_step (project stretch row) | at most 5 mV | chain, four blocks extracted, ambient block schematic | 62.9 | ff_cold | 73.4, missed |
+| low_range_input_noise (project row, tt only) | at most 3 pA/√Hz | chain, four blocks extracted, ambient block schematic | 1.62 | tt low_range=1 | 1.62 |
+| low_range_compression (project row) | -1 to 1 dB | chain, four blocks extracted, ambient block schematic | -0.0703 | ff_hot | -0.921 |
+| range_change_settling (project row) | at most 2 µs | chain, four blocks extracted, ambient block schematic | 0.0163 | ff_hot | 0.568 |
+| powerup_settling (project row) | at most 11 µs | chain, four blocks extracted, ambient block schematic | 7.14 | ss_cold | 9.52 |
+| range_ready_after_settling (project row) | at least 0 µs | chain with the logic in d_cosim, four blocks extracted, ambient block schematic | 1.98 | ff_hot | 1.43 |
+| low_range_model_bandwidth (project row) | at most 10% | model against chain in the low range, four blocks extracted, ambient block schematic | 1.01 | ff_cold | 2.19 |
+| logic_bench (no corner) | 0 failures | logic and model in Icarus | 0 | tt | 0 |
+| logic_reset (no corner) | 0 unknown outputs | logic in Icarus | 0 | tt | 0 |
+| flow_setup_slack | at least 0 ns | routed logic, slow and fast Liberty, 5% derate | 2.29 | tt | 2.29 |
+| flow_hold_slack | at least 0 ns | routed logic, slow and fast Liberty, 5% derate | 0.109 | tt | 0.109 |
+| flow_violations | 0 | routed logic | 0 | tt | 0 |
+| ambient_transimpedance (project row, 5 and 20 µA) | 80 to 125 kOhm | chain, four blocks extracted, ambient block schematic | 96.5 to 96.8 | ff_cold ambient_current=20u | 86.5 |
+| ambient_rise_time (project row, 5 and 20 µA) | at most 9 ns | chain, four blocks extracted, ambient block schematic | 3.88 to 3.88 | ss_hot ambient_current=5u | 6.29 |
+| ambient_pulse_amplitude (project row, tt, 5 and 20 µA, 16 mismatch samples) | 160 to 250 mV | chain, four blocks extracted, ambient block schematic | 189.6 to 192.2 | tt ambient_current=20u sample 9 | 189.6 |
+| low_range_ambient_transimpedance (project row, 20 µA) | 20 to 31.25 kOhm | chain, four blocks extracted, ambient block schematic | 24.5 | ff_hot ambient_current=20u low_range=1 | 22.3 |
+| low_range_ambient_pulse_amplitude (project row, 8 µA pulse, tt, 20 µA, 16 samples) | 160 to 250 mV | chain, four blocks extracted, ambient block schematic | 193.1 to 196.3 | tt ambient_current=20u low_range=1 photocurrent=8u sample 9 | 193.1 |
+| ambient_loop_phase_margin (project row, both ranges, 0.5 and 20 µA) | at least 60° | chain, four blocks extracted, ambient block schematic | 88.0 to 90.2 | ff_cold ambient_current=20u low_range=0 | 86.0 |
+| ambient_offset (project row, tt, 20 µA, 16 samples) | 3 sigma at most 2 mV | chain, four blocks extracted, ambient block schematic | -3.57 to -1.41 (mean -2.24) | 3 sigma | 1.84, from the run folders |
+| ambient_powerup_acquisition (project row, 20 µA) | at most 100 µs | chain, four blocks extracted, ambient block schematic | 9.91 | ff_cold | 46.1 |
+| ambient_range_acquisition (project row, 20 µA, both edges) | at most 100 µs | chain, four blocks extracted, ambient block schematic | 6.16 to 8.56 | ff_hot low_range=1 | 60.9; the three runs from the high range at ss_cold, ff_cold and ff_hot gave 11.1, 5.22 and 4.04 with the mended nodeset (`signoff sim` on the tree of 3662a2f) |
+| ambient_settling (project row, 0 to 10 µA, both ranges) | at most 400 µs | chain, four blocks extracted, ambient block schematic | 106.8 to 148.9 | ss_cold low_range=0 | 218.0 |
+| ambient_hold_droop (project row, 20 µA) | at most 0.2 mV | chain, four blocks extracted, ambient block schematic | 0.0521 | ff_hot | 0.182 |
+| ambient_hold_kick (project row, 20 µA) | at most 2 mV | chain, four blocks extracted, ambient block schematic | 0.666 | ff_cold | 0.991 |
+| ambient_overload (project row, 20 µA) | -2 to 2 mV | chain, four blocks extracted, ambient block schematic | 0.153 | ss_cold | 0.253 |
+| ambient_off_input_noise (project row, tt, no light) | at most 0.919 pA/√Hz | chain, four blocks extracted, ambient block schematic | 0.915 | tt | 0.915 |
+| ambient_input_noise (project row, tt, 5 µA) | at most 3 pA/√Hz | chain, four blocks extracted, ambient block schematic | 2.09 | tt ambient_current=5u | 2.09 |
+| ambient_block_current (project row, 20 µA) | at most 30 µA | chain, four blocks extracted, ambient block schematic | 17.8 | ff_hot | 28.2 |
 
 The sign-off tool's table and values.csv label the chain's rows "on the
 schematic", although the four blocks in each chain bench are the extracted ones
@@ -218,6 +241,7 @@ and 30% over its 2 pF.
 | AA | `make crossings` | 6673248 | four blocks extracted, both ranges |
 | AB | `make cdiode` | 6673248 | four blocks extracted, both ranges |
 | AC | `make records` | 6673248 | model fitted at tt, ss_hot and ff_cold, chain checks with the four blocks extracted |
+| AD | `signoff run signoff/doctia.toml` inside `.ci/run` on a clean clone | 75cdcab | four blocks extracted, the ambient block's schematic, both ranges, the logic in d_cosim in the range change |
 
 The whole of CI (`.ci/run` on a clean clone of commit aa17b46, in a folder named
 with capitals, with an empty HOME) took 2347 s of wall time and 10169 s of CPU on
@@ -235,13 +259,19 @@ minutes, an estimate that was not timed.
 Every block is drawn by a short KLayout script of its own, which places the kit's
 PCells (nmos, pmos, rppd, cmim, ptap1, ntap1) one at a time and wires them with
 the helpers of layout/draw.py. `make layout` writes the four GDS files under
-build/gds, and each chain bench simulates all four extracted.
+build/gds, and each chain bench simulates all four extracted. The ambient block is
+not drawn yet, so the chain benches simulate its schematic with estimated wire
+loads on IN, FB, AMB and SETTLED.
 
 ### Pre-TIA
 
 The pre-TIA is drawn by layout/pretia.py. It is 88.31 um by 58.65 um (5179 um²) and passes the kit's
-DRC deck and LVS against circuits/pretia.spice (run S). The extraction adds
-269.9 fF of wiring in all. doc/pretia_layout.png is drawn from the GDS by
+DRC deck and LVS against circuits/pretia.spice (`signoff run signoff/pretia.toml`
+on the tree of commit f8547fc). The extraction adds 270.7 fF of wiring in all.
+The ambient sink MA sits between the first range-select inverter and the first
+stage, directly above the IN line, and drops onto IN through a 0.4 um stub. Net IN
+carries 13.22 fF of wiring, 0.30 fF more than before MA, and MA's own drain adds
+about 1.9 fF (a hand AC run at tt), against the 20 fF that the plan allows. doc/pretia_layout.png is drawn from the GDS by
 layout/plot.py (`make doc/pretia_layout.png`).
 
 ![pre-TIA layout](doc/pretia_layout.png)
@@ -329,14 +359,15 @@ to every other net added up.
 ### Bias blocks
 
 layout/bias_ref.py and layout/bias_dist.py draw the two bias blocks. bias_ref is
-82.36 um by 38.02 um (3130.9 um²) and bias_dist 48.58 um by 21.20 um
-(1029.9 um²), and both pass DRC and LVS in `signoff run signoff/bias.toml`. In
+82.36 um by 38.02 um (3130.9 um²) and bias_dist 54.26 um by 21.20 um
+(1150.3 um²), and both pass DRC and LVS in `signoff run signoff/bias.toml`. In
 bias_ref, xm1 sits between the two four-finger halves of xm2 with a dummy at each
 end, and the cascode row above repeats that order. xm3, xm4 and xm5 form one
 12-finger PMOS row, and xr1 is four straight 18.25 um units between two dummies,
 laid along x. In bias_dist the three VB0 units form one 12-finger PMOS row, the
 VB1 copy of the cascode stands beside its nine-device foot stack, VB2's diode
-sits under its feed and VB3's diode beside its 600 fF MIM.
+sits under its feed and VB3's diode beside its 600 fF MIM. VB5's feed xm10 and
+diode xm11 stand at the left end, one above the other, joined by one riser.
 
 ![bias reference layout](doc/bias_ref_layout.png)
 
@@ -351,12 +382,13 @@ sits under its feed and VB3's diode beside its 600 fF MIM.
 | bias_ref: all nets | 231.1 |
 | bias_dist: VB1 | 15.1 |
 | bias_dist: VB0 | 8.3 |
-| bias_dist: VB3 | 7.0 |
-| bias_dist: all nets | 51.3 |
+| bias_dist: VB3 | 7.7 |
+| bias_dist: VB5 | 2.2 |
+| bias_dist: all nets | 55.2 |
 
 About 131 fF of pgate's wiring is the mirror's gate poly over its well, about
-1% of the gate capacitance (build/extracted/bias_ref.spice and bias_dist.spice,
-commit 6f938c2). Each unit of xr1 adds the model's two heads of about 35 Ohm, so
+1% of the gate capacitance (build/extracted/bias_ref.spice, commit 6f938c2, and
+bias_dist.spice on the tree of commit f8547fc). Each unit of xr1 adds the model's two heads of about 35 Ohm, so
 xr1 reads 1.1% high and the extracted IB at tt is 19.84 uA against 20.14 uA on
 the schematic.
 
@@ -367,8 +399,8 @@ the schematic.
 | pretia | 5179.4 |
 | postamp | 38495 |
 | bias_ref | 3130.9 |
-| bias_dist | 1029.9 |
-| the analog IP | 47835 (0.048 mm²) |
+| bias_dist | 1150.3 |
+| the analog IP, without the ambient block | 47956 (0.048 mm²) |
 
 The range control logic adds its own routed block of 141.12 um by 147.42 um (see
 Flow). The layout pictures are drawn by
@@ -570,7 +602,13 @@ low_range (0 or 1, default 0), and the pulse bench takes its current from
 photocurrent (default 2u), so each low-range row is its bench with `at =
 {low_range = 1}`. The ac and loop benches take the photodiode capacitance from
 cdiode (default 2p), which `make cdiode` sweeps. In the range_change bench the
-range control logic drives the buffer instead.
+range control logic drives the buffer instead. HOLD and ACQ come through kit
+buffers from the deck parameters hold and acq (default 0), and the steady
+photocurrent from ambient_current (default 0), a source of its own into IN, so the
+rows under light are their benches with `at`. The parameter is not called ambient,
+because ngspice does not tell a parameter from a subcircuit of the same name. The
+powerup, ambacq and ambrange benches raise ACQ for 40 us, as the range control
+logic will.
 benches/measure.py turns the written waveforms into figures, and tests/ holds its
 tests.
 
@@ -594,15 +632,21 @@ tests.
 | compression | compression_db, the gain for a 16 µA pulse over the gain for an 8 µA pulse in the low range, in one transient, with both amplitudes and baseline_shift_mv; clamp_share_pct, the overload clamp's peak current over the 16 µA pulse |
 | range_change | with gain_ctrl acting: settle_low_us, settle_high_us and range_settle_us, the time from each GL edge until OUT stays within 4 mV of its rest level; ready_low_us and ready_high_us, READY's rise after each edge, and ready_margin_us, the least of READY's rise less OUT's settling; kick_low_mv and kick_high_mv, the largest departure of OUT from rest after each edge, with its sign; the three pulse amplitudes, range_ratio (the high range's transimpedance over the low range's) and rest_drift_mv |
 | powerup | powerup_us, from the start of a 100 ns supply ramp until OUT stays within 4 mV of the rest level of a forced operating point |
+| ambloop | pm_deg, crossover_khz and a0_db of the ambient loop, by double injection between the ambient block's output and MA's gate, and sense_mv, the settled V(FB) - V(IN) |
+| ambacq | settle_us from the start of the supply ramp under 20 µA of light until TIAO stays within 10 mV of its rest level without light and SETTLED stays high, and tiao_error_mv at the end |
+| ambrange | the same from a GL edge under 20 µA of light, low_range giving the range before the edge |
+| ambstep | settle_us from a step of light from 0 to 10 µA with the normal gain, over a 500 µs record |
+| ambhold | droop_mv of AMB over 10 µs of HOLD under 20 µA, hold_kick_mv (the largest OUT excursion within 1 µs of either HOLD edge) and ambient_ua, the ambient block's supply current |
+| ambovl | overload_shift_mv, TIAO 2 µs after a 50 µA, 100 ns overload between shots under 20 µA, against its level before |
 | switch_ron | on-resistance of SL, S2 and S3 at the corner's VQ as a share of their resistors, and of S3 with its source 45 mV higher |
 | model | the behavioural model's fitted parameters, bw_model_mhz, bw_transistor_mhz and bw_error_pct of the high range, and the same with the prefix low_range_ for the low range (command model/fit.py with benches/model_blocks.sp) |
 | logic | failures of the logic's self-checking bench and reset_unknowns of its reset test (command logic/bench.sh, no corner) |
 | flow | setup_slack_ns, hold_slack_ns, violations (with drc_violations, antenna_violations and unrouted_nets), area_um2, core_area_um2, cells and cells_with_fill of the routed logic (command logic/flow.sh, no corner) |
 | linearity, walk | the model's records with their transistor checks (command model/records.py with benches/record_pulse.sp), outside CI |
 
-The figures of idle, overload and compare that the decks compute themselves (an
-average, the probe amplitude and the margin match of the bisections) have no tests
-of their own. Of the bench scripts, benches/measure.py and logic/flow_figures.py
+The figures of idle, overload, compare, ambhold and ambovl that the decks compute
+themselves (averages, differences, the probe amplitude and the margin match of the
+bisections) have no tests of their own. Of the bench scripts, benches/measure.py and logic/flow_figures.py
 are tested.
 
 In the pulse bench, offset_mv is OUT minus TIAO at rest, and mirror_margin_mv is
@@ -703,15 +747,32 @@ run with the noise source off, so they give the mean response. The results are i
 doc/datasheet.rst (run AC): the checks agree within 2.3% in transimpedance
 and 37 ps in crossing time.
 
+The model takes a steady input current (ambient) and the logic input hold. A sink
+current follows the whole input current through a first-order low pass of corner
+AMBIENT_HZ and is frozen while hold is high, so the pre-TIA sees the input through
+a first-order high pass. fit.py takes AMBIENT_HZ from a further block run of the
+deck, a pre-TIA with the ambient block and its own bias under 5 uA of light, as the
+frequency where the transimpedance to TIAO falls 3 dB under its 1 MHz value, and
+prints it as ambient_corner_khz. The corner is the loop's crossover at 5 uA, so
+one value serves both ranges (they differ by under 3% on the schematic). With
+AMBIENT_HZ at its default of 0 the loop is open and every other output of the
+model is unchanged, and the logic bench runs it so.
+
 tests/test_model.py checks the fits on responses of known poles, the reading of
 every file, and the model itself in Icarus: the bandwidth and gain of a
 Butterworth setting, the lift of the lag, a pulse's amplitude, the clipping levels
-and the noise density, in both ranges. It also lints the model in Verilator.
+and the noise density, in both ranges, and the ambient sink's time constant, its
+sign and its freeze under hold. It also lints the model in Verilator.
 
 ## Documents
 
 doc/datasheet.rst is the IP's datasheet, built by `make datasheet` (doc/datasheet.py
-and doc/plots.py) from a named signoff run, records run and capacitance sweep.
+and doc/plots.py) from a named signoff run, records run and capacitance sweep. It
+was last built from runs Y, AC, AB and Z, before the ambient block, so it does not
+show the pins HOLD, ACQ and SETTLED or the ambient rows yet; this README's tables
+from run AD carry them. The records and the capacitance sweep were not run again
+with the ambient block in the chain, and doc/crossings.rst (run AA) predates it
+too.
 
 doc/design_review.rst holds the design review tables, doc/failures.rst the design
 failures met so far with their causes and fixes, and doc/crossings.rst the runs at
