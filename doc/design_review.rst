@@ -516,7 +516,7 @@ measured figures, before any design work. No limit was eased.
        at ff_hot, with about 1 pA/rtHz of drain noise at 5 uA.
      - rows ambient_transimpedance, ambient_rise_time and
        ambient_pulse_amplitude at 5 and 20 uA, ambient_input_noise at 5 uA
-       (run AD)
+       (run AE)
    * - 30
      - MA's gm spreads about 8 times over 0.5 to 20 uA, temperature adds 1.5
        to 1.9 times and the low range cuts the loop gain 4 times, against a
@@ -527,7 +527,7 @@ measured figures, before any design work. No limit was eased.
        and the settling row 400 us.
      - ambloop bench in both ranges at 0.5 and 20 uA (row
        ambient_loop_phase_margin), ambstep bench (row ambient_settling),
-       run AD
+       run AE
    * - 31
      - MA starts off at power-up, so the integrator must first charge AMB to
        MA's threshold, 103 to 300 us with 10 uA of light, while READY rises
@@ -538,7 +538,7 @@ measured figures, before any design work. No limit was eased.
        waiting for SETTLED belongs to the range control logic's share, which
        is not built yet (signoff/pending).
      - ambacq bench with 20 uA at every corner (row
-       ambient_powerup_acquisition), run AD
+       ambient_powerup_acquisition), run AE
    * - 32
      - With a replica of VQ 5 mV (3 sigma) off the real VQ, the loop leaves
        offset / 50 kOhm in the feedback network, and a range change steps
@@ -548,7 +548,7 @@ measured figures, before any design work. No limit was eased.
        offset remains, and it acquires again after each GL edge.
      - ambrange bench in both directions (row ambient_range_acquisition) and
        the ambient block's offset under 16 mismatch samples (row
-       ambient_offset), run AD
+       ambient_offset), run AE
    * - 33
      - A replica at the stage's density within 20 uA has an offset near
        11 mV at 3 sigma.
@@ -562,7 +562,7 @@ measured figures, before any design work. No limit was eased.
      - The droop is held under 0.2 mV in 10 us. The comparators of SETTLED
        were halved in width because their gate leakage on sp set the droop
        at ff_hot.
-     - ambhold bench (rows ambient_hold_droop and ambient_hold_kick), run AD
+     - ambhold bench (rows ambient_hold_droop and ambient_hold_kick), run AE
    * - 35
      - A 50 uA overload between shots holds TIAO near its floor for about
        140 ns and moves the loop by about 6 mV, which HOLD then freezes into
@@ -572,4 +572,4 @@ measured figures, before any design work. No limit was eased.
        its filtered level, for up to about 1 us, and close again 0.5 us after
        the hold ends. Four causes of a residual shift were found and mended
        (doc/failures.rst).
-     - ambovl bench (row ambient_overload), run AD
+     - ambovl bench (row ambient_overload), run AE

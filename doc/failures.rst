@@ -713,3 +713,18 @@ vm at FB, so CI starts from the dark state. The powerup bench raises ACQ for the
 first 40 us, as the range control logic will. The switches of ACQ move in about
 100 ns, because at the end of ACQ their charge reached IN through RB1 and kicked
 OUT by 4 mV at ff_cold.
+
+Offset row that judged the mean
+-------------------------------
+
+Failure: the row ambient_offset, meant to hold the error amplifier's random
+offset under 2 mV at three sigma, was written with the sign-off tool's statistic
+3sigma, which judges the mean plus and minus three sigma. Its figure in run AE
+was -0.34 mV against a lone maximum of 2 mV, and it would have passed a spread
+twice as wide.
+
+Cause: the amplifier's mean offset is set near -2 mV on purpose, so that MA
+stays off with no light, and a negative mean passes any maximum.
+
+Fix: the row judges one sigma of its 16 samples (statistic sigma), at most
+0.666 mV. Run AE's run folders give 0.633 mV (three sigma 1.90 mV).

@@ -62,16 +62,20 @@ zero.
 ```
 ## Results
 
-Run AD is the `signoff run signoff/doctia.toml` inside `.ci/run` on a clean clone
-of commit 75cdcab. Its spec phase judged every row. Two items failed there and
-were mended in commit 3662a2f, after which the run was stopped in its fault
-phase: ambient_offset, which the sign-off tool refused because a signed figure
-met its lone maximum by being negative (the bench now declares sense_mv as
-printed), and one of the ten runs of ambient_range_acquisition, whose operating
-point for the rest level failed at ss_cold in the high range (the bench now sets
-the range inverters' nodeset, as the ac bench does). Every other row is met
-except three stretch rows, which gate nothing and are listed in signoff/pending.
-Every chain bench of run AD simulates the four drawn blocks (pre-TIA, post
+Run AE is the `signoff run signoff/doctia.toml` inside `.ci/run` on a clean clone
+of commit 923daff, which ended SIGNOFF PASS with 48 of 48 spec items and 5 of 5
+planted faults passed. Every row is met except three stretch rows, which gate
+nothing and are listed in signoff/pending. Run AD, the same on commit 75cdcab,
+gave the same figures but for two items, mended in commit 3662a2f:
+ambient_offset, which the sign-off tool refused because a signed figure met its
+lone maximum by being negative, and one of the ten runs of
+ambient_range_acquisition, whose operating point for the rest level failed at
+ss_cold in the high range. After run AE the row ambient_offset was rewritten to
+judge one sigma of the samples (statistic sigma, at most 0.666 mV, which is 2 mV
+at three sigma): the statistic 3sigma judges the mean plus and minus three sigma,
+and the mean, set near -2 mV on purpose, met the lone maximum whatever the
+spread. Its figure below is computed from run AE's sixteen run folders.
+Every chain bench of run AE simulates the four drawn blocks (pre-TIA, post
 amplifier, bias reference and bias distribution) as extracted through Magic, and
 the ambient block, which is not drawn yet, and the kit buffers of the benches
 (sg13g2_buf_1) as their schematics. The model rows compare the behavioural
@@ -130,9 +134,9 @@ ff_hot (ff, 1.32 V, -40 and 125 °C, passives bcs).
 | low_range_ambient_transimpedance (project row, 20 µA) | 20 to 31.25 kOhm | chain, four blocks extracted, ambient block schematic | 24.5 | ff_hot ambient_current=20u low_range=1 | 22.3 |
 | low_range_ambient_pulse_amplitude (project row, 8 µA pulse, tt, 20 µA, 16 samples) | 160 to 250 mV | chain, four blocks extracted, ambient block schematic | 193.1 to 196.3 | tt ambient_current=20u low_range=1 photocurrent=8u sample 9 | 193.1 |
 | ambient_loop_phase_margin (project row, both ranges, 0.5 and 20 µA) | at least 60° | chain, four blocks extracted, ambient block schematic | 88.0 to 90.2 | ff_cold ambient_current=20u low_range=0 | 86.0 |
-| ambient_offset (project row, tt, 20 µA, 16 samples) | 3 sigma at most 2 mV | chain, four blocks extracted, ambient block schematic | -3.57 to -1.41 (mean -2.24) | 3 sigma | 1.84, from the run folders |
+| ambient_offset (project row, tt, 20 µA, 16 samples) | one sigma at most 0.666 mV (2 mV at three sigma) | chain, four blocks extracted, ambient block schematic | -3.57 to -1.41 (mean -2.24) | one sigma | 0.633 (three sigma 1.90), from run AE's run folders |
 | ambient_powerup_acquisition (project row, 20 µA) | at most 100 µs | chain, four blocks extracted, ambient block schematic | 9.91 | ff_cold | 46.1 |
-| ambient_range_acquisition (project row, 20 µA, both edges) | at most 100 µs | chain, four blocks extracted, ambient block schematic | 6.16 to 8.56 | ff_hot low_range=1 | 60.9; the three runs from the high range at ss_cold, ff_cold and ff_hot gave 11.1, 5.22 and 4.04 with the mended nodeset (`signoff sim` on the tree of 3662a2f) |
+| ambient_range_acquisition (project row, 20 µA, both edges) | at most 100 µs | chain, four blocks extracted, ambient block schematic | 6.16 to 8.56 | ff_hot low_range=1 | 60.7 |
 | ambient_settling (project row, 0 to 10 µA, both ranges) | at most 400 µs | chain, four blocks extracted, ambient block schematic | 106.8 to 148.9 | ss_cold low_range=0 | 218.0 |
 | ambient_hold_droop (project row, 20 µA) | at most 0.2 mV | chain, four blocks extracted, ambient block schematic | 0.0521 | ff_hot | 0.182 |
 | ambient_hold_kick (project row, 20 µA) | at most 2 mV | chain, four blocks extracted, ambient block schematic | 0.666 | ff_cold | 0.991 |
@@ -242,17 +246,23 @@ and 30% over its 2 pF.
 | AB | `make cdiode` | 6673248 | four blocks extracted, both ranges |
 | AC | `make records` | 6673248 | model fitted at tt, ss_hot and ff_cold, chain checks with the four blocks extracted |
 | AD | `signoff run signoff/doctia.toml` inside `.ci/run` on a clean clone | 75cdcab | four blocks extracted, the ambient block's schematic, both ranges, the logic in d_cosim in the range change |
+| AE | `signoff run signoff/doctia.toml` inside `.ci/run` on a clean clone | 923daff | as run AD, after the mends of commit 3662a2f; SIGNOFF PASS with every planted fault caught |
 
-The whole of CI (`.ci/run` on a clean clone of commit aa17b46, in a folder named
-with capitals, with an empty HOME) took 2347 s of wall time and 10169 s of CPU on
-an 8-core machine, with 397 tests and all four configurations at SIGNOFF PASS.
+The whole of CI (`.ci/run` on a clean clone of commit 923daff, in a folder named
+with capitals, with an empty HOME, run AE) took 4383 s of wall time and 16007 s
+of CPU (15893 s user, 114 s system) on an 8-core machine, with 419 tests and all
+four configurations at SIGNOFF PASS; its doctia configuration spent 1828 s in
+the spec phase and 2400 s on the five planted faults. Before the ambient block
+(commit aa17b46) it took 2347 s and 10169 s, with 397 tests.
 With only the pre-TIA drawn it took 665 s and 2610 s (commit 5bea0d0), and 232 s
-and 935 s before the range control logic (commit 589a112). The rise comes from the
-extracted post amplifier and bias blocks: the drawn fingers are separate devices
-and their wiring adds some 870 fF of capacitors, so every chain run solves a much
-larger netlist. The per-bench split of the time was not measured. The flow takes about 50 s and the logic
-benches about 25 s. Spread over two cores that CPU time would be about 85
-minutes, an estimate that was not timed.
+and 935 s before the range control logic (commit 589a112). The rise to commit
+aa17b46 came from the extracted post amplifier and bias blocks, whose drawn
+fingers and some 870 fF of wiring make every chain run solve a much larger
+netlist; the rise since comes from the ambient rows, whose acquisition and
+settling benches are transients of 125 to 500 µs, and from the planted
+fault sense_swapped. The per-bench split of the time was not measured. The
+flow takes about 50 s and the logic benches about 25 s. Spread over two cores
+that CPU time would be about 135 minutes, an estimate that was not timed.
 
 ## Layout
 
@@ -687,7 +697,7 @@ linearity and walk run from `make records`.
 
 Each planted fault is a patch in tests/faults that the sign-off tool applies to a
 copy of the project, and each must make its check fail. The LVS faults were
-caught in run Z and the others in run AD.
+caught in run Z and the others in run AE.
 
 | patch | slip | caught by |
 |---|---|---|
@@ -770,7 +780,7 @@ doc/datasheet.rst is the IP's datasheet, built by `make datasheet` (doc/datashee
 and doc/plots.py) from a named signoff run, records run and capacitance sweep. It
 was last built from runs Y, AC, AB and Z, before the ambient block, so it does not
 show the pins HOLD, ACQ and SETTLED or the ambient rows yet; this README's tables
-from run AD carry them. The records and the capacitance sweep were not run again
+from run AE carry them. The records and the capacitance sweep were not run again
 with the ambient block in the chain, and doc/crossings.rst (run AA) predates it
 too.
 
