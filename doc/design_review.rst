@@ -548,7 +548,7 @@ measured figures, before any design work. No limit was eased.
        offset remains, and it acquires again after each GL edge.
      - ambrange bench in both directions (row ambient_range_acquisition) and
        the ambient block's offset under 16 mismatch samples (row
-       ambient_offset), run AE
+       ambient_offset), runs AE and AF
    * - 33
      - A replica at the stage's density within 20 uA has an offset near
        11 mV at 3 sigma.

@@ -727,4 +727,4 @@ Cause: the amplifier's mean offset is set near -2 mV on purpose, so that MA
 stays off with no light, and a negative mean passes any maximum.
 
 Fix: the row judges one sigma of its 16 samples (statistic sigma), at most
-0.666 mV. Run AE's run folders give 0.633 mV (three sigma 1.90 mV).
+0.666 mV. Run AF judged it at 0.633 mV (three sigma 1.90 mV).

@@ -74,7 +74,9 @@ ss_cold in the high range. After run AE the row ambient_offset was rewritten to
 judge one sigma of the samples (statistic sigma, at most 0.666 mV, which is 2 mV
 at three sigma): the statistic 3sigma judges the mean plus and minus three sigma,
 and the mean, set near -2 mV on purpose, met the lone maximum whatever the
-spread. Its figure below is computed from run AE's sixteen run folders.
+spread. Run AF, `.ci/run` on a clean clone of commit 10244e1, judged the
+rewritten row at 0.633 mV and gave every other figure as run AE, with all four
+configurations at SIGNOFF PASS.
 Every chain bench of run AE simulates the four drawn blocks (pre-TIA, post
 amplifier, bias reference and bias distribution) as extracted through Magic, and
 the ambient block, which is not drawn yet, and the kit buffers of the benches
@@ -134,7 +136,7 @@ ff_hot (ff, 1.32 V, -40 and 125 °C, passives bcs).
 | low_range_ambient_transimpedance (project row, 20 µA) | 20 to 31.25 kOhm | chain, four blocks extracted, ambient block schematic | 24.5 | ff_hot ambient_current=20u low_range=1 | 22.3 |
 | low_range_ambient_pulse_amplitude (project row, 8 µA pulse, tt, 20 µA, 16 samples) | 160 to 250 mV | chain, four blocks extracted, ambient block schematic | 193.1 to 196.3 | tt ambient_current=20u low_range=1 photocurrent=8u sample 9 | 193.1 |
 | ambient_loop_phase_margin (project row, both ranges, 0.5 and 20 µA) | at least 60° | chain, four blocks extracted, ambient block schematic | 88.0 to 90.2 | ff_cold ambient_current=20u low_range=0 | 86.0 |
-| ambient_offset (project row, tt, 20 µA, 16 samples) | one sigma at most 0.666 mV (2 mV at three sigma) | chain, four blocks extracted, ambient block schematic | -3.57 to -1.41 (mean -2.24) | one sigma | 0.633 (three sigma 1.90), from run AE's run folders |
+| ambient_offset (project row, tt, 20 µA, 16 samples) | one sigma at most 0.666 mV (2 mV at three sigma) | chain, four blocks extracted, ambient block schematic | -3.57 to -1.41 (mean -2.24) | one sigma | 0.633 (three sigma 1.90), run AF |
 | ambient_powerup_acquisition (project row, 20 µA) | at most 100 µs | chain, four blocks extracted, ambient block schematic | 9.91 | ff_cold | 46.1 |
 | ambient_range_acquisition (project row, 20 µA, both edges) | at most 100 µs | chain, four blocks extracted, ambient block schematic | 6.16 to 8.56 | ff_hot low_range=1 | 60.7 |
 | ambient_settling (project row, 0 to 10 µA, both ranges) | at most 400 µs | chain, four blocks extracted, ambient block schematic | 106.8 to 148.9 | ss_cold low_range=0 | 218.0 |
@@ -247,6 +249,7 @@ and 30% over its 2 pF.
 | AC | `make records` | 6673248 | model fitted at tt, ss_hot and ff_cold, chain checks with the four blocks extracted |
 | AD | `signoff run signoff/doctia.toml` inside `.ci/run` on a clean clone | 75cdcab | four blocks extracted, the ambient block's schematic, both ranges, the logic in d_cosim in the range change |
 | AE | `signoff run signoff/doctia.toml` inside `.ci/run` on a clean clone | 923daff | as run AD, after the mends of commit 3662a2f; SIGNOFF PASS with every planted fault caught |
+| AF | `signoff run signoff/doctia.toml` inside `.ci/run` on a clean clone | 10244e1 | as run AE, with ambient_offset judged as one sigma; SIGNOFF PASS |
 
 The whole of CI (`.ci/run` on a clean clone of commit 923daff, in a folder named
 with capitals, with an empty HOME, run AE) took 4383 s of wall time and 16007 s
