@@ -15,11 +15,12 @@ corner_ff_cold := ff_cold
 corner_ff_hot  := ff_hot
 signoff_corner  = $(corner_$(CORNER))
 
-.PHONY: sim noise check test signoff pending layout drc lvs pex crossings model records linearity walk datasheet kit logic flow cdiode
+.PHONY: sim noise check test signoff pending layout netlists drc lvs pex crossings model records linearity walk datasheet kit logic flow cdiode
 
 KLAYOUT ?= klayout
 BLOCKS  := pretia postamp bias_ref bias_dist
 GDS     := $(BLOCKS:%=build/gds/%.gds)
+MERGED  := $(BLOCKS:%=build/merged/%.spice)
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 CROSSINGS := ss_hv_cold,ss_hv_hot,ff_lv_hot,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
 
@@ -28,27 +29,44 @@ kit:
 	@test -d "$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models" || { echo "no ihp-sg13g2 models under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
 
 # whole chain at one process corner and temperature
-sim: kit layout benches/pretia_conventional.spice
+sim: kit netlists benches/pretia_conventional.spice
 	@test -n "$(signoff_corner)" || { echo "unknown CORNER '$(CORNER)': use tt, ss or ff (typical, slow, fast)"; exit 1; }
 	$(SIGNOFF) sim $(CONFIG) ac --corner $(signoff_corner) --at temp=$(TEMP)
 	$(SIGNOFF) sim $(CONFIG) pulse --corner $(signoff_corner) --at temp=$(TEMP)
 
-noise: kit layout
+noise: kit netlists
 	$(SIGNOFF) sim $(CONFIG) noise --corner tt
 
 # the conventional pre-TIA of the compare bench: CF1 moved across RF2 and RF3
 benches/pretia_conventional.spice: circuits/pretia.spice tools/conventional.sh
 	sh tools/conventional.sh $< > $@
 
-test:
-	python3 -m pytest -q tests
+# the tests in parallel workers, at most four
+TEST_WORKERS := $(shell n=$$(nproc 2>/dev/null || echo 1); [ $$n -gt 4 ] && n=4; echo $$n)
 
-signoff: kit layout
-	@set -e; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
+test:
+	python3 -m pytest -q -n $(TEST_WORKERS) tests
+
+# The blocks' own configurations run one after another beside the chain's, their
+# output held in build/logs until the chain's run ends.
+BLOCK_CONFIGS = $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: kit netlists
+	@mkdir -p build/logs; \
+	( for config in $(BLOCK_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; \
+	  done ) & blocks=$$!; \
+	echo "== $(SIGNOFF) run $(CONFIG)"; \
+	$(SIGNOFF) run $(CONFIG); status=$$?; \
+	wait $$blocks; \
+	for config in $(BLOCK_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
 	  echo "== $(SIGNOFF) run $$config"; \
-	  $(SIGNOFF) run $$config; \
-	done
+	  cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	done; \
+	exit $$status
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
@@ -63,6 +81,20 @@ layout: kit $(GDS)
 build/gds/%.gds: layout/%.py layout/draw.py
 	@mkdir -p $(dir $@) build/tmp/layout_$*
 	TMPDIR=$(abspath build/tmp/layout_$*) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r $<
+
+# Magic's extraction of each drawn block with its parallel fingers merged, the
+# netlist that every chain bench simulates (the cells' extracted key in
+# signoff/doctia.toml); the blocks' own configurations keep Magic's netlist
+netlists: layout $(MERGED)
+
+config_pretia    := signoff/pretia.toml
+config_postamp   := signoff/postamp.toml
+config_bias_ref  := signoff/bias.toml
+config_bias_dist := signoff/bias.toml
+
+build/merged/%.spice: build/gds/%.gds circuits/%.spice tools/merge_fingers.py
+	$(SIGNOFF) extract $(config_$*) $*
+	python3 tools/merge_fingers.py build/extracted/$*.spice $@
 
 # committed pictures of the drawn blocks
 doc/%_layout.png: build/gds/%.gds layout/plot.py
@@ -88,14 +120,14 @@ lvs: layout
 # chain benches with the four extracted blocks
 # Every low-range row carries low_range = 1 in its own `at`, so one run judges
 # each row in its own range, and its exit status is read.
-pex: layout
+pex: netlists
 	$(SIGNOFF) extract signoff/pretia.toml pretia
 	$(SIGNOFF) extract signoff/postamp.toml postamp
 	$(SIGNOFF) extract signoff/bias.toml bias_ref bias_dist
 	$(SIGNOFF) sim signoff/doctia.toml ac pulse loop postloop compression --corner $(CORNERS) --samples 0 --out build/signoff/pex
 
 # off-corner crossings of the extracted chain, outside CI
-crossings: layout
+crossings: netlists
 	$(SIGNOFF) sim signoff/crossings/crossings.toml loop postloop startup ac pulse compression --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
 
 # range control logic: self-checking bench and reset test in Icarus
@@ -112,11 +144,11 @@ flow:
 # reads the margins from the run folders and fails if any is missing.
 CDIODE := 1.4p,1.5p,1.6p,1.7p,1.8p,1.9p,2p,2.1p,2.2p,2.3p,2.4p,2.5p,2.6p,2.7p,2.8p,2.9p,3p
 
-cdiode: layout
+cdiode: netlists
 	-$(SIGNOFF) sim $(CONFIG) ac loop --corner ss_hot,ff_cold --samples 0 --at low_range=0,1 --at cdiode=$(CDIODE) --out build/signoff/cdiode
 
 # behavioural model refitted at one corner
-model: kit layout
+model: kit netlists
 	@test -n "$(signoff_corner)" || { echo "unknown CORNER '$(CORNER)': use tt, ss, ff or a corner name"; exit 1; }
 	$(SIGNOFF) sim $(CONFIG) model --corner $(signoff_corner) --samples 0 --out build/model/$(signoff_corner)
 	cp build/model/$(signoff_corner)/spec/model/$(signoff_corner)/doctia_params.svh build/model/$(signoff_corner).svh
@@ -127,7 +159,7 @@ RECORD_CORNERS := tt,ss_hot,ff_cold
 
 records: linearity walk
 
-linearity walk: kit layout
+linearity walk: kit netlists
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(RECORD_CORNERS) --samples 0 --out build/records/$@
 
 # datasheet from the last signoff run, records and capacitance sweep, each named

@@ -8,37 +8,36 @@ vdd vdd 0 {vdd}
 * window opens 0.2 us after READY is due and at least 2.2 us after the request
 * changed, and holds one pulse 0.2 us in. Each request waits 4 us after the
 * pulse before it, so that pulse's tail has nearly died away at the GL edge.
-.param tclk=10n release=0.2u
+.param release=0.2u
 .param twin1=11.4u treq1=15.7u twin2=17.9u treq2=22.2u twin3=24.4u
-vclk clksrc 0 pulse(0 {vdd} 5n 0.5n 0.5n {tclk/2-0.5n} {tclk})
 vrst rstsrc 0 pwl(0 0 {release} 0 {release+1n} {vdd})
 vreq reqsrc 0 pwl(0 0 {treq1} 0 {treq1+1n} {vdd} {treq2} {vdd} {treq2+1n} 0)
 vwin winsrc 0 pwl(0 0 {twin1} 0 {twin1+1n} {vdd} {twin1+1u} {vdd} {twin1+1.001u} 0
 + {twin2} 0 {twin2+1n} {vdd} {twin2+1u} {vdd} {twin2+1.001u} 0
 + {twin3} 0 {twin3+1n} {vdd} {twin3+1u} {vdd} {twin3+1.001u} 0)
-rclk clksrc clk 50
 rrst rstsrc rst_n 50
 rreq reqsrc range_req 50
 rwin winsrc window 50
-cclk clk 0 10f
 crst rst_n 0 10f
 creq range_req 0 10f
 cwin window 0 10f
 
-* gain_ctrl in Icarus, compiled from the RTL into the run folder before the
-* circuit is read; GL reaches pretia through a kit buffer on transistors
-* ngspice lowercases every line, paths and options too, takes $ for its own,
-* and a ; ends the line, so the RTL is taken from the nearest folder above the
-* run folder that holds it, up to eight levels. A failed compile kills ngspice, which would
-* otherwise wait on d_cosim.
-* The input bridges switch at one threshold. Between two thresholds they give
-* x, and 0 to x to 1 is two rising edges in Verilog, so every flop would clock
-* twice on each edge of CLK.
+* gain_ctrl in Icarus, with its 100 MHz clock made there too
+* (benches/gain_ctrl_clock.sv): an analog clock would make each of its edges a
+* breakpoint of the whole chain. GL reaches pretia through a kit buffer on
+* transistors.
+* The Verilog is compiled into the run folder before the transient. ngspice
+* lowercases every line, paths and options too, takes $ for its own, and a ;
+* ends the line, so it is taken from the nearest folder above the run folder
+* that holds benches/gain_ctrl_clock.sv, up to eight levels. A failed compile
+* ends the run with an error and exit status 1, since d_cosim would otherwise
+* wait on a missing vvp.
+* The input bridges switch at one threshold, so no input is ever x in Verilog.
 .model logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=0.1n t_fall=0.1n
 .model gain_ctrl d_cosim simulation="ivlng" sim_args=["gain_ctrl.vvp"]
-ain [clk rst_n range_req window] [dclk drst_n drange_req dwindow] logic_in
-actrl [dclk drst_n drange_req dwindow] [dgl drange dready] gain_ctrl
+ain [rst_n range_req window] [drst_n drange_req dwindow] logic_in
+actrl [drst_n drange_req dwindow] [dgl drange dready] gain_ctrl
 aout [dgl drange dready] [glset range ready] logic_out
 xgl gl glset vdd 0 sg13g2_buf_1
 
@@ -71,14 +70,18 @@ iamb vdd in dc {ambient_current}
 cload out 0 100f
 
 .control
-pre_shell sh -c "find logic/gain_ctrl.sv ../logic/gain_ctrl.sv ../../logic/gain_ctrl.sv ../../../logic/gain_ctrl.sv ../../../../logic/gain_ctrl.sv ../../../../../logic/gain_ctrl.sv ../../../../../../logic/gain_ctrl.sv ../../../../../../../logic/gain_ctrl.sv ../../../../../../../../logic/gain_ctrl.sv -maxdepth 0 2>/dev/null | head -n 1 | xargs -r cp -t . && iverilog -g2012 -o gain_ctrl.vvp gain_ctrl.sv || pkill -g 0 ngspice"
+shell sh -c "find benches/gain_ctrl_clock.sv ../benches/gain_ctrl_clock.sv ../../benches/gain_ctrl_clock.sv ../../../benches/gain_ctrl_clock.sv ../../../../benches/gain_ctrl_clock.sv ../../../../../benches/gain_ctrl_clock.sv ../../../../../../benches/gain_ctrl_clock.sv ../../../../../../../benches/gain_ctrl_clock.sv ../../../../../../../../benches/gain_ctrl_clock.sv -maxdepth 0 2>/dev/null | head -n 1 | xargs iverilog -g2012 -grelative-include -o gain_ctrl.vvp"
+if $shellstatus ne 0
+  echo Error: the range control logic does not compile
+  quit 1
+end
+
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
 save v(out) v(gl) v(ready) i(vpd)
 
-* no tmax: the step grows between the clock's breakpoints, which resolve its edges
 tran 50n 24.75u
 wrdata range_change.dat v(out) v(gl) v(ready) i(vpd)
 .endc

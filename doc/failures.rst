@@ -495,7 +495,8 @@ Fix: the deck copies the RTL from the nearest folder above the run folder that
 holds it and compiles it there, in one shell line with no capital letter, $ or ;.
 ngspice lowercases options as well as paths and takes $ for its own, and the deck
 that the sign-off tool writes ends a line at its first ;. A failed compile kills
-ngspice, so the run fails at once. With the fix, a hand run of `signoff sim` at
+ngspice, so the run fails at once (since the clock moved into Icarus, a failed
+compile ends ngspice with an error and exit status 1 instead). With the fix, a hand run of `signoff sim` at
 tt in a clone under a folder named with capitals gave the figures of run U.
 
 Mirror headroom under mismatch at ff_hot
@@ -728,3 +729,64 @@ stays off with no light, and a negative mean passes any maximum.
 
 Fix: the row judges one sigma of its 16 samples (statistic sigma), at most
 0.666 mV. Run AF judged it at 0.633 mV (three sigma 1.90 mV).
+
+Merged fingers that changed the rise time
+-----------------------------------------
+
+Failure: the first netlist with Magic's parallel fingers merged gave a rise time
+of 4.29 ns at tt against 3.88 ns for the same extraction finger by finger (pulse
+bench, hand run on the netlists of run AG), while every dc figure agreed to five
+digits.
+
+Cause: the merge summed each group's width and gave the finger count as ng. The
+PSP model then scales its capacitances per finger differently from separate
+devices: a four-finger sg13_lv_nmos at 0.4 V gave 14% less gate capacitance at
+100 MHz as one device with ng = 4 than as four devices.
+
+Fix: tools/merge_fingers.py keeps the finger's own width and gives the count as
+m, with each junction area and perimeter the mean over the fingers on the side it
+belongs to. The model multiplies every current and charge by m, so the merged
+device is the same, and the pulse bench at tt gave the figures of the separate
+fingers to the last printed digit in a third of the time. The kit scales each
+device's mismatch sigma with 1/sqrt(m w l), so the merged device's one draw has
+the spread of the mean of its fingers' draws, and the draws of a sample differ
+from those of the unmerged netlist.
+
+Range change clock
+------------------
+
+Failure: the range_change bench took about 17 CPU-minutes a corner (85 in all,
+the largest share of CI), because its 100 MHz clock was an analog PULSE source
+whose 5,000 edges were each a breakpoint of the whole extracted chain's
+transient (128,364 time points at tt).
+
+Fix: the clock toggles inside Icarus, in a wrapper of the bench's own
+(benches/gain_ctrl_clock.sv) around the unchanged RTL. Its edges never reach
+ngspice, which cuts its step only when GL or READY change (1,679 time points at
+tt), so a corner takes 12 to 17 CPU-seconds on the merged netlists (hand runs of
+`signoff sim`, under load). An XSPICE d_osc clock also worked, at about 8% more
+CPU. The first rise comes 4.75 ns after the input bridges pass an edge of
+RST_N, RANGE_REQ or WINDOW, as before. Every figure stayed within 0.25% at every
+corner. ready_low_us and ready_high_us moved by up to 0.21 ns and now read
+1999.92 to 1999.94 ns at every corner, because the analog clock reached the logic
+at the first time point above half of VDD plus the bridge's 1 ns, and each edge
+carried a few tenths of a nanosecond of the transient's step. At ff_hot
+settle_low_us and settle_high_us moved by -0.19 and +0.38 ns (0.03% and 0.17%):
+without the clock's breakpoints the step grows to its 50 ns limit in OUT's slow
+tail, so the band crossing is interpolated over fewer points. A hand run with a
+1 ns maximum step gave 0.568323 and 0.229357 us.
+
+Operating points with ACQ high
+------------------------------
+
+Failure: with ACQ high, 6 of the 20 runs of the ambloop bench at the five corners
+(both ranges, 0.5 and 20 uA) found no operating point ("Transient op failed,
+timestep too small"), with rhigh's "voltage is greater than specified by vmax"
+warnings along the integrator string xrh1 to xrl6, and each took about five
+minutes to fail (run AH). At ff_hot, 20 uA, high range the loop's margin was
+-22.2 deg with its crossover at 2.6 MHz.
+
+Tried: at ss_cold, 0.5 uA, high range, nodesets of the string's nodes from the
+operating point with ACQ low (where it converges in 2 s), and then nodesets of
+every node from it. Neither converged. The row stays pending for the ambient
+block's repair.

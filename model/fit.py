@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -16,7 +17,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-BLOCKS_DECK = ROOT / "benches" / "model_blocks.sp"
+BENCHES = ROOT / "benches"
 TOP = ROOT / "circuits" / "doctia.spice"
 MODEL = ROOT / "model" / "doctia_model.sv"
 TESTBENCH = ROOT / "model" / "doctia_model_tb.sv"
@@ -34,6 +35,19 @@ STEPS_PER_PERIOD = 20
 SK_ITERATIONS = 10
 LOW = "low_range_"
 LOW_RANGE_FOLDER = "low_range"
+
+# block decks and the parameters that fit.py sets in each, the longest first
+REST_DECK = "model_rest.sp"
+BLOCK_DECKS = {
+    REST_DECK: ("low_range",),
+    "model_chain.sp": ("low_range",),
+    "model_pre.sp": ("low_range",),
+    "model_ambient.sp": (),
+    "model_post.sp": ("tiao_rest",),
+    "model_net.sp": ("low_range", "in_rest", "tiao_rest"),
+}
+HIGH_RANGE_ONLY = ("model_ambient.sp", "model_post.sp")
+RUNS_AT_ONCE = 4
 
 
 class FitError(Exception):
@@ -226,7 +240,8 @@ def check_step(*hz):
 
 def fit_blocks(folder):
     folder = Path(folder)
-    rest = read_row(folder / "model_op.dat", ["in_rest", "tiao_rest", "out_rest"])
+    tiao_rest = read_row(folder / "model_rest.dat", ["tiao_rest"])["tiao_rest"]
+    out_rest = read_row(folder / "model_out_rest.dat", ["out_rest"])["out_rest"]
 
     # feedback network, FB to IN
     # The off low-range branch (RL into SL's drain, beside IN) couples FB to IN
@@ -252,7 +267,7 @@ def fit_blocks(folder):
     # clipping from the static transfers
     tiao_min = tiao_floor(folder)
     level, columns = read_columns(folder / "model_dc_post.dat", ["out_dc"])
-    out_max = clip_level(level, columns["out_dc"], rest["tiao_rest"], downward=False)
+    out_max = clip_level(level, columns["out_dc"], tiao_rest, downward=False)
     _, columns = read_columns(folder / "model_step_post.dat", ["out_step"])
     out_min = float(columns["out_step"].min())
 
@@ -276,9 +291,9 @@ def fit_blocks(folder):
         "post_pole_mhz": post_pole_hz / 1e6,
         "post_pair_mhz": post_hz / 1e6,
         "post_q": post_q,
-        "tiao_rest_v": rest["tiao_rest"],
+        "tiao_rest_v": tiao_rest,
         "tiao_min_v": tiao_min,
-        "out_rest_v": rest["out_rest"],
+        "out_rest_v": out_rest,
         "out_min_v": out_min,
         "out_max_v": out_max,
         "noise_parthz": noise,
@@ -314,9 +329,12 @@ def fit_low_range(folder, high):
 
 
 def transistor_bandwidth(folder):
+    """Chain's transimpedance at 3 MHz and its upper -3 dB edge."""
     frequency, columns = read_columns(Path(folder) / "model_chain.dat", ["zchain"])
-    zt = columns["zchain"]
-    return measure.measure_ac(np.column_stack([frequency, zt.real, zt.imag]))
+    reference_db, upper, _ = measure.half_power_edges(frequency, columns["zchain"])
+    if upper is None:
+        raise FitError("the chain does not fall by 3 dB above 3 MHz within the data")
+    return {"zt_kohm": 10 ** (reference_db / 20) / 1e3, "bw_mhz": upper / 1e6}
 
 
 # model
@@ -353,7 +371,7 @@ PARAMETERS = {
 
 
 def parameter_file(figures, corner):
-    lines = [f"// fitted at {corner} by model/fit.py from the block runs of benches/model_blocks.sp, both ranges"]
+    lines = [f"// fitted at {corner} by model/fit.py from the block runs of benches/model_*.sp, both ranges"]
     for name, (figure, scale) in PARAMETERS.items():
         if figure not in figures:
             raise FitError(f"no fitted {figure} for {name}")
@@ -455,12 +473,29 @@ def read_pulses(path, count, kind="pulse"):
 
 # block runs
 
-def block_deck(header, netlist, deck=BLOCKS_DECK):
+def block_deck(header, netlist, deck):
     top = [line for line in TOP.read_text().splitlines() if not line.lower().startswith(".include")]
     body = Path(deck).read_text().splitlines()
     if len(body) < 2 or not body[1].lower().startswith(".include"):
         raise FitError(f"{Path(deck).name}: the second line must be its .include")
     return "\n".join([body[0], f".include {header}", f".include {netlist}", *top, *body[2:]]) + "\n"
+
+
+def set_parameters(text, values, name):
+    """The deck with each parameter's line set to its value; each needs a '.param NAME=VALUE' line of its own."""
+    for parameter, value in values.items():
+        pattern = rf"^\.param {re.escape(parameter)}=\S+$"
+        if len(re.findall(pattern, text, flags=re.MULTILINE)) != 1:
+            raise FitError(f"{name}: needs exactly one '.param {parameter}=' line")
+        text = re.sub(pattern, f".param {parameter}={value:.9g}", text, flags=re.MULTILINE)
+    return text
+
+
+def write_deck(folder, deck, header, netlist, values):
+    """The bench deck in the run folder, with the parameters that BLOCK_DECKS names for it taken from values."""
+    text = block_deck(header, netlist, BENCHES / deck)
+    taken = {name: values[name] for name in BLOCK_DECKS[deck]}
+    (Path(folder) / deck).write_text(set_parameters(text, taken, deck))
 
 
 def run_spice(folder, deck, log):
@@ -474,20 +509,50 @@ def run_spice(folder, deck, log):
         raise FitError(f"ngspice failed on {deck}: " + ("; ".join(errors[:3]) or f"exit {result.returncode}"))
 
 
-def range_deck(text, low_range):
-    text, count = re.subn(r"^\.param low_range=\S+$", f".param low_range={int(low_range)}", text, flags=re.MULTILINE)
-    if count != 1:
-        raise FitError(f"{BLOCKS_DECK.name}: needs exactly one '.param low_range=' line")
-    return text
+def run_all(tasks):
+    """Run each (function, arguments) task, RUNS_AT_ONCE at a time, and return their results in order."""
+    # every task runs to its end before the first failure is raised, so no
+    # simulator is left running behind the error
+    with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
+        futures = [pool.submit(function, *arguments) for function, arguments in tasks]
+    failures = [future.exception() for future in futures if future.exception() is not None]
+    if failures:
+        raise failures[0]
+    return [future.result() for future in futures]
 
 
-def run_blocks(folder, header, netlist, low_range=False):
-    folder = Path(folder)
-    folder.mkdir(exist_ok=True)
-    (folder / "model_blocks.sp").write_text(range_deck(block_deck(header, netlist), low_range))
-    for stale in folder.glob("model_*.dat"):
-        stale.unlink()
-    run_spice(folder, "model_blocks.sp", "model_blocks.log")
+def range_decks(low_range):
+    """Block decks of one range after its rest levels."""
+    return [deck for deck in BLOCK_DECKS if deck != REST_DECK and not (low_range and deck in HIGH_RANGE_ONLY)]
+
+
+def spice_task(folder, deck):
+    return run_spice, (folder, deck, Path(deck).stem + ".log")
+
+
+def run_blocks(folders, header, netlist):
+    """Block runs of the ranges, given as folder to low_range: the rest levels first, then every block deck."""
+    for folder in folders:
+        Path(folder).mkdir(exist_ok=True)
+        for stale in Path(folder).glob("model_*.dat"):
+            stale.unlink()
+
+    for folder, low_range in folders.items():
+        write_deck(folder, REST_DECK, header, netlist, {"low_range": int(low_range)})
+    run_all([spice_task(folder, REST_DECK) for folder in folders])
+
+    runs = []
+    for folder, low_range in folders.items():
+        rest = read_row(Path(folder) / "model_rest.dat", ["in_rest", "tiao_rest"])
+        values = {"low_range": int(low_range), **rest}
+        for deck in range_decks(low_range):
+            write_deck(folder, deck, header, netlist, values)
+            runs.append((folder, deck))
+
+    # the longest decks of both ranges start first
+    order = list(BLOCK_DECKS)
+    runs.sort(key=lambda run: order.index(run[1]))
+    run_all([spice_task(folder, deck) for folder, deck in runs])
 
 
 def compare(folder, image, low_range=False):
@@ -503,20 +568,20 @@ def compare(folder, image, low_range=False):
 
 
 def fit_corner(folder, header, netlist, corner):
-    # The low range runs the same deck with GL high in a folder of its own, so the
+    # The low range runs the same decks with GL high in a folder of its own, so the
     # block files of the two ranges never mix.
     folder = Path(folder).resolve()
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
     low_folder = folder / LOW_RANGE_FOLDER
-    run_blocks(folder, header, netlist)
-    run_blocks(low_folder, header, netlist, low_range=True)
+    run_blocks({folder: False, low_folder: True}, header, netlist)
 
     figures = fit_blocks(folder)
     low = fit_low_range(low_folder, figures)
     image = compile_model(folder, parameter_file({**figures, **low}, corner))
 
-    figures.update(compare(folder, image))
-    low.update({LOW + name: value for name, value in compare(low_folder, image, low_range=True).items()})
+    high_bandwidth, low_bandwidth = run_all([(compare, (folder, image)), (compare, (low_folder, image, True))])
+    figures.update(high_bandwidth)
+    low.update({LOW + name: value for name, value in low_bandwidth.items()})
     return {**figures, **low}
 
 

@@ -201,12 +201,139 @@ def test_low_range_fit_fails_on_a_garbled_network(tmp_path):
         fit.fit_low_range(tmp_path, {"lag_zero_mhz": HIGH_ZERO_HZ / 1e6})
 
 
-def test_range_deck_sets_gl_from_the_parameter():
-    text = fit.BLOCKS_DECK.read_text()
-    assert re.findall(r"^\.param low_range=(\S+)$", fit.range_deck(text, True), re.MULTILINE) == ["1"]
-    assert re.findall(r"^\.param low_range=(\S+)$", fit.range_deck(text, False), re.MULTILINE) == ["0"]
-    with pytest.raises(FitError, match="low_range"):
-        fit.range_deck(text.replace(".param low_range=0", ""), True)
+# block runs
+
+REST_ROW = " vdd            in_rest        tiao_rest\n 1.2000000e+00  4.1000000e-01  3.9000000e-01\n"
+
+
+def test_parameters_are_set_on_their_own_lines():
+    text = ".param low_range=0\n.param in_rest=0.5\nvnetin netin 0 dc {in_rest}\n"
+    written = fit.set_parameters(text, {"low_range": 1, "in_rest": 0.404970441234}, "model_net.sp")
+    assert written == ".param low_range=1\n.param in_rest=0.404970441\nvnetin netin 0 dc {in_rest}\n"
+
+
+@pytest.mark.parametrize("text", ["vnetin netin 0 dc {in_rest}\n", ".param in_rest=0.5\n.param in_rest=0.4\n",
+                                  ".param in_rest=0.5 tiao_rest=0.5\n"])
+def test_a_parameter_needs_exactly_one_line(text):
+    with pytest.raises(FitError, match="in_rest"):
+        fit.set_parameters(text, {"in_rest": 0.4}, "model_net.sp")
+
+
+@pytest.mark.parametrize("deck", list(fit.BLOCK_DECKS))
+def test_every_block_deck_takes_its_parameters(tmp_path, deck):
+    values = {"low_range": 1, "in_rest": 0.41, "tiao_rest": 0.39}
+    fit.write_deck(tmp_path, deck, tmp_path / "header.spice", tmp_path / "cells.spice", values)
+    text = (tmp_path / deck).read_text()
+    for name in fit.BLOCK_DECKS[deck]:
+        assert re.findall(rf"^\.param {name}=(\S+)$", text, re.MULTILINE) == [f"{values[name]:g}"]
+    assert f".include {tmp_path / 'cells.spice'}" in text
+    assert "set num_threads=1" in text
+
+
+def test_low_range_leaves_out_the_post_amplifier_and_the_ambient_loop():
+    assert set(fit.range_decks(False)) == set(fit.BLOCK_DECKS) - {fit.REST_DECK}
+    assert set(fit.range_decks(True)) == {"model_chain.sp", "model_pre.sp", "model_net.sp"}
+
+
+def fake_spice(monkeypatch, failing=None, rest=REST_ROW):
+    """ngspice stood in for: each rest deck writes the given row, and the failing deck fails."""
+    runs = []
+
+    def run(folder, deck, log):
+        runs.append((Path(folder), deck))
+        if deck == failing:
+            raise FitError(f"ngspice failed on {deck}")
+        if deck == fit.REST_DECK and rest is not None:
+            (Path(folder) / "model_rest.dat").write_text(rest)
+
+    monkeypatch.setattr(fit, "run_spice", run)
+    return runs
+
+
+def run_both_ranges(folder):
+    folders = {folder: False, folder / fit.LOW_RANGE_FOLDER: True}
+    fit.run_blocks(folders, folder / "header.spice", folder / "cells.spice")
+    return folders
+
+
+def test_block_runs_take_the_rest_levels_in_both_ranges(tmp_path, monkeypatch):
+    runs = fake_spice(monkeypatch)
+    low = tmp_path / fit.LOW_RANGE_FOLDER
+    run_both_ranges(tmp_path)
+    assert sorted(runs[:2]) == sorted([(tmp_path, fit.REST_DECK), (low, fit.REST_DECK)])
+    assert sorted(runs[2:]) == sorted([(tmp_path, deck) for deck in fit.range_decks(False)]
+                                      + [(low, deck) for deck in fit.range_decks(True)])
+    net = (tmp_path / "model_net.sp").read_text()
+    assert ".param in_rest=0.41\n" in net and ".param tiao_rest=0.39\n" in net
+    assert ".param tiao_rest=0.39\n" in (tmp_path / "model_post.sp").read_text()
+    assert ".param low_range=1\n" in (low / "model_chain.sp").read_text()
+    assert ".param low_range=0\n" in (tmp_path / "model_chain.sp").read_text()
+
+
+@pytest.mark.parametrize("failing", [fit.REST_DECK, "model_net.sp", "model_ambient.sp"])
+def test_block_runs_fail_with_a_failed_simulation(tmp_path, monkeypatch, failing):
+    runs = fake_spice(monkeypatch, failing)
+    with pytest.raises(FitError, match=failing):
+        run_both_ranges(tmp_path)
+    if failing != fit.REST_DECK:
+        assert len(runs) == 2 + len(fit.range_decks(False)) + len(fit.range_decks(True))
+
+
+@pytest.mark.parametrize("rest", [None, REST_ROW.replace("4.1000000e-01", "4.1x000e-01"), REST_ROW.splitlines()[0]])
+def test_block_runs_fail_without_rest_levels(tmp_path, monkeypatch, rest):
+    fake_spice(monkeypatch, rest=rest)
+    with pytest.raises((FitError, MeasureError)):
+        run_both_ranges(tmp_path)
+
+
+def test_fit_exits_non_zero_when_a_simulation_fails(tmp_path, monkeypatch):
+    fake_spice(monkeypatch, "model_pre.sp")
+    arguments = ["--dir", str(tmp_path), "--header", str(tmp_path / "header.spice"),
+                 "--netlist", str(tmp_path / "cells.spice"), "--corner", "tt"]
+    assert fit.main(arguments) == 1
+
+
+def test_run_all_keeps_the_order_and_ends_every_task_before_failing(tmp_path):
+    def touch(name):
+        (tmp_path / name).write_text("")
+        return name
+
+    def fail():
+        raise FitError("deck failed")
+
+    names = [f"run{k}" for k in range(2 * fit.RUNS_AT_ONCE)]
+    assert fit.run_all([(touch, (name,)) for name in names]) == names
+    with pytest.raises(FitError, match="deck failed"):
+        fit.run_all([(fail, ())] + [(touch, ("late" + name,)) for name in names])
+    assert all((tmp_path / ("late" + name)).exists() for name in names)
+
+
+def test_block_fit_reads_the_post_amplifier_rest_level(tmp_path):
+    (tmp_path / "model_rest.dat").write_text(REST_ROW)
+    with pytest.raises(MeasureError, match="model_out_rest.dat"):
+        fit.fit_blocks(tmp_path)
+
+
+def test_transistor_bandwidth_of_a_known_chain(tmp_path):
+    frequency = np.geomspace(1e6, 3e9, 141)
+    write_complex(tmp_path / "model_chain.dat", "zchain", frequency, -9.7e4 * pole_pair(frequency, 133e6, 1 / math.sqrt(2)))
+    chain = fit.transistor_bandwidth(tmp_path)
+    assert chain["zt_kohm"] == pytest.approx(97, rel=1e-5)
+    assert chain["bw_mhz"] == pytest.approx(133, rel=1e-3)
+
+
+@pytest.mark.parametrize("damage", ["missing", "flat", "garbled"])
+def test_transistor_bandwidth_fails_on_a_bad_table(tmp_path, damage):
+    frequency = np.geomspace(1e6, 3e9, 141)
+    chain = -9.7e4 * (np.ones_like(frequency) if damage == "flat" else pole_pair(frequency, 133e6, 0.7))
+    if damage != "missing":
+        write_complex(tmp_path / "model_chain.dat", "zchain", frequency, chain)
+    if damage == "garbled":
+        lines = (tmp_path / "model_chain.dat").read_text().splitlines()
+        lines[60] = lines[60].replace("e", "x", 1)
+        (tmp_path / "model_chain.dat").write_text("\n".join(lines) + "\n")
+    with pytest.raises((FitError, MeasureError)):
+        fit.transistor_bandwidth(tmp_path)
 
 
 # ambient loop
