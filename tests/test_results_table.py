@@ -1,0 +1,53 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "tools" / "results_table.py"
+CASE = Path(__file__).resolve().parent / "cases" / "results"
+
+sys.path.insert(0, str(ROOT / "tools"))
+import results_table  # noqa: E402
+
+
+@pytest.fixture
+def run(tmp_path):
+    for name in ("limits.toml", "chain.toml", "values.csv", "table.md"):
+        shutil.copy(CASE / name, tmp_path / name)
+    return tmp_path
+
+
+def test_known_rows(run):
+    lines = results_table.table(run / "chain.toml", run).splitlines()
+    assert lines[2] == "| gain | at least 80, at most 125 kOhm | 96.9 | 87.2 | ff_cold | met |"
+    assert lines[3] == "| amplitude | at least 160 mV | 190.4 to 192.5 | 190.4 | tt sample 2 | met |"
+    assert lines[4] == "| settling | at most 2 us |  |  |  | not measured |"
+
+
+def test_row_missing_from_the_configuration_fails(run):
+    (run / "chain.toml").write_text((run / "chain.toml").read_text().replace('about = "pulse amplitude"', 'about = "other"'))
+    with pytest.raises(results_table.TableError, match="not in"):
+        results_table.table(run / "chain.toml", run)
+
+
+def test_worst_where_no_value_lies_fails(run):
+    (run / "table.md").write_text((run / "table.md").read_text().replace("| ff_cold |", "| ss_hot |"))
+    with pytest.raises(results_table.TableError, match="ss_hot"):
+        results_table.table(run / "chain.toml", run)
+
+
+def test_garbled_value_fails(run):
+    (run / "values.csv").write_text((run / "values.csv").read_text().replace("87.2", "8x.2"))
+    with pytest.raises(results_table.TableError, match="not a number"):
+        results_table.table(run / "chain.toml", run)
+
+
+def test_missing_files_fail(run):
+    (run / "table.md").unlink()
+    result = subprocess.run([sys.executable, str(SCRIPT), str(run / "chain.toml"), str(run)], capture_output=True, text=True, timeout=30)
+    assert result.returncode == 1 and "table.md: no such file" in result.stderr
+    with pytest.raises(results_table.TableError, match="no such file"):
+        results_table.table(run / "none.toml", run)

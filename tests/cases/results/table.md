@@ -1,0 +1,5 @@
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| midband gain | at least 80, at most 125 | 87.2 | kOhm | ff_cold | 87.2 | 96.9 | met |
+| pulse amplitude | at least 160 | 190.4 | mV | tt sample 2 | 190.4 | 192.5 | met |
+| settling after a step | at most 2 |  | us |  |  |  | not measured |
