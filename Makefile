@@ -155,7 +155,7 @@ model: kit netlists
 	@echo "fitted parameters of both ranges: build/model/$(signoff_corner).svh"
 
 # long records of the model, each checked against three transistor points, outside CI
-RECORD_CORNERS := tt,ss_hot,ff_cold
+RECORD_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
 records: linearity walk
 

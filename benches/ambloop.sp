@@ -33,8 +33,12 @@ iamb vdd in dc {ambient_current}
 vinj ambg ambo dc 0 ac 0
 iinj 0 ambg dc 0 ac 0
 
-* forced operating point: the reference's live state, near its tt levels
-.nodeset v(xref.pgate)=0.7 v(xref.ngate)=0.3 v(xref.cascode)=0.65
+* forced operating point: the reference's live state, near its tt levels; AMB near
+* MA's gate voltage for the light (0.32 V at 0.5 uA, 0.55 V at 20 uA, ss_cold) and the
+* integrator's input side near the input's rest level (doc/failures.rst)
+.param amb_start={ambient_current > 0 ? 0.3 + 0.25*sqrt(ambient_current/20u) : 0.012}
+.nodeset v(xref.pgate)=0.7 v(xref.ngate)=0.3 v(xref.cascode)=0.65 v(ambo)={amb_start} v(ambg)={amb_start}
+.nodeset v(xamb.vm)=0.4 v(xamb.rf)=0.4 v(xamb.fbf)=0.4 v(xamb.sp)=0.4 v(xamb.sn)=0.4 v(xamb.sa)=0.4
 
 .control
 set num_threads=1

@@ -24,8 +24,9 @@ cload out 0 100f
 .param ambient_current=10u
 iamb vdd in dc 0 pwl(0 0 10u 0 10.1u {ambient_current})
 
-* forced operating point: the reference's live state, near its tt levels
-.nodeset v(xdut.xref.pgate)=0.7 v(xdut.xref.ngate)=0.3 v(xdut.xref.cascode)=0.65 v(xdut.amb)=0.02
+* forced operating point: the reference's live state, near its tt levels, and AMB
+* dark (12 mV at ss_cold, as in ambloop)
+.nodeset v(xdut.xref.pgate)=0.7 v(xdut.xref.ngate)=0.3 v(xdut.xref.cascode)=0.65 v(xdut.amb)=0.012
 
 .control
 set num_threads=1

@@ -29,6 +29,10 @@ rpd in vdd 100meg
 iamb vdd in dc {ambient_current}
 cload out 0 100f
 
+* AMB's start for the operating point, as in ambloop
+.param amb_start={ambient_current > 0 ? 0.3 + 0.25*sqrt(ambient_current/20u) : 0.012}
+.nodeset v(amb)={amb_start}
+
 * double injection: series voltage, then shunt current
 vinj fb tiao dc 0 ac 0
 iinj 0 fb dc 0 ac 0

@@ -19,7 +19,7 @@ from measure import MeasureError  # noqa: E402
 CONFIG = ROOT / "signoff" / "doctia.toml"
 LOGIC = ROOT / "logic" / "gain_ctrl.sv"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
-RECORD_CORNERS = ("tt", "ss_hot", "ff_cold")
+RECORD_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 CHAIN = "chain, four blocks extracted"
 CLOCK_MHZ = 100
@@ -531,20 +531,27 @@ def sweep_section(sweep, rows, capacitances):
 def records_section(records):
     linearity, checks, walk = [], [], []
     for corner in RECORD_CORNERS:
-        figures = read_figures(records / "linearity" / "spec" / "linearity" / corner / "command.log")
-        compression = figures.get("compression_ua")
-        linearity.append([corner, number(figures["zt_small_kohm"]), number(figures["zt_4ua_kohm"]),
-                          f"{figures['flatness_pct']:.1f}", "beyond 8" if compression is None else number(compression)])
-        for check in read_csv(records / "linearity" / "spec" / "linearity" / corner / "linearity_checks.csv"):
-            checks.append([corner, "transimpedance", check["current_ua"], f"{number(float(check['model_zt_kohm']))} kOhm",
-                           f"{number(float(check['transistor_zt_kohm']))} kOhm", f"{float(check['error_pct']):.1f} %"])
+        folder = records / "linearity" / "spec" / "linearity" / corner
+        figures = read_figures(folder / "command.log")
+        for prefix, linear, top, name in (("", 4, 8, "high"), ("low_", 16, 32, "low")):
+            compression = figures.get(prefix + "compression_ua")
+            linearity.append([corner, name, number(figures[prefix + "zt_small_kohm"]),
+                              f"{linear} uA: {number(figures[f'{prefix}zt_{linear}ua_kohm'])}",
+                              f"{figures[prefix + 'flatness_pct']:.1f}",
+                              f"beyond {top}" if compression is None else number(compression),
+                              number(figures[prefix + "chain_compression_ua"])])
+            for check in read_csv(folder / f"{prefix}linearity_checks.csv"):
+                checks.append([corner, f"transimpedance, {name} range", check["current_ua"],
+                               f"{number(float(check['model_zt_kohm']))} kOhm",
+                               f"{number(float(check['transistor_zt_kohm']))} kOhm", f"{float(check['error_pct']):.1f} %"])
         figures = read_figures(records / "walk" / "spec" / "walk" / corner / "command.log")
         walk.append([corner, number(figures["walk_ns"]), number(figures["transistor_walk_ns"]),
                      number(figures["worst_check_difference_ps"])])
         for check in read_csv(records / "walk" / "spec" / "walk" / corner / "walk_checks.csv"):
-            checks.append([corner, "crossing time", check["current_ua"], f"{float(check['model_ns']):.3f} ns",
+            checks.append([corner, "crossing time, high range", check["current_ua"], f"{float(check['model_ns']):.3f} ns",
                            f"{float(check['transistor_ns']):.3f} ns", f"{float(check['difference_ps']):.0f} ps"])
-    return (table(["corner", "Zt small (kOhm)", "Zt at 4 uA (kOhm)", "fall to 4 uA (%)", "1 dB compression (uA)"], linearity),
+    return (table(["corner", "range", "Zt small (kOhm)", "Zt at the range's top (kOhm)", "fall (%)",
+                   "1 dB compression, model (uA)", "1 dB compression, chain (uA)"], linearity),
             table(["corner", "model walk (ns)", "transistor walk (ns)", "worst crossing difference (ps)"], walk),
             table(["corner", "record", "pulse (uA)", "model", "transistors", "difference"], checks))
 
@@ -579,7 +586,7 @@ Figures are from three runs. Run {run} (`signoff run signoff/doctia.toml`)
 simulates every chain bench with all four blocks (pre-TIA, post amplifier, bias
 reference and distribution) as drawn and extracted, runs the logic's RTL in
 Icarus and takes it through the OpenROAD flow. Run {records_run} (`make records`) fits the
-behavioural model at three corners and checks its long records against the chain.
+behavioural model at every corner and checks its long records against the chain.
 Run {sweep_run} (`make cdiode`) repeats the ac and loop benches of the chain over
 the photodiode capacitance. In the tables, "chain" marks a figure of the chain on
 transistors, "model fit" one of the behavioural model, fitted from block runs with
@@ -734,10 +741,14 @@ RTL in Icarus).
 Linear range and walk error
 ---------------------------
 
-The table gives the small-signal transimpedance in the high range, its value for
-a 4 uA pulse and the clipping point, the pulse current at which the
-transimpedance has fallen by 1 dB. Amplitudes are read 30 ns into a 100 ns pulse,
-as in the pulse bench (behavioural model, run {records_run}).
+The table gives, in each range, the small-signal transimpedance, its value at the
+top of the linear range (4 uA in the high range, 16 uA in the low range) and the
+input for 1 dB of compression, the pulse current at which the transimpedance has
+fallen by 1 dB under its value for the smallest pulse. Amplitudes are read 30 ns
+into a 100 ns pulse, as in the pulse bench. The model's figures come from a sweep
+of the behavioural model; the chain's 1 dB point is bracketed by pulses of the
+chain on transistors around the model's point, within 15% steps, and
+interpolated in dB (run {records_run}, every corner).
 
 {linearity}
 A comparator that fires at a fixed 10 mV under the baseline sees the crossing time

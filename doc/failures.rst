@@ -747,10 +747,73 @@ Fix: tools/merge_fingers.py keeps the finger's own width and gives the count as
 m, with each junction area and perimeter the mean over the fingers on the side it
 belongs to. The model multiplies every current and charge by m, so the merged
 device is the same, and the pulse bench at tt gave the figures of the separate
-fingers to the last printed digit in a third of the time. The kit scales each
-device's mismatch sigma with 1/sqrt(m w l), so the merged device's one draw has
-the spread of the mean of its fingers' draws, and the draws of a sample differ
-from those of the unmerged netlist.
+fingers to the last printed digit in a third of the time.
+
+Mismatch: the kit draws each device's threshold and mobility shifts with a sigma
+of 1/sqrt(m w l), so for those the merged device's one draw has the spread of the
+mean of its fingers' draws. Its width and length draws (4 nm and 2 nm) are
+absolute and not scaled by m, so a merged device draws them once for all its
+fingers, and that part of its spread is sqrt(m) times that of separate fingers:
+the merged netlist overstates it. The pulse bench's 16 samples of run AJ (merged)
+against the same samples rerun by hand on the unmerged netlists of the same run
+(which give run AF's figures to the printed digit):
+
+========================  ====================  ====================
+figure, corner            merged: sd, span      unmerged: sd, span
+========================  ====================  ====================
+amplitude_mv, tt          0.83, 189.4 to 192.3  0.56, 190.4 to 192.5
+offset_mv, tt             2.20, -4.23 to 3.76   3.36, -5.07 to 6.26
+mirror_margin_mv, tt      1.23, 25.2 to 29.8    1.49, 24.5 to 29.9
+mirror_margin_mv, ff_hot  1.92, 5.72 to 13.1    1.65, 7.41 to 13.2
+amplitude_mv, ff_hot      0.81, 172.0 to 175.0  0.54, 172.9 to 175.1
+offset_mv, ff_hot         2.05, -3.63 to 4.07   3.21, -4.80 to 6.34
+========================  ====================  ====================
+
+The row ambient_offset (one sigma of 16 samples of the ambloop bench at tt under
+20 uA) gives 0.507 mV merged (run AJ) against 0.633 mV unmerged (run AF).
+With 16 samples a sigma is known to about 18%, so the ratios of 0.65 to 1.5 are
+inside the two-sided 95% band of equal spreads (0.59 to 1.69) and show no clear
+bias either way; the draws of each sample differ, so single samples move (the worst
+mirror margin at ff_hot is 5.72 mV against 7.41 mV). Every row under mismatch
+stays met on the merged netlists, whose width and length draws can only widen the
+spread.
+
+Operating points of the merged netlists
+---------------------------------------
+
+Failure: with the merged netlists (run AJ), three runs at ss_cold that had
+converged finger by finger found no operating point: ambloop with 0.5 uA in the
+low range, ambstep in the low range and, under the planted fault
+low_local_length, loop in the low range ("Transient op failed, timestep too
+small"). Two more, ambloop with 20 uA in the high range and loop in the low range,
+converged only through ngspice's transient fallback, whose end state is not a
+settled DC point: in hand runs of the loop bench the fallback's loop gain was up
+to 3.8% off the DC point's, and once 92 times off.
+
+Cause: no Newton start converges on its own. The first iteration gives NaN at
+every node unless nearly every node is set, and dynamic gmin stepping then meets
+a fold near 0.8 uS (hand runs with ngdebug), where the weak start-up of the
+bias reference and the 0.2 uA timers of the ambient block cannot hold their
+nodes against gmin. Whether the steps pass the fold depends on small details of
+the netlist: merging the pre-TIA alone, or the bias reference alone, made the
+ss_cold ambloop run fail, and the same run finger by finger passes after steps
+down to 1.5 nS. A smaller gmin factor (2 or 3) mended some runs and broke others
+(ambstep at ff_cold), and the transient fallback with the supplies ramped over
+10 us to 1 ms ended at states off the DC point. With every node set to the DC
+point of the unmerged netlist, Newton converges at once (0.7 s), so the DC point
+itself is sound and the same in both netlists (loop gain within 1e-7 of each
+other when both converge).
+
+Fix: nodesets in the three benches: AMB near MA's gate voltage for the light
+(parameter amb_start: 0.3 V plus 0.25 V times the square root of the light over
+20 uA, 12 mV dark) in loop, ambstep and ambloop, and in ambloop the integrator's
+input side (vm, rf, fbf, sp, sn, sa) at 0.4 V. The five corners of the three
+benches then converge without the transient fallback, and their figures are those
+of the DC points found before (loop 72.056 against 72.057 deg at ss_cold in the
+low range, ambient_settling 217.97 us at ss_cold, ambient_loop_phase_margin 86.0
+deg at ff_cold). This is a start that passes, not a cure: the chain's operating
+point stays fragile, and with ACQ high 7 of 20 ambloop runs still fail or fall
+back to the transient (signoff/pending).
 
 Range change clock
 ------------------
@@ -790,3 +853,62 @@ Tried: at ss_cold, 0.5 uA, high range, nodesets of the string's nodes from the
 operating point with ACQ low (where it converges in 2 s), and then nodesets of
 every node from it. Neither converged. The row stays pending for the ambient
 block's repair.
+
+Runs
+----
+
+Each figure in the project's documents names the run that made it.
+
+- Run A: ``signoff run signoff/doctia.toml`` on commit a38e252, schematics, first cut.
+- Run C: ``signoff run signoff/doctia.toml`` on commit 1e944e7, schematics, bleed sources.
+- Run D: ``signoff sim signoff/crossings/crossings.toml loop postloop startup ac`` at the seven crossings on commit 1e944e7, schematics.
+- Run E: ``signoff run signoff/doctia.toml`` on commit 556074f, pre-TIA extracted.
+- Run G: ``make crossings`` (without pulse) on commit 556074f, pre-TIA extracted.
+- Run H: ``signoff run signoff/doctia.toml`` on commit ac59672, pre-TIA extracted.
+- Run I: ``make crossings`` on commit ac59672, pre-TIA extracted.
+- Run K: ``signoff run signoff/pretia.toml`` on commit ac59672, pre-TIA extracted.
+- Run L: ``signoff run signoff/doctia.toml`` on commit f09c2c4, pre-TIA extracted.
+- Run M: ``make records`` on commit f09c2c4, model fitted at tt, ss_hot and ff_cold, chain checks with the pre-TIA extracted.
+- Run N: ``signoff run signoff/pretia.toml`` on commit f09c2c4, pre-TIA extracted.
+- Run P: ``signoff sim signoff/doctia.toml pmos_fingers`` at the five corners on commit 1e944e7, kit devices only.
+- Run Q: ``signoff sim signoff/doctia.toml switch_ron`` at the five corners on commit b59b357, kit devices, VQ from the chain with the pre-TIA extracted.
+- Run R: ``signoff run signoff/doctia.toml`` on commit 0369b42, pre-TIA extracted, both ranges.
+- Run S: ``signoff run signoff/pretia.toml`` on commit 0369b42, pre-TIA extracted.
+- Run T: ``make crossings`` on commit b59b357, pre-TIA extracted, both ranges.
+- Run U: ``signoff run signoff/doctia.toml`` on commit 2065b61, pre-TIA extracted, both ranges, the logic in d_cosim in the range change.
+- Run V: ``make cdiode`` (1 to 4 pF in steps of 0.5 pF) on commit 2065b61, pre-TIA extracted, both ranges.
+- Run X: ``make cdiode`` on commit c04ff44, pre-TIA extracted, both ranges.
+- Run W: ``make records`` on commit 2065b61, model fitted at tt, ss_hot and ff_cold, chain checks with the pre-TIA extracted.
+- Run Y: ``signoff run signoff/doctia.toml`` on commit 6673248, four blocks extracted, both ranges, the logic in d_cosim in the range change.
+- Run Z: ``signoff run`` of signoff/pretia.toml, postamp.toml and bias.toml on commit 6f938c2, each block alone, extracted.
+- Run AA: ``make crossings`` on commit 6673248, four blocks extracted, both ranges.
+- Run AB: ``make cdiode`` on commit 6673248, four blocks extracted, both ranges.
+- Run AC: ``make records`` on commit 6673248, model fitted at tt, ss_hot and ff_cold, chain checks with the four blocks extracted.
+- Run AD: ``signoff run signoff/doctia.toml`` inside ``.ci/run`` on a clean clone on commit 75cdcab, four blocks extracted, the ambient block's schematic, both ranges, the logic in d_cosim in the range change.
+- Run AE: ``signoff run signoff/doctia.toml`` inside ``.ci/run`` on a clean clone on commit 923daff, as run AD, after the mends of commit 3662a2f; SIGNOFF PASS with every planted fault caught.
+- Run AF: ``signoff run signoff/doctia.toml`` inside ``.ci/run`` on a clean clone on commit 10244e1, as run AE, with ambient_offset judged as one sigma; SIGNOFF PASS.
+- Run AG: ``signoff run signoff/doctia.toml --only spec`` on a clean clone of
+  commit 6f0247f, four blocks extracted finger by finger, on a machine loaded by
+  other simulations; the range_change runs hit the tool's 30-minute time-out.
+- Run AH: ``signoff sim signoff/doctia.toml ambloop --at acq=1`` at the five
+  corners, both ranges, 0.5 and 20 uA, on commit 6f0247f with the merged
+  netlists of this work.
+
+CI time before the budget
+-------------------------
+
+Failure: CI outgrew its time. The whole of CI (`.ci/run` on a clean clone of commit 923daff, in a folder named
+with capitals, with an empty HOME, run AE) took 4383 s of wall time and 16007 s
+of CPU (15893 s user, 114 s system) on an 8-core machine, with 419 tests and all
+four configurations at SIGNOFF PASS; its doctia configuration spent 1828 s in
+the spec phase and 2400 s on the five planted faults. Before the ambient block
+(commit aa17b46) it took 2347 s and 10169 s, with 397 tests.
+With only the pre-TIA drawn it took 665 s and 2610 s (commit 5bea0d0), and 232 s
+and 935 s before the range control logic (commit 589a112). The rise to commit
+aa17b46 came from the extracted post amplifier and bias blocks, whose drawn
+fingers and some 870 fF of wiring make every chain run solve a much larger
+netlist; the rise since comes from the ambient rows, whose acquisition and
+settling benches are transients of 125 to 500 µs, and from the planted
+fault sense_swapped. The per-bench split of the time was not measured. The
+flow takes about 50 s and the logic benches about 25 s. Spread over two cores
+that CPU time would be about 135 minutes, an estimate that was not timed.

@@ -433,6 +433,53 @@ def test_walk_spread_in_both_orders(times):
     assert fastest == currents[int(np.argmin(times))]
 
 
+@pytest.mark.parametrize("low_range, level", [(False, "0"), (True, "1")])
+def test_record_pulse_deck_sets_amplitude_and_range(tmp_path, low_range, level):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    text = records.pulse_deck(header, netlist, 16e-6, low_range)
+    assert re.findall(r"^\.param amplitude=(\S+)$", text, flags=re.MULTILINE) == ["1.6e-05"]
+    assert re.findall(r"^\.param low_range=(\S+)$", text, flags=re.MULTILINE) == [level]
+
+
+def test_record_pulse_deck_fails_without_its_range_line(tmp_path, monkeypatch):
+    deck = tmp_path / "record_pulse.sp"
+    deck.write_text(records.PULSE_DECK.read_text().replace(".param low_range=0", "* no range"))
+    monkeypatch.setattr(records, "PULSE_DECK", deck)
+    with pytest.raises(FitError, match="low_range"):
+        records.pulse_deck(tmp_path / "h", tmp_path / "n", 2e-6, True)
+
+
+def soft_clip(knee_ua):
+    """Transimpedance of a soft clipper whose 1 dB point is knee_ua, with the currents it was asked for."""
+    a0 = knee_ua / math.sqrt(10 ** 0.1 - 1)
+    asked = []
+
+    def zt_of(currents):
+        asked.extend(currents)
+        return [100e3 / math.sqrt(1 + (a / a0) ** 2) for a in currents]
+    return zt_of, asked
+
+
+@pytest.mark.parametrize("guess", [4.7, 2.0, 9.0])
+def test_find_compression_brackets_the_knee_from_either_side(guess):
+    zt_of, asked = soft_clip(4.7)
+    knee = records.find_compression(zt_of, 0.1, guess)
+    assert knee == pytest.approx(4.7, rel=0.02)
+    assert len(asked) <= 12
+
+
+def test_find_compression_tells_two_knees_apart():
+    low, _ = soft_clip(3.0)
+    high, _ = soft_clip(6.0)
+    assert records.find_compression(low, 0.1, 4.5) == pytest.approx(3.0, rel=0.02)
+    assert records.find_compression(high, 0.1, 4.5) == pytest.approx(6.0, rel=0.02)
+
+
+def test_find_compression_fails_without_a_knee():
+    with pytest.raises(MeasureError, match="no 1 dB compression"):
+        records.find_compression(lambda currents: [1e5 for _ in currents], 0.1, 4.0)
+
+
 def test_crossing_of_a_ramp():
     time = np.linspace(0, 200e-9, 2001)
     out = 0.4 - np.clip((time - 50e-9) / 10e-9, 0, 1) * 0.1
