@@ -64,7 +64,17 @@ def read_rows(config=CONFIG):
 
 
 def parse_where(text):
-    """Corner, conditions and sample of a values.csv place, such as 'tt low_range=1 photocurrent=8u sample 3'."""
+    """Corner, conditions and sample of a values.csv place, such as 'tt low_range=1 photocurrent=8u sample 3'.
+
+    A statistic over samples, such as 'tt ambient_current=20u, sigma of 16 samples', gives that text as its sample."""
+    text, comma, statistic = text.partition(", ")
+    if comma:
+        if not re.fullmatch(r"\w+ of \d+ samples", statistic):
+            raise DatasheetError(f"'{text}, {statistic}': cannot read '{statistic}'")
+        corner, conditions, sample = parse_where(text)
+        if sample is not None:
+            raise DatasheetError(f"'{text}, {statistic}': a statistic of one sample")
+        return corner, conditions, statistic
     words = text.split()
     if not words or "=" in words[0] or words[0] == "sample":
         raise DatasheetError(f"'{text}' names no corner")
@@ -85,6 +95,8 @@ def parse_where(text):
 
 
 def same_condition(wanted, found):
+    if isinstance(wanted, list):
+        return any(same_condition(one, found) for one in wanted)
     try:
         return float(wanted) == float(found)
     except (TypeError, ValueError):
@@ -204,17 +216,31 @@ SOURCES = {"model": "model fit", "logic": "logic RTL", "flow": "routed logic", "
 def row_group(row):
     """low, logic or high: the range that a row judges, or the control logic."""
     low = row.get("at", {}).get("low_range")
-    if row["name"].startswith("low_range_") or (low is not None and same_condition(low, 1)):
+    if row["name"].startswith("low_range_") or (low is not None and not isinstance(low, list) and same_condition(low, 1)):
         return "low"
     if row["figure"].partition(".")[0] in ("logic", "flow", "range_change"):
         return "logic"
     return "high"
 
 
-def rows_section(rows, values):
+def read_pending(path=ROOT / "signoff" / "pending", config="doctia"):
+    """Names of the configuration's spec rows that signoff/pending lists as open."""
+    if not Path(path).exists():
+        raise DatasheetError(f"{path}: no such file")
+    prefix = f"{config}:spec:"
+    return {line.split()[0][len(prefix):] for line in Path(path).read_text().splitlines()
+            if line.startswith(prefix)}
+
+
+def rows_section(rows, values, pending=frozenset()):
     lines = []
     for row in rows:
         found = values.get(row["name"])
+        if not found and row["name"] in pending:
+            kind = row.get("origin", "specification") + (", stretch" if row.get("stretch") else "")
+            lines.append([row["name"], kind, limit_text(row), "", "not measured at every point",
+                          SOURCES.get(row["figure"].partition(".")[0], "chain"), "open, signoff/pending"])
+            continue
         if not found:
             raise DatasheetError(f"row {row['name']} has no value in the run")
         places = {}
@@ -230,7 +256,7 @@ def rows_section(rows, values):
         typical = statistics.median(plain or sampled) if sampled else None
         where, value = worst(row, found)
         corner, sample = places[where]
-        shown = corner if sample is None else f"{corner} sample {sample}"
+        shown = corner if sample is None else f"{corner}, {sample}" if isinstance(sample, str) else f"{corner} sample {sample}"
         status = "met" if all(meets(row, v) for v in found.values()) else "missed"
         source = SOURCES.get(row["figure"].partition(".")[0], "chain")
         kind = row.get("origin", "specification") + (", stretch" if row.get("stretch") else "")
@@ -239,9 +265,9 @@ def rows_section(rows, values):
     return table(["row", "kind", "limit", "typical", "worst (where)", "from", "status"], lines)
 
 
-def grouped_rows(rows, values):
+def grouped_rows(rows, values, pending=frozenset()):
     tagged = [dict(row, origin=origin) for origin in ("specification", "project") for row in rows[origin]]
-    return {group: rows_section([row for row in tagged if row_group(row) == group], values)
+    return {group: rows_section([row for row in tagged if row_group(row) == group], values, pending)
             for group in ("high", "low", "logic")}
 
 
@@ -550,7 +576,7 @@ def records_section(records):
         for check in read_csv(records / "walk" / "spec" / "walk" / corner / "walk_checks.csv"):
             checks.append([corner, "crossing time, high range", check["current_ua"], f"{float(check['model_ns']):.3f} ns",
                            f"{float(check['transistor_ns']):.3f} ns", f"{float(check['difference_ps']):.0f} ps"])
-    return (table(["corner", "range", "Zt small (kOhm)", "Zt at the range's top (kOhm)", "fall (%)",
+    return (table(["corner", "range", "Zt small, model (kOhm)", "Zt at the top, model (kOhm)", "fall (%)",
                    "1 dB compression, model (uA)", "1 dB compression, chain (uA)"], linearity),
             table(["corner", "model walk (ns)", "transistor walk (ns)", "worst crossing difference (ps)"], walk),
             table(["corner", "record", "pulse (uA)", "model", "transistors", "difference"], checks))
@@ -946,7 +972,7 @@ def build(runs, records, sweep, run, records_run, sweep_run, capacitances=SWEEP_
           reports=ROOT / "build" / "signoff", blocks_run=None):
     rows = read_rows()
     values = read_values(runs / "values.csv")
-    groups = grouped_rows(rows, values)
+    groups = grouped_rows(rows, values, read_pending())
     rest, (samples, low, high, sigma) = rest_section(runs)
     linearity, walk, checks = records_section(records)
     supply = supply_section(runs)

@@ -815,6 +815,31 @@ deg at ff_cold). This is a start that passes, not a cure: the chain's operating
 point stays fragile, and with ACQ high 7 of 20 ambloop runs still fail or fall
 back to the transient (signoff/pending).
 
+Figures that moved with the merged netlists
+-------------------------------------------
+
+Failure: against run AF (finger by finger), run AM (merged) moved figures that
+have no mismatch: ambient_powerup_acquisition from 46.1 us (worst, ff_cold) to
+55.9 us (worst, ff_hot), ambient_range_acquisition from 60.7 to 48.9 us (worst,
+ff_hot, low range before the edge), and clamp_share at tt from 0.618 to 0.603%
+(worst 0.956% at ff_hot in both).
+
+Cause: the same run folders of run AM rerun by hand on the unmerged netlists give
+run AF's figures (ambacq 46.08 us at ff_cold and 41.35 us at ff_hot against 43.88
+and 55.89 merged; ambrange 60.67 us at ff_hot and 40.56 us at ff_cold against
+48.95 and 43.32; clamp share 0.618% at tt), so the merge moves them, while the dc,
+ac and pulse figures agree to the printed digit. These figures are read from
+long transients at points that small differences of the time steps move: the
+acquisition times end where TIAO last leaves a 10 mV window and SETTLED last
+falls after ACQ, with the acquisition loop ringing at ff_hot (its margin is -22
+deg there, signoff/pending), and the clamp's share is the peak of a current
+that rises steeply at the pulse's top (peak 96.4 against 98.9 nA, 0.25 ns apart).
+Not traced further.
+
+Fix: none; both acquisition rows stay met (at most 100 us) either way, and the
+acquisition loop's repair should take the ringing, and with it the spread of
+these times, away.
+
 Range change clock
 ------------------
 
@@ -892,23 +917,52 @@ Each figure in the project's documents names the run that made it.
   other simulations; the range_change runs hit the tool's 30-minute time-out.
 - Run AH: ``signoff sim signoff/doctia.toml ambloop --at acq=1`` at the five
   corners, both ranges, 0.5 and 20 uA, on commit 6f0247f with the merged
-  netlists of this work.
+  netlists that commit 8fcb0a7 brought in.
+- Run AJ: ``.ci/run`` on a clean clone of commit f2f621d, empty HOME, merged
+  netlists; 779 s and 82.9 CPU-minutes (GNU time), doctia SIGNOFF FAIL: three
+  operating points at ss_cold failed with the merged netlists ("Operating points
+  of the merged netlists"), the three block configurations SIGNOFF PASS.
+- Run AK: ``make records`` (linearity and walk at the five corners) on the tree of
+  commit bf63014, four blocks extracted with merged fingers; walk ran before the
+  chain's 1 dB point was added to linearity, with the same walk code.
+- Run AL: ``make cdiode`` on commit bf63014, ac and loop benches at ss_hot and
+  ff_cold, both ranges, 1.4 to 3 pF, merged netlists with the ambient block.
+- Run AM: ``.ci/run`` on a clean clone of commit bf63014, empty HOME, idle 8-core
+  machine; 647 s and 66.2 CPU-minutes; doctia SIGNOFF OPEN (48 of 49 spec items,
+  5 of 5 faults; ambient_acquisition_phase_margin open), bias, postamp and pretia
+  SIGNOFF PASS.
 
 CI time before the budget
 -------------------------
 
-Failure: CI outgrew its time. The whole of CI (`.ci/run` on a clean clone of commit 923daff, in a folder named
-with capitals, with an empty HOME, run AE) took 4383 s of wall time and 16007 s
-of CPU (15893 s user, 114 s system) on an 8-core machine, with 419 tests and all
-four configurations at SIGNOFF PASS; its doctia configuration spent 1828 s in
-the spec phase and 2400 s on the five planted faults. Before the ambient block
-(commit aa17b46) it took 2347 s and 10169 s, with 397 tests.
-With only the pre-TIA drawn it took 665 s and 2610 s (commit 5bea0d0), and 232 s
-and 935 s before the range control logic (commit 589a112). The rise to commit
-aa17b46 came from the extracted post amplifier and bias blocks, whose drawn
-fingers and some 870 fF of wiring make every chain run solve a much larger
-netlist; the rise since comes from the ambient rows, whose acquisition and
-settling benches are transients of 125 to 500 µs, and from the planted
-fault sense_swapped. The per-bench split of the time was not measured. The
-flow takes about 50 s and the logic benches about 25 s. Spread over two cores
-that CPU time would be about 135 minutes, an estimate that was not timed.
+Failure: CI outgrew its time. The whole of CI (``.ci/run`` on a clean clone of
+commit 923daff, in a folder named with capitals, with an empty HOME, run AE) took
+4383 s of wall time and 16007 s of CPU (15893 s user, 114 s system) on an 8-core
+machine, with 419 tests and all four configurations at SIGNOFF PASS; its doctia
+configuration spent 1828 s in the spec phase and 2400 s on the five planted
+faults. Before the ambient block (commit aa17b46) it took 2347 s and 10169 s, with
+397 tests. With only the pre-TIA drawn it took 665 s and 2610 s (commit 5bea0d0),
+and 232 s and 935 s before the range control logic (commit 589a112). On commit
+6f0247f the design review timed it at 88.8 minutes and 309 CPU-minutes on the idle
+machine (GNU time), with the faults phase at 51 of signoff's 60 minutes, and on a
+machine loaded by other simulations the rerun of the model bench by the fault
+cf1_large hit that time-out (102 minutes in all); run AG (the spec phase alone on
+a clean clone of 6f0247f, on a loaded machine) saw range_change hit the tool's
+30-minute time-out.
+
+Cause: the extracted blocks' drawn fingers (Magic writes each finger as a device,
+260 in the post amplifier) made every chain run solve a large netlist; the
+range_change bench's 100 MHz clock was an analog source whose 5,000 edges were
+breakpoints of the whole chain (about 85 CPU-minutes); the model fit ran one long
+deck a corner, both ranges one after the other (6 to 16 minutes a corner, twice
+with cf1_large); the three block configurations ran after doctia's; and the own
+tests ran in one process (7.6 minutes).
+
+Fix: the chain's netlists with parallel fingers merged (tools/merge_fingers.py,
+about a third of the time a run; "Merged fingers that changed the rise time"
+above), the range change's clock inside Icarus ("Range change clock"), the model
+fit in small decks run side by side (model 2.1 CPU-minutes for the five corners in
+run AM), the block configurations beside doctia's, and the tests in four workers.
+Run AM (``.ci/run`` on a clean clone of commit bf63014) took 647 s of wall time
+and 66.2 CPU-minutes, with every row, corner, condition, sample count and planted
+fault of 6f0247f; the README's CI table gives its split.

@@ -72,6 +72,27 @@ def test_row_without_a_value_fails():
         datasheet.rows_section(rows, {})
 
 
+def test_row_without_a_value_listed_as_pending_is_shown_open():
+    rows = [{"name": "bandwidth", "figure": "ac.bw_mhz", "min": 50, "unit": "MHz"},
+            {"name": "rise_time", "figure": "pulse.rise_ns", "max": 9, "unit": "ns"}]
+    values = {"rise_time": {"tt": 3.9, "ss_hot": 6.3}}
+    found = cells(datasheet.rows_section(rows, values, pending={"bandwidth"}))
+    assert found["bandwidth"]["status"] == "open, signoff/pending"
+    assert found["bandwidth"]["worst (where)"] == "not measured at every point"
+    assert found["rise_time"]["worst (where)"] == "6.30 (ss_hot)"
+    with pytest.raises(DatasheetError, match="bandwidth"):
+        datasheet.rows_section(rows, values, pending={"rise_time"})
+
+
+def test_pending_rows_are_read_for_their_configuration(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("doctia:spec:ambient_acquisition_phase_margin  reason\nmacro:spec:macro_bandwidth  not built\n"
+                    "ambient_layout  not drawn\n")
+    assert datasheet.read_pending(path) == {"ambient_acquisition_phase_margin"}
+    with pytest.raises(DatasheetError):
+        datasheet.read_pending(tmp_path / "none")
+
+
 def spec_rows(*names):
     rows = datasheet.read_rows()
     named = {row["name"]: row for origin in ("specification", "project") for row in rows[origin]}
@@ -85,15 +106,30 @@ def spec_rows(*names):
     ("tt sample 14", ("tt", {}, 14)),
     ("ff_hot low_range=1", ("ff_hot", {"low_range": "1"}, None)),
     ("tt low_range=1 photocurrent=8u sample 3", ("tt", {"low_range": "1", "photocurrent": "8u"}, 3)),
+    ("tt ambient_current=20u, sigma of 16 samples", ("tt", {"ambient_current": "20u"}, "sigma of 16 samples")),
 ])
 def test_where_is_read(text, expected):
     assert datasheet.parse_where(text) == expected
 
 
-@pytest.mark.parametrize("text", ["", "low_range=1 tt", "tt sample", "tt sample x", "tt low_range="])
+@pytest.mark.parametrize("text", ["", "low_range=1 tt", "tt sample", "tt sample x", "tt low_range=",
+                                  "tt, sigma", "tt sample 2, sigma of 16 samples"])
 def test_garbled_where_fails(text):
     with pytest.raises(DatasheetError):
         datasheet.parse_where(text)
+
+
+@pytest.mark.parametrize("wanted, found, same", [
+    ([0, 1], "1", True), ([0, 1], "2", False), (["0.5u", "20u"], "20u", True), (["0.5u", "20u"], "5u", False),
+    ("1", "1.0", True)])
+def test_a_condition_list_holds_each_of_its_values(wanted, found, same):
+    assert datasheet.same_condition(wanted, found) is same
+
+
+def test_a_row_over_both_ranges_stays_with_the_high_range():
+    assert datasheet.row_group({"name": "ambient_loop_phase_margin", "figure": "ambloop.pm_deg",
+                                "at": {"low_range": [0, 1]}}) == "high"
+    assert datasheet.row_group({"name": "ambient_x", "figure": "ac.zt", "at": {"low_range": 1}}) == "low"
 
 
 def cells(text):

@@ -62,210 +62,195 @@ zero.
 ```
 ## Results
 
-Run AE is the `signoff run signoff/doctia.toml` inside `.ci/run` on a clean clone
-of commit 923daff, which ended SIGNOFF PASS with 48 of 48 spec items and 5 of 5
-planted faults passed. Every row is met except three stretch rows, which gate
-nothing and are listed in signoff/pending. Run AD, the same on commit 75cdcab,
-gave the same figures but for two items, mended in commit 3662a2f:
-ambient_offset, which the sign-off tool refused because a signed figure met its
-lone maximum by being negative, and one of the ten runs of
-ambient_range_acquisition, whose operating point for the rest level failed at
-ss_cold in the high range. After run AE the row ambient_offset was rewritten to
-judge one sigma of the samples (statistic sigma, at most 0.666 mV, which is 2 mV
-at three sigma): the statistic 3sigma judges the mean plus and minus three sigma,
-and the mean, set near -2 mV on purpose, met the lone maximum whatever the
-spread. Run AF, `.ci/run` on a clean clone of commit 10244e1, judged the
-rewritten row at 0.633 mV and gave every other figure as run AE, with all four
-configurations at SIGNOFF PASS.
-Every chain bench of run AE simulates the four drawn blocks (pre-TIA, post
-amplifier, bias reference and bias distribution) as extracted through Magic, and
-the ambient block, which is not drawn yet, and the kit buffers of the benches
-(sg13g2_buf_1) as their schematics. The model rows compare the behavioural
-model, fitted from block runs with the same netlists, with the chain. The logic
-rows come from Icarus and from the routed logic. Run Z is `signoff run` of
-signoff/pretia.toml, signoff/postamp.toml and signoff/bias.toml on commit 6f938c2,
-each block alone, extracted, each SIGNOFF PASS. Corners are tt (1.20 V, 27 °C),
-ss_cold and ss_hot (ss, 1.08 V, -40 and 125 °C, passives wcs) and ff_cold and
-ff_hot (ff, 1.32 V, -40 and 125 °C, passives bcs).
+Run AM is `.ci/run` on a clean clone of commit bf63014 with an empty HOME
+(doc/failures.rst lists every named run). doctia ended SIGNOFF OPEN with 48 of 49
+spec items and 5 of 5 planted faults passed; the open item is the locked row
+ambient_acquisition_phase_margin, which signoff/pending lists with its figures.
+bias, postamp and pretia each ended SIGNOFF PASS. Every chain bench simulates the
+four drawn blocks (pre-TIA, post amplifier, bias reference and bias distribution)
+as extracted through Magic, with their parallel fingers merged (`make netlists`),
+the ambient block's schematic with estimated wire loads, and the kit buffers of the
+benches (sg13g2_buf_1) as their schematics. The sign-off tool labels these rows "on
+the schematic" (signoff/pending, tool_netlist_label). The model rows compare the
+behavioural model, fitted from block runs with the same netlists, with the chain;
+the logic rows come from Icarus and from the routed logic. Corners are tt (1.20 V,
+27 °C), ss_cold and ss_hot (ss, 1.08 V, -40 and 125 °C, passives wcs) and ff_cold
+and ff_hot (ff, 1.32 V, -40 and 125 °C, passives bcs). The table is printed by
+tools/results_table.py from the run's spec folder; "tt" gives the span over the
+conditions and samples at tt.
 
-| row | limit | netlist | tt | worst corner | worst |
+| row | limit | tt | worst | where | status |
 |---|---|---|---|---|---|
-| transimpedance | 80 to 125 kOhm | chain, four blocks extracted, ambient block schematic | 96.9 | ff_cold | 87.2 |
-| bandwidth | at least 50 MHz | chain, four blocks extracted, ambient block schematic | 133.3 | ss_hot | 62.4 |
-| rise_time | at most 9 ns | chain, four blocks extracted, ambient block schematic | 3.88 | ss_hot | 6.31 |
-| pretia_phase_margin | at least 55° | chain, four blocks extracted, ambient block schematic | 70.9 | ff_cold | 60.3 |
-| pretia_phase_margin (pre-TIA alone, run Z) | at least 55° | pre-TIA extracted | 71.7 | ff_cold | 63.0 |
-| bias_startup | at most 5 µs | chain, four blocks extracted, ambient block schematic | 1.19 | ss_hot | 2.06 |
-| bias_startup (bias blocks alone, run Z) | at most 5 µs | bias blocks extracted | 1.38 | ss_hot | 2.19 |
-| input_noise (tt only) | at most 3 pA/√Hz | chain, four blocks extracted, ambient block schematic | 0.915 | tt | 0.915 |
-| power (tt only) | at most 6.5 mW | chain, four blocks extracted, ambient block schematic | 3.22 | tt | 3.22 |
-| model_bandwidth | at most 10% | model against chain, four blocks extracted, ambient block schematic | 1.61 | ff_cold | 3.8 |
-| pulse_amplitude (tt, 16 mismatch samples) | 160 to 250 mV | chain, four blocks extracted, ambient block schematic | 190.4 to 192.5 | tt sample 9 | 190.4 |
-| pulse_droop | at most 7% | chain, four blocks extracted, ambient block schematic | 0.949 | ff_hot | 2.07 |
-| postamp_phase_margin | at least 55° | chain, four blocks extracted, ambient block schematic | 65.8 | ff_cold | 60.2 |
-| postamp_phase_margin (post amplifier alone, run Z) | at least 55° | post amplifier extracted | 67.7 | ff_cold | 62.5 |
-| overload_recovery (stretch) | at most 30 ns | chain, four blocks extracted, ambient block schematic | 37.5 | ss_cold | 48.8, missed |
-| split_feedback_rise_gain (stretch) | at least 30% | chain, four blocks extracted, ambient block schematic | 45.3 | ff_cold | 36.0 |
-| low_range_transimpedance | 20 to 31.25 kOhm | chain, four blocks extracted, ambient block schematic | 24.7 | ff_hot low_range=1 | 22.4 |
-| low_range_bandwidth | at least 50 MHz | chain, four blocks extracted, ambient block schematic | 142.2 | ss_hot low_range=1 | 68.1 |
-| low_range_phase_margin | at least 55° | chain, four blocks extracted, ambient block schematic | 74.3 | ff_cold low_range=1 | 64.3 |
-| low_range_pulse_amplitude (8 µA, tt, 16 mismatch samples) | 160 to 250 mV | chain, four blocks extracted, ambient block schematic | 193.8 to 197.1 | tt low_range=1 photocurrent=8u sample 9 | 193.8 |
-| low_corner (project row) | at most 100 kHz | chain, four blocks extracted, ambient block schematic | 69.7 | ff_cold | 87.4 |
-| pretia_crossover (project row, ff_cold only) | at most 200 MHz | chain, four blocks extracted, ambient block schematic |  | ff_cold | 177.4 |
-| mirror_headroom (project row) | at least 0 mV | chain, four blocks extracted, ambient block schematic | 27.4 | ff_hot | 11.2 |
-| mirror_headroom_mismatch (project row, ff_hot, 16 samples) | at least 0 mV | chain, four blocks extracted, ambient block schematic |  | ff_hot sample 1 | 7.41 |
-| clamp_share (project row) | at most 1% | chain, four blocks extracted, ambient block schematic | 0.618 | ff_hot | 0.956 |
-| output_offset (project stretch row, tt, 16 samples) | -15 to 15 mV | chain, four blocks extracted, ambient block schematic | -5.07 to 6.26 | tt sample 15 | 6.26 |
-| split_feedback_pole (project row) | 150 to 400 MHz | fitted from the block runs | 241.6 | ss_hot | 200.7 |
-| supply_gain (project stretch row) | at most 0 dB | chain, four blocks extracted, ambient block schematic | 17.3 | ss_cold | 17.9, missed |
-| supply_step (project stretch row) | at most 5 mV | chain, four blocks extracted, ambient block schematic | 62.9 | ff_cold | 73.4, missed |
-| low_range_input_noise (project row, tt only) | at most 3 pA/√Hz | chain, four blocks extracted, ambient block schematic | 1.62 | tt low_range=1 | 1.62 |
-| low_range_compression (project row) | -1 to 1 dB | chain, four blocks extracted, ambient block schematic | -0.0703 | ff_hot | -0.921 |
-| range_change_settling (project row) | at most 2 µs | chain, four blocks extracted, ambient block schematic | 0.0163 | ff_hot | 0.568 |
-| powerup_settling (project row) | at most 11 µs | chain, four blocks extracted, ambient block schematic | 7.14 | ss_cold | 9.52 |
-| range_ready_after_settling (project row) | at least 0 µs | chain with the logic in d_cosim, four blocks extracted, ambient block schematic | 1.98 | ff_hot | 1.43 |
-| low_range_model_bandwidth (project row) | at most 10% | model against chain in the low range, four blocks extracted, ambient block schematic | 1.01 | ff_cold | 2.19 |
-| logic_bench (no corner) | 0 failures | logic and model in Icarus | 0 | tt | 0 |
-| logic_reset (no corner) | 0 unknown outputs | logic in Icarus | 0 | tt | 0 |
-| flow_setup_slack | at least 0 ns | routed logic, slow and fast Liberty, 5% derate | 2.29 | tt | 2.29 |
-| flow_hold_slack | at least 0 ns | routed logic, slow and fast Liberty, 5% derate | 0.109 | tt | 0.109 |
-| flow_violations | 0 | routed logic | 0 | tt | 0 |
-| ambient_transimpedance (project row, 5 and 20 µA) | 80 to 125 kOhm | chain, four blocks extracted, ambient block schematic | 96.5 to 96.8 | ff_cold ambient_current=20u | 86.5 |
-| ambient_rise_time (project row, 5 and 20 µA) | at most 9 ns | chain, four blocks extracted, ambient block schematic | 3.88 to 3.88 | ss_hot ambient_current=5u | 6.29 |
-| ambient_pulse_amplitude (project row, tt, 5 and 20 µA, 16 mismatch samples) | 160 to 250 mV | chain, four blocks extracted, ambient block schematic | 189.6 to 192.2 | tt ambient_current=20u sample 9 | 189.6 |
-| low_range_ambient_transimpedance (project row, 20 µA) | 20 to 31.25 kOhm | chain, four blocks extracted, ambient block schematic | 24.5 | ff_hot ambient_current=20u low_range=1 | 22.3 |
-| low_range_ambient_pulse_amplitude (project row, 8 µA pulse, tt, 20 µA, 16 samples) | 160 to 250 mV | chain, four blocks extracted, ambient block schematic | 193.1 to 196.3 | tt ambient_current=20u low_range=1 photocurrent=8u sample 9 | 193.1 |
-| ambient_loop_phase_margin (project row, both ranges, 0.5 and 20 µA) | at least 60° | chain, four blocks extracted, ambient block schematic | 88.0 to 90.2 | ff_cold ambient_current=20u low_range=0 | 86.0 |
-| ambient_offset (project row, tt, 20 µA, 16 samples) | one sigma at most 0.666 mV (2 mV at three sigma) | chain, four blocks extracted, ambient block schematic | -3.57 to -1.41 (mean -2.24) | one sigma | 0.633 (three sigma 1.90), run AF |
-| ambient_powerup_acquisition (project row, 20 µA) | at most 100 µs | chain, four blocks extracted, ambient block schematic | 9.91 | ff_cold | 46.1 |
-| ambient_range_acquisition (project row, 20 µA, both edges) | at most 100 µs | chain, four blocks extracted, ambient block schematic | 6.16 to 8.56 | ff_hot low_range=1 | 60.7 |
-| ambient_settling (project row, 0 to 10 µA, both ranges) | at most 400 µs | chain, four blocks extracted, ambient block schematic | 106.8 to 148.9 | ss_cold low_range=0 | 218.0 |
-| ambient_hold_droop (project row, 20 µA) | at most 0.2 mV | chain, four blocks extracted, ambient block schematic | 0.0521 | ff_hot | 0.182 |
-| ambient_hold_kick (project row, 20 µA) | at most 2 mV | chain, four blocks extracted, ambient block schematic | 0.666 | ff_cold | 0.991 |
-| ambient_overload (project row, 20 µA) | -2 to 2 mV | chain, four blocks extracted, ambient block schematic | 0.153 | ss_cold | 0.253 |
-| ambient_off_input_noise (project row, tt, no light) | at most 0.919 pA/√Hz | chain, four blocks extracted, ambient block schematic | 0.915 | tt | 0.915 |
-| ambient_input_noise (project row, tt, 5 µA) | at most 3 pA/√Hz | chain, four blocks extracted, ambient block schematic | 2.09 | tt ambient_current=5u | 2.09 |
-| ambient_block_current (project row, 20 µA) | at most 30 µA | chain, four blocks extracted, ambient block schematic | 17.8 | ff_hot | 28.2 |
+| transimpedance | at least 80, at most 125 kOhm | 96.91 | 87.207 | ff_cold | met on the schematic |
+| bandwidth | at least 50 MHz | 133.3 | 62.413 | ss_hot | met on the schematic |
+| rise_time | at most 9 ns | 3.881 | 6.3103 | ss_hot | met on the schematic |
+| pretia_phase_margin | at least 55 deg | 70.92 | 60.287 | ff_cold | met on the schematic |
+| bias_startup | at most 5 us | 1.193 | 2.0596 | ss_hot | met on the schematic |
+| input_noise | at most 3 pA/rtHz | 0.9154 | 0.9154 | tt | met on the schematic |
+| power | at most 6.5 mW | 3.216 | 3.216 | tt | met on the schematic |
+| model_bandwidth | at most 10 % | 1.612 | 3.7965 | ff_cold | met on the schematic |
+| pulse_amplitude | at least 160, at most 250 mV | 189.4 to 192.2 | 189.37 | tt sample 12 | met on the schematic |
+| pulse_droop | at most 7 % | 0.9489 | 2.0668 | ff_hot | met on the schematic |
+| postamp_phase_margin | at least 55 deg | 65.85 | 60.207 | ff_cold | met on the schematic |
+| ambient_loop_phase_margin | at least 60 deg | 87.97 to 90.2 | 86.037 | ff_cold ambient_current=20u low_range=0 | met on the schematic |
+| ambient_acquisition_phase_margin | at least 45 deg |  |  |  | not measured |
+| overload_recovery | at most 30 ns | 37.5 | 48.75 | ss_cold | missed on the schematic (stretch) |
+| split_feedback_rise_gain | at least 30 % | 45.3 | 35.957 | ff_cold | met on the schematic (stretch) |
+| low_range_transimpedance | at least 20, at most 31.25 kOhm | 24.7 | 22.377 | ff_hot low_range=1 | met on the schematic |
+| low_range_bandwidth | at least 50 MHz | 142.2 | 68.13 | ss_hot low_range=1 | met on the schematic |
+| low_range_phase_margin | at least 55 deg | 74.27 | 64.314 | ff_cold low_range=1 | met on the schematic |
+| low_range_pulse_amplitude | at least 160, at most 250 mV | 193.2 to 196.1 | 193.17 | tt low_range=1 photocurrent=8u sample 10 | met on the schematic |
+| logic_bench | at most 0 failures | 0 | 0 | tt | met |
+| logic_reset | at most 0 outputs | 0 | 0 | tt | met |
+| flow_setup_slack | at least 0 ns | 2.291 | 2.2905 | tt | met |
+| flow_hold_slack | at least 0 ns | 0.1089 | 0.1089 | tt | met |
+| flow_violations | at most 0 violations | 0 | 0 | tt | met |
+| low_corner | at most 100 kHz | 69.67 | 87.42 | ff_cold | met on the schematic |
+| pretia_crossover | at most 200 MHz |  | 177.45 | ff_cold | met on the schematic |
+| mirror_headroom | at least 0 mV | 27.41 | 11.158 | ff_hot | met on the schematic |
+| mirror_headroom_mismatch | at least 0 mV |  | 5.7167 | ff_hot sample 12 | met on the schematic |
+| clamp_share | at most 1 % | 0.6028 | 0.95592 | ff_hot | met on the schematic |
+| output_offset | at least -15, at most 15 mV | -4.232 to 3.761 | -4.2322 | tt sample 16 | met on the schematic (stretch) |
+| split_feedback_pole | at least 150, at most 400 MHz | 241.6 | 200.75 | ss_hot | met on the schematic |
+| supply_gain | at most 0 dB | 17.34 | 17.856 | ss_cold | missed on the schematic (stretch) |
+| supply_step | at most 5 mV | 62.93 | 73.426 | ff_cold | missed on the schematic (stretch) |
+| low_range_input_noise | at most 3 pA/rtHz | 1.618 | 1.6183 | tt low_range=1 | met on the schematic |
+| low_range_compression | at least -1, at most 1 dB | -0.06947 | -0.92175 | ff_hot | met on the schematic |
+| range_change_settling | at most 2 us | 0.01625 | 0.56813 | ff_hot | met on the schematic |
+| powerup_settling | at most 11 us | 7.145 | 9.5181 | ss_cold | met on the schematic |
+| range_ready_after_settling | at least 0 us | 1.984 | 1.4318 | ff_hot | met on the schematic |
+| low_range_model_bandwidth | at most 10 % | 1.011 | 2.1891 | ff_cold | met on the schematic |
+| ambient_transimpedance | at least 80, at most 125 kOhm | 96.54 to 96.76 | 86.481 | ff_cold ambient_current=20u | met on the schematic |
+| ambient_rise_time | at most 9 ns | 3.875 to 3.879 | 6.2944 | ss_hot ambient_current=5u | met on the schematic |
+| ambient_pulse_amplitude | at least 160, at most 250 mV | 188.6 to 191.9 | 188.58 | tt ambient_current=20u sample 12 | met on the schematic |
+| low_range_ambient_transimpedance | at least 20, at most 31.25 kOhm | 24.49 | 22.319 | ff_hot ambient_current=20u low_range=1 | met on the schematic |
+| low_range_ambient_pulse_amplitude | at least 160, at most 250 mV | 192.5 to 195.3 | 192.5 | tt ambient_current=20u low_range=1 photocurrent=8u sample 10 | met on the schematic |
+| ambient_offset | at most 0.666 mV | 0.5067 | 0.50667 | tt ambient_current=20u, sigma of 16 samples | met on the schematic |
+| ambient_powerup_acquisition | at most 100 us | 9.844 | 55.887 | ff_hot | met on the schematic |
+| ambient_range_acquisition | at most 100 us | 6.163 to 8.489 | 48.945 | ff_hot low_range=1 | met on the schematic |
+| ambient_settling | at most 400 us | 106.8 to 148.9 | 217.97 | ss_cold low_range=0 | met on the schematic |
+| ambient_hold_droop | at most 0.2 mV | 0.0521 | 0.1823 | ff_hot | met on the schematic |
+| ambient_hold_kick | at most 2 mV | 0.6665 | 0.9911 | ff_cold | met on the schematic |
+| ambient_overload | at least -2, at most 2 mV | 0.1528 | 0.2541 | ss_cold | met on the schematic |
+| ambient_off_input_noise | at most 0.919 pA/rtHz | 0.9154 | 0.9154 | tt | met on the schematic |
+| ambient_input_noise | at most 3 pA/rtHz | 2.091 | 2.0907 | tt ambient_current=5u | met on the schematic |
+| ambient_block_current | at most 30 uA | 17.83 | 28.166 | ff_hot | met on the schematic |
 
-The sign-off tool's table and values.csv label the chain's rows "on the
-schematic", although the four blocks in each chain bench are the extracted ones
-(the run folders' cells.spice hold Magic's netlists), so the netlist column above
-is the one to read. This is listed in signoff/pending. In the compare bench (split_feedback_rise_gain) the
-split pre-TIA is the extracted one, while the conventional variant is generated
-from the pre-TIA schematic and carries no wiring. That favours the conventional
-variant, so the rise gain is if anything understated.
+Against run AF (commit 10244e1, finger by finger) every figure of a row without
+mismatch is the same to the printed digit, except the two acquisition rows (worst
+55.9 against 46.1 us and 48.9 against 60.7 us, read where a ringing loop last leaves
+a window after ACQ falls) and clamp_share at tt (0.603 against 0.618%). The rows
+under mismatch draw other samples, because a merged device draws once for all its
+fingers. doc/failures.rst gives both, with the spreads compared.
 
-The low range compresses most at the hot corners, where OUT runs out of room
-under its rest level (16 µA at 25 kOhm asks for 0.4 V below 0.34 V at ff_hot), not
-where its switches are weakest. Each GL edge kicks OUT through the switch gates,
-by more than an echo. The range_change bench prints the largest departure of OUT
-from rest after each edge (run Y, chain with the logic acting, four blocks
-extracted):
+Each GL edge kicks OUT through the switch gates, by more than an echo. The
+range_change bench prints the largest departure of OUT from rest after each edge
+(run AM, chain with the logic acting):
 
 | corner | kick of the edge to the low range (mV) | kick of the edge back (mV) | settled within 4 mV, each edge (ns) |
 |---|---|---|---|
-| tt | -240 | +361 | 6.8 / 16.3 |
-| ss_cold | -138 | +167 | 7.2 / 9.2 |
-| ss_hot | -124 | +261 | 10.7 / 12.1 |
-| ff_cold | -316 | +423 | 7.2 / 19.4 |
-| ff_hot | -244 | +559 | 7.3 / 17.4 |
+| tt | -238 | +364 | 6.9 / 16.2 |
+| ss_cold | -137 | +168 | 7.2 / 9.2 |
+| ss_hot | -120 | +260 | 11.2 / 12.9 |
+| ff_cold | -316 | +433 | 6.9 / 19.7 |
+| ff_hot | -247 | +560 | 568.1 / 229.7 |
 
 The range must therefore change only outside a listening window, which is the
-control logic's rule. CBP is not disturbed by more than 4 mV, so OUT is back
-within 4 mV of rest in under 20 ns.
-
-Over the 16 mismatch samples at tt, the output offset (OUT at rest minus TIAO at
-rest) spans -4.26 to 4.32 mV, with a mean of -0.04 mV and a sigma of 2.54 mV (run
-Y). A comparator threshold on OUT must sit clear of that spread.
+control logic's rule; OUT is back within 4 mV of rest within 20 ns at four
+corners and within 0.57 us at ff_hot, under the 2 us of range_change_settling.
 
 The pulse bench gives the headroom of the chain at rest (VQ, the pair's tail and
 the second stage's load), the lowest OUT during a 2 µA pulse and the least VDS
-minus VDSAT of the post amplifier's cascode mirror (run Y).
+minus VDSAT of the post amplifier's cascode mirror (run AM):
 
 | corner | VQ (V) | tail VSD (V) | load VSD (V) | lowest OUT (V) | mirror margin (mV) |
 |---|---|---|---|---|---|
-| tt | 0.405 | 0.360 | 0.421 | 0.211 | 27.3 |
-| ss_cold | 0.464 | 0.134 | 0.190 | 0.254 | 36.1 |
-| ss_hot | 0.389 | 0.256 | 0.295 | 0.178 | 27.9 |
-| ff_cold | 0.400 | 0.506 | 0.569 | 0.223 | 27.1 |
-| ff_hot | 0.338 | 0.612 | 0.646 | 0.161 | 11.0 |
+| tt | 0.405 | 0.360 | 0.421 | 0.211 | 27.4 |
+| ss_cold | 0.464 | 0.134 | 0.190 | 0.254 | 36.2 |
+| ss_hot | 0.390 | 0.256 | 0.294 | 0.179 | 28.1 |
+| ff_cold | 0.400 | 0.506 | 0.569 | 0.223 | 27.2 |
+| ff_hot | 0.342 | 0.609 | 0.642 | 0.165 | 11.2 |
 
-Under 16 mismatch samples at ff_hot, the mirror margin is 8.48 to 13.1 mV (project
-row mirror_headroom_mismatch, run Y). VB1 comes from a copy of the cascode on a
-triode stack of the bottoms' length in bias_dist, which follows the bottoms'
-threshold and keeps VB1's own offset small (doc/failures.rst).
-
-In the low range the overload clamp takes at most 0.98% of a 16 µA pulse (ff_hot,
-project row clamp_share, run Y; 0.58 to 0.69% at the other corners). The
-review's estimate had been about 0.1%.
+Over the 16 mismatch samples at tt the output offset (OUT at rest minus TIAO at
+rest) spans -4.23 to 3.76 mV with a sigma of 2.20 mV, and at ff_hot the mirror
+margin spans 5.72 to 13.1 mV (run AM). A comparator threshold on OUT must sit
+clear of that spread. VB1 comes from a copy of the cascode on a triode stack of
+the bottoms' length in bias_dist, which follows the bottoms' threshold.
 
 The range switches were sized from their on-resistance at each corner's VQ (run
 Q). At ss_cold SL is 2.8% of RL, S2 and S3 are 4.5% of their 2.7 kOhm resistors at
 rest, and S3 is 7.0% at the peak of a 16 µA pulse (doc/failures.rst).
 
-The crossings of process, supply and passives (doc/crossings.rst, run AA) meet
-every locked row of both ranges. At the hot ff crossings three project rows are
-missed (the mirror margin, the low range's compression and the clamp's share),
-which is listed in signoff/pending. The overload recovery misses its
-stretch limit at tt, ss_cold and ss_hot, and the supply rows supply_gain and
-supply_step miss at every corner. doc/failures.rst gives the causes. Items that are
-not met or not built are listed in signoff/pending, which `make check` prints.
+The crossings of process, supply and passives (doc/crossings.rst, run AA, before
+the ambient block) meet every locked row of both ranges. At the hot ff crossings
+three project rows are missed (the mirror margin, the low range's compression and
+the clamp's share), which is listed in signoff/pending. The overload recovery
+misses its stretch limit at tt, ss_cold and ss_hot, and the supply rows
+supply_gain and supply_step miss at every corner. doc/failures.rst gives the
+causes. Items that are not met or not built are listed in signoff/pending, which
+`make check` prints.
 
 The datasheet (doc/datasheet.rst) covers both ranges, the logic and each drawn
-block, from runs Y, AC and AB and the blocks' own runs Z. Over the photodiode's
-capacitance (run AB, ac and loop benches at ss_hot and ff_cold), the high range keeps its margins from 1.8 to 2.6 pF and the low range
-from 1.5 to 2.9 pF. The phase margin at ff_cold sets the lower end and the
-bandwidth at ss_hot the upper one, so a photodiode must stay within about 10% under
-and 30% over its 2 pF.
+block, from runs AM (the chain and the blocks' own configurations), AK (the
+model's records at every corner) and AL (the photodiode capacitance sweep). In
+run AL (ac and loop benches at ss_hot and ff_cold) the high range keeps its
+margins from 1.7 to 2.5 pF and the low range from 1.4 to 2.8 pF: the phase margin
+at ff_cold sets the lower end and the bandwidth at ss_hot the upper one, so a
+photodiode must stay within about 15% under and 25% over its 2 pF. Each range's
+input for 1 dB of compression, at every corner, is in the datasheet (run AK):
+the chain's 1 dB point is 4.02 to 5.22 uA in the high range and 15.9 to 20.3 uA
+in the low range, least at ff_hot, where OUT rests lowest.
 
-### Runs
+### CI time
 
-| run | command | commit | netlists |
+Run AM took 10 min 47 s of wall time and 66.2 CPU-minutes (3902 s user and 69 s
+system, GNU time of the whole `.ci/run`) on an idle 8-core machine, inside CI's
+budget of 20 minutes and 100 CPU-minutes there. The phases, from the run's logs and
+each configuration's report:
+
+| phase | wall time |
+|---|---|
+| packages and the own tests (`pytest -n 4`, 470 tests) | 52 s (tests 46 s) |
+| `make netlists` (layout, extraction, merged fingers) | 10 s |
+| signoff/doctia.toml: spec (288 bench runs) | 507 s |
+| signoff/doctia.toml: planted faults (5) | 76 s |
+| signoff/bias.toml, postamp.toml, pretia.toml, one after another beside doctia | 22 s, 34 s, 25 s |
+| whole run | 647 s |
+
+The CPU time of each bench of doctia's spec phase, summed over its runs from the
+run folders' logs (tools/run_times.py, run AM):
+
+| bench | runs | minutes | longest run (min) |
 |---|---|---|---|
-| A | `signoff run signoff/doctia.toml` | a38e252 | schematics, first cut |
-| C | `signoff run signoff/doctia.toml` | 1e944e7 | schematics, bleed sources |
-| D | `signoff sim signoff/crossings/crossings.toml loop postloop startup ac` at the seven crossings | 1e944e7 | schematics |
-| E | `signoff run signoff/doctia.toml` | 556074f | pre-TIA extracted |
-| G | `make crossings` (without pulse) | 556074f | pre-TIA extracted |
-| H | `signoff run signoff/doctia.toml` | ac59672 | pre-TIA extracted |
-| I | `make crossings` | ac59672 | pre-TIA extracted |
-| K | `signoff run signoff/pretia.toml` | ac59672 | pre-TIA extracted |
-| L | `signoff run signoff/doctia.toml` | f09c2c4 | pre-TIA extracted |
-| M | `make records` | f09c2c4 | model fitted at tt, ss_hot and ff_cold, chain checks with the pre-TIA extracted |
-| N | `signoff run signoff/pretia.toml` | f09c2c4 | pre-TIA extracted |
-| P | `signoff sim signoff/doctia.toml pmos_fingers` at the five corners | 1e944e7 | kit devices only |
-| Q | `signoff sim signoff/doctia.toml switch_ron` at the five corners | b59b357 | kit devices, VQ from the chain with the pre-TIA extracted |
-| R | `signoff run signoff/doctia.toml` | 0369b42 | pre-TIA extracted, both ranges |
-| S | `signoff run signoff/pretia.toml` | 0369b42 | pre-TIA extracted |
-| T | `make crossings` | b59b357 | pre-TIA extracted, both ranges |
-| U | `signoff run signoff/doctia.toml` | 2065b61 | pre-TIA extracted, both ranges, the logic in d_cosim in the range change |
-| V | `make cdiode` (1 to 4 pF in steps of 0.5 pF) | 2065b61 | pre-TIA extracted, both ranges |
-| X | `make cdiode` | c04ff44 | pre-TIA extracted, both ranges |
-| W | `make records` | 2065b61 | model fitted at tt, ss_hot and ff_cold, chain checks with the pre-TIA extracted |
-| Y | `signoff run signoff/doctia.toml` | 6673248 | four blocks extracted, both ranges, the logic in d_cosim in the range change |
-| Z | `signoff run` of signoff/pretia.toml, postamp.toml and bias.toml | 6f938c2 | each block alone, extracted |
-| AA | `make crossings` | 6673248 | four blocks extracted, both ranges |
-| AB | `make cdiode` | 6673248 | four blocks extracted, both ranges |
-| AC | `make records` | 6673248 | model fitted at tt, ss_hot and ff_cold, chain checks with the four blocks extracted |
-| AD | `signoff run signoff/doctia.toml` inside `.ci/run` on a clean clone | 75cdcab | four blocks extracted, the ambient block's schematic, both ranges, the logic in d_cosim in the range change |
-| AE | `signoff run signoff/doctia.toml` inside `.ci/run` on a clean clone | 923daff | as run AD, after the mends of commit 3662a2f; SIGNOFF PASS with every planted fault caught |
-| AF | `signoff run signoff/doctia.toml` inside `.ci/run` on a clean clone | 10244e1 | as run AE, with ambient_offset judged as one sigma; SIGNOFF PASS |
+| ambloop | 56 | 17.0 | 2.18 (ff_cold_acq_1_ambient_current_0.5u_low_range_1) |
+| pulse | 111 | 14.5 | 0.23 (tt_sample_1) |
+| ambrange | 10 | 5.2 | 2.19 (ff_hot_low_range_1) |
+| ambacq | 5 | 3.9 | 1.95 (ff_hot) |
+| overload | 5 | 2.9 | 0.64 (tt) |
+| model | 5 | 2.1 | 0.49 (ss_cold) |
+| startup | 5 | 2.0 | 0.47 (ss_cold) |
+| compare | 5 | 1.9 | 0.50 (ff_cold) |
+| ambstep | 10 | 1.8 | 0.21 (ss_cold_low_range_1) |
+| ac | 25 | 1.0 | 0.07 (ss_cold) |
+| flow | 1 | 0.9 | 0.86 (tt) |
+| psr | 5 | 0.6 | 0.14 (ff_cold) |
+| loop | 10 | 0.6 | 0.11 (ff_cold) |
+| range_change | 5 | 0.6 | 0.13 (tt) |
+| powerup | 5 | 0.5 | 0.10 (ss_cold) |
+| ambhold | 5 | 0.4 | 0.11 (ss_cold) |
+| ambovl | 5 | 0.4 | 0.11 (ss_cold) |
+| noise | 3 | 0.4 | 0.16 (tt) |
+| logic | 1 | 0.3 | 0.35 (tt) |
+| postloop | 5 | 0.3 | 0.07 (ff_cold) |
+| compression | 5 | 0.3 | 0.07 (ss_cold) |
+| idle | 1 | 0.1 | 0.11 (tt) |
+| all | 288 | 57.6 | |
 
-The whole of CI (`.ci/run` on a clean clone of commit 923daff, in a folder named
-with capitals, with an empty HOME, run AE) took 4383 s of wall time and 16007 s
-of CPU (15893 s user, 114 s system) on an 8-core machine, with 419 tests and all
-four configurations at SIGNOFF PASS; its doctia configuration spent 1828 s in
-the spec phase and 2400 s on the five planted faults. Before the ambient block
-(commit aa17b46) it took 2347 s and 10169 s, with 397 tests.
-With only the pre-TIA drawn it took 665 s and 2610 s (commit 5bea0d0), and 232 s
-and 935 s before the range control logic (commit 589a112). The rise to commit
-aa17b46 came from the extracted post amplifier and bias blocks, whose drawn
-fingers and some 870 fF of wiring make every chain run solve a much larger
-netlist; the rise since comes from the ambient rows, whose acquisition and
-settling benches are transients of 125 to 500 µs, and from the planted
-fault sense_swapped. The per-bench split of the time was not measured. The
-flow takes about 50 s and the logic benches about 25 s. Spread over two cores
-that CPU time would be about 135 minutes, an estimate that was not timed.
+No run took over 2.2 minutes. ambloop's share is mostly the seven runs with ACQ high
+that find no operating point or fall back to the transient, about 2 minutes each
+(signoff/pending). On a 2-core machine the same CPU time would take about 35
+minutes of wall time, an estimate that was not timed. doc/failures.rst ("CI time
+before the budget") gives the times before these changes and what changed them.
 
 ## Layout
 
@@ -445,13 +430,13 @@ Reset sets GL and READY to 0 and loads POWERUP_HOLDOFF.
 
 | parameter | cycles | time at 100 MHz | covers |
 |---|---|---|---|
-| HOLDOFF | 200 | 2 us | the limit of range_change_settling; OUT settles in at most 0.019 us (run Y) |
-| POWERUP_HOLDOFF | 1,100 | 11 us from the release of reset | the limit of powerup_settling; OUT settles 9.64 us after a supply ramp at ss_cold (run Y) |
+| HOLDOFF | 200 | 2 us | the limit of range_change_settling; OUT settles in at most 0.57 us (ff_hot, run AM) |
+| POWERUP_HOLDOFF | 1,100 | 11 us from the release of reset | the limit of powerup_settling; OUT settles 9.52 us after a supply ramp at ss_cold (run AM) |
 
 The controller must keep one rule: WINDOW may rise only while READY is high and at
 least three CLK periods after RANGE_REQ last changed. A controller that keeps it
-never sees the range change during a shot. Each GL edge kicks OUT by 124 to 559 mV
-for up to 20 ns (run Y), so a change inside a window would look like an echo.
+never sees the range change during a shot. Each GL edge kicks OUT by 120 to 560 mV
+for up to 20 ns, 0.57 us at ff_hot (run AM), so a change inside a window would look like an echo.
 
 ### Logic benches
 
@@ -471,11 +456,11 @@ WINDOW 1 ns after it, reset in the middle of a hold-off with a request pending,
 and the ratio of OUT's swing between the ranges for one pulse inside a window,
 3.6 to 4.4. The bench runs with no corner, so it uses the model's declared
 nominal parameters (a feedback ratio of exactly 4) and gives 4.000. It prints
-failures = 0 (runs U and Y). gain_ctrl_reset_tb.sv starts with the clock, the inputs and
+failures = 0 (run AM). gain_ctrl_reset_tb.sv starts with the clock, the inputs and
 every register unknown, asserts RST_N 401 times at seeded random points for 50 ps
 to 40 cycles with random RANGE_REQ and WINDOW activity around them, and samples
 GL, RANGE and READY 1 ps after every clock and reset edge from the first assertion
-on. It prints reset_unknowns = 0 (runs U and Y). The planted fault
+on. It prints reset_unknowns = 0 (run AM). The planted fault
 tests/faults/window_gate_dropped.patch makes the first bench count 848 failures in
 a trial on a patched copy, and run U catches it.
 
@@ -493,7 +478,7 @@ dropped. The outputs have 2 ns of output delay and 10 fF of load. The script the
 reads the routed design in OpenROAD once for each Liberty corner, with a 5% derate
 of its own, and prints the worst slack of both.
 
-| figure | run Y |
+| figure | run AM |
 |---|---|
 | setup slack, worst (slow corner) | 2.29 ns |
 | hold slack, worst (fast corner) | 0.109 ns |
@@ -515,20 +500,20 @@ layout/plot.py (`make doc/gain_ctrl_layout.png` after `make flow`).
 ### Range change with the logic acting
 
 In the range_change bench gain_ctrl runs in d_cosim and drives the chain (Benches
-below). READY rises 11.02 us after reset is released, and 2.00 us after each GL
-edge at every corner, against OUT's settling within 0.019 us (run Y).
+below). READY rises 2.00 us after each GL edge at every corner, against OUT's
+settling within 0.57 us (run AM).
 
 | corner | 2 µA, high range (mV) | 8 µA, low range (mV) | transimpedance ratio | settling after GL rise / fall (µs) | READY after GL rise / fall (µs) |
 |---|---|---|---|---|---|
-| tt | 190.9 | 194.7 | 3.92 | 0.007 / 0.016 | 2.000 / 2.000 |
-| ss_cold | 208.1 | 215.1 | 3.87 | 0.007 / 0.009 | 2.000 / 2.000 |
-| ss_hot | 210.8 | 211.3 | 3.99 | 0.011 / 0.012 | 2.000 / 2.000 |
-| ff_cold | 171.7 | 176.4 | 3.89 | 0.007 / 0.019 | 2.000 / 2.000 |
-| ff_hot | 173.2 | 175.4 | 3.95 | 0.007 / 0.017 | 2.000 / 2.000 |
+| tt | 190.8 | 194.6 | 3.92 | 0.007 / 0.016 | 2.000 / 2.000 |
+| ss_cold | 208.0 | 215.0 | 3.87 | 0.007 / 0.009 | 2.000 / 2.000 |
+| ss_hot | 210.8 | 211.1 | 3.99 | 0.011 / 0.013 | 2.000 / 2.000 |
+| ff_cold | 171.7 | 176.4 | 3.89 | 0.007 / 0.020 | 2.000 / 2.000 |
+| ff_hot | 173.4 | 175.3 | 3.96 | 0.568 / 0.230 | 2.000 / 2.000 |
 
 The transimpedance ratio is the high range's over the low range's, from the two
 pulses, and follows the ratio of the feedback networks with the rppd spread. The
-pulse of the return to the high range equals the first to 0.01 mV at every corner.
+pulse of the return to the high range equals the first to 0.02 mV at every corner.
 
 ## Setup
 
@@ -556,20 +541,26 @@ make check                     # the test command: own tests, signoff run, pendi
 | `make sim CORNER=... TEMP=...` | ac and pulse benches of the chain. CORNER is tt, ss or ff (also typical, slow and fast), each at its own supply (1.20, 1.08 or 1.32 V), TEMP in °C |
 | `make noise` | the noise bench at tt |
 | `make layout` | the four GDS files under build/gds, from layout/pretia.py, postamp.py, bias_ref.py and bias_dist.py |
+| `make netlists` | the layout, each block's extraction by `signoff extract`, and that netlist with its parallel fingers merged (tools/merge_fingers.py) in build/merged, the netlists of every chain bench |
 | `make drc`, `make lvs` | the kit's DRC deck, and LVS against the schematics, for the four blocks through signoff/pretia.toml, postamp.toml and bias.toml |
 | `make pex` | extracts the four blocks and reruns the ac, pulse, loop, postloop and compression benches of the chain on them at the five corners, both ranges, and fails on any missed row |
 | `make crossings` | the crossings of doc/crossings.rst, outside CI, and fails on any missed row |
 | `make doc/NAME_layout.png` | the picture of a drawn block from its GDS |
 | `make model CORNER=...` | refits the behavioural model at one corner and writes its parameters to build/model/CORNER.svh |
-| `make records` | `make linearity` and `make walk`: the model's long records at tt, ss_hot and ff_cold, outside CI, in build/records |
+| `make records` | `make linearity` and `make walk`: the model's long records at the five corners, outside CI, in build/records |
 | `make logic` | the logic's self-checking bench and its reset test in Icarus, in build/logic |
 | `make flow` | the logic through the stock OpenROAD flow, in build/flow, with its slack, violations, area and cell count |
 | `make cdiode` | the ac and loop benches at ss_hot and ff_cold in both ranges over 1.4 to 3 pF of photodiode capacitance in steps of 0.1 pF, outside CI, in build/signoff/cdiode |
 | `make datasheet RUN=... RECORDS_RUN=... SWEEP_RUN=... BLOCKS_RUN=...` | doc/datasheet.rst and doc/plots/*.png from the last `signoff run` of signoff/doctia.toml, the last records, the last capacitance sweep and the last runs of the blocks' own configurations, naming the four runs |
-| `make check` | the own tests, `signoff run` of every configuration in signoff/ (bias, doctia, postamp, pretia), and the pending list |
+| `make check` | the own tests (in up to four workers), `signoff run` of every configuration in signoff/ (doctia, and bias, postamp and pretia one after another beside it, their output shown when doctia's run ends), and the pending list |
 
 Every chain bench simulates the four extracted blocks, so `make sim` and `make
-noise` build the layout first. CI runs `.ci/run`, which installs
+noise` build the layout and its merged netlists first. Magic writes each drawn
+finger as a device of its own. tools/merge_fingers.py joins the fingers that
+share gate, bulk, size and both nets into one device with m the finger count,
+which the kit's model and its mismatch treat as the fingers together (the pulse
+bench at tt gives every figure of the unmerged netlist to the last printed digit,
+doc/failures.rst), and every chain run takes about a third of the time. CI runs `.ci/run`, which installs
 what it uses and calls `make check`.
 
 ## Blocks
@@ -652,7 +643,7 @@ tests.
 | ambhold | droop_mv of AMB over 10 µs of HOLD under 20 µA, hold_kick_mv (the largest OUT excursion within 1 µs of either HOLD edge) and ambient_ua, the ambient block's supply current |
 | ambovl | overload_shift_mv, TIAO 2 µs after a 50 µA, 100 ns overload between shots under 20 µA, against its level before |
 | switch_ron | on-resistance of SL, S2 and S3 at the corner's VQ as a share of their resistors, and of S3 with its source 45 mV higher |
-| model | the behavioural model's fitted parameters, bw_model_mhz, bw_transistor_mhz and bw_error_pct of the high range, and the same with the prefix low_range_ for the low range (command model/fit.py with benches/model_blocks.sp) |
+| model | the behavioural model's fitted parameters, bw_model_mhz, bw_transistor_mhz and bw_error_pct of the high range, and the same with the prefix low_range_ for the low range (command model/fit.py with the decks benches/model_*.sp) |
 | logic | failures of the logic's self-checking bench and reset_unknowns of its reset test (command logic/bench.sh, no corner) |
 | flow | setup_slack_ns, hold_slack_ns, violations (with drc_violations, antenna_violations and unrouted_nets), area_um2, core_area_um2, cells and cells_with_fill of the routed logic (command logic/flow.sh, no corner) |
 | linearity, walk | the model's records with their transistor checks (command model/records.py with benches/record_pulse.sp), outside CI |
@@ -675,17 +666,21 @@ When overload prints recovered_in_range = 0, the probe had not recovered at the
 largest gap of 120 ns, and recovery_ns is a lower bound.
 
 The range_change bench runs gain_ctrl in ngspice's d_cosim with Icarus, compiled
-from logic/gain_ctrl.sv into the run folder before the circuit is read. CLK (100
-MHz, 0.5 ns edges), RST_N, RANGE_REQ and WINDOW come from bench sources through
+with the wrapper benches/gain_ctrl_clock.sv into the run folder before the
+transient. The wrapper makes CLK (100 MHz) inside Icarus, so its edges never cut
+ngspice's time step. RST_N, RANGE_REQ and WINDOW come from bench sources through
 50 Ohm and 10 fF, and GL reaches the pre-TIA through the kit's sg13g2_buf_1 on
 transistors. Reset is released at 0.2 µs. The bench acts as a controller that
 keeps the WINDOW rule: a window with a 2 µA pulse once READY has risen after the
 power-up hold-off, a request for the low range at 15.7 µs, a window with an 8 µA
 pulse once READY is back, a request for the high range at 22.2 µs and a last
 window with a 2 µA pulse. The input bridges switch at half of VDD with no band
-between (doc/failures.rst). Every clock edge is an event that cuts ngspice's time
-step, so the 24.75 µs run takes about 3.4 minutes of CPU at each corner. It and
-the compression bench run without a maximum time step. The post lines of both
+between (doc/failures.rst). ngspice cuts its step only where GL or READY
+change, so the co-simulation costs about 0.3 CPU-seconds per simulated µs at tt
+and 0.37 at ff_cold past a start of about 3 s (hand runs of `signoff sim` on the
+merged netlists), and the 24.75 µs run about 12 to 17 CPU-seconds a corner. A
+failed compile ends ngspice with an error and exit status 1. The range_change
+and compression benches run without a maximum time step. The post lines of both
 repeat the pulse starts of their decks.
 
 The pretia_loop bench takes its bleed gate from the chain's bias blocks, and
@@ -700,7 +695,7 @@ linearity and walk run from `make records`.
 
 Each planted fault is a patch in tests/faults that the sign-off tool applies to a
 copy of the project, and each must make its check fail. The LVS faults were
-caught in run Z and the others in run AE.
+caught in run AM, as in run Z before it.
 
 | patch | slip | caught by |
 |---|---|---|
@@ -723,11 +718,14 @@ real pole and the lag of the split feedback (a pole at RF3 CF1 and a zero at
 R8 and CBP, a real pole and a pole pair. TIAO and OUT clip at the levels that the
 block runs show, and a seeded white current sized from .noise can be added at IN.
 
-The model bench runs model/fit.py, which simulates benches/model_blocks.sp at the
-corner it is given with the kit's models and the cells of the run (the pre-TIA
-extracted). The deck holds, each with its own bias, a pre-TIA loaded by a post
-amplifier, a second pre-TIA with IN held and FB driven (its feedback network alone),
-a post amplifier driven from a source at TIAO's rest level, and the whole chain.
+The model bench runs model/fit.py, which simulates the block decks
+benches/model_*.sp at the corner it is given with the kit's models and the cells
+of the run (the drawn blocks extracted). Each deck holds one copy with its own
+bias: the pre-TIA's rest levels, a pre-TIA loaded by a post amplifier, a second
+pre-TIA with IN held and FB driven (its feedback network alone), a post amplifier
+driven from a source at TIAO's rest level, the pre-TIA with the ambient loop, and
+the whole chain. The rest levels run first, then both ranges' decks run side by
+side, four at a time, so each corner takes under a minute.
 The fit takes the feedback lag from the network, with a feedthrough capacitance
 beside it that the off low-range branch adds, divides the lag out of the pre-TIA's
 transimpedance and fits the rest by Sanathanan-Koerner iterations, takes the shelf
@@ -735,7 +733,7 @@ from the post amplifier under 1 MHz and its poles up to 300 MHz or more, the TIA
 floor and OUT ceiling from static sweeps, the OUT floor from a 0.4 V input step,
 and the noise from .noise over 1 to 50 MHz. It then compiles the model with these
 parameters in Icarus, sweeps it with sines, and prints bw_error_pct against the
-chain's bandwidth from the same deck. It fails on a pole in the right half plane or
+chain's bandwidth from its own deck. It fails on a pole in the right half plane or
 one too fast for the step. The row split_feedback_pole holds the fitted RF3 CF1
 pole between 150 and 400 MHz, and the planted fault tests/faults/cf1_large.patch
 (CF1 drawn 10 um square) moves it under that.
@@ -743,28 +741,36 @@ pole between 150 and 400 MHz, and the planted fault tests/faults/cf1_large.patch
 The model takes GL and holds a second set of pre-TIA parameters for the low range
 (gain, pole pair, inner pole, lag, TIAO floor and noise). Both ranges run on every
 step and GL selects one, so a range change in the model carries none of the
-circuit's switching kick. fit.py runs the block deck a second time with GL high
+circuit's switching kick. fit.py runs the block decks a second time with GL high
 and fits the low range the same way, except that the low range's feedback network
 keeps the high range's zero, because RL moves only the pole, and its feedthrough
 may be negative (doc/failures.rst). It prints the low range's figures with the
 prefix low_range_, and the row low_range_model_bandwidth holds
-low_range_bw_error_pct to 10% (at most 4.97%, ff_hot, run Y). `make model`
-writes both sets to one file. The records run in the high range.
+low_range_bw_error_pct to 10% (at most 2.19%, ff_cold, run AM). `make model`
+writes both sets to one file.
 
-model/records.py carries the records that CI does not run. linearity reads the
-model's transimpedance for 0.1 to 8 uA pulses (reported to 4 uA) and its 1 dB
-compression point, and walk the time at which OUT crosses 10 mV under its baseline
-for pulses of 0.2 to 50 uA. Each record reruns the fit, then checks the model
-against three pulses of the chain (1, 4 and 6 uA; 0.2, 2 and 50 uA). The records
+model/records.py carries the records that CI does not run, at the five corners.
+linearity reads the model's transimpedance and its input for 1 dB of compression
+in each range, for 0.1 to 8 uA pulses in the high range (reported to 4 uA) and 0.4
+to 32 uA in the low range (reported to 16 uA); walk reads, in the high range, the
+time at which OUT crosses 10 mV under its baseline for pulses of 0.2 to 50 uA.
+Each record reruns the fit, then checks the model against three pulses of the
+chain (1, 4 and 6 uA, and 4, 16 and 24 uA in the low range; 0.2, 2 and 50 uA).
+linearity also finds the chain's own 1 dB point in each range, bracketing the
+model's point with pulses of the chain 15% apart and interpolating in dB
+(find_compression, tested on a soft clipper of known knee from either side). The records
 run with the noise source off, so they give the mean response. The results are in
-doc/datasheet.rst (run AC): the checks agree within 2.3% in transimpedance
-and 37 ps in crossing time.
+doc/datasheet.rst (run AK): the checks agree within 2.3% in transimpedance and
+59 ps in crossing time, except at ff_hot, where the model stays 6.2% over the
+chain at 4 uA in the high range and 5.8% at 16 uA in the low range: OUT rests
+lowest there (0.34 V) and the chain compresses sooner than the model's clipping
+levels allow, so the chain's own 1 dB point (4.02 and 15.9 uA there) is the figure
+to read.
 
 The model takes a steady input current (ambient) and the logic input hold. A sink
 current follows the whole input current through a first-order low pass of corner
 AMBIENT_HZ and is frozen while hold is high, so the pre-TIA sees the input through
-a first-order high pass. fit.py takes AMBIENT_HZ from a further block run of the
-deck, a pre-TIA with the ambient block and its own bias under 5 uA of light, as the
+a first-order high pass. fit.py takes AMBIENT_HZ from a further block deck, a pre-TIA with the ambient block and its own bias under 5 uA of light, as the
 frequency where the transimpedance to TIAO falls 3 dB under its 1 MHz value, and
 prints it as ambient_corner_khz. The corner is the loop's crossover at 5 uA, so
 one value serves both ranges (they differ by under 3% on the schematic). With
@@ -780,13 +786,12 @@ sign and its freeze under hold. It also lints the model in Verilator.
 ## Documents
 
 doc/datasheet.rst is the IP's datasheet, built by `make datasheet` (doc/datasheet.py
-and doc/plots.py) from a named signoff run, records run and capacitance sweep. It
-was last built from runs Y, AC, AB and Z, before the ambient block, so it does not
-show the pins HOLD, ACQ and SETTLED or the ambient rows yet; this README's tables
-from run AE carry them. The records and the capacitance sweep were not run again
-with the ambient block in the chain, and doc/crossings.rst (run AA) predates it
-too.
+and doc/plots.py) from a named signoff run, records run, capacitance sweep and the
+blocks' own runs; it was last built from runs AM, AK, AL and AM. It lists the
+ambient rows but not yet the pins HOLD, ACQ and SETTLED, whose ports table and
+timing come with the logic that drives them. doc/crossings.rst (run AA) predates
+the ambient block.
 
 doc/design_review.rst holds the design review tables, doc/failures.rst the design
-failures met so far with their causes and fixes, and doc/crossings.rst the runs at
-the crossings of process, supply and passives.
+failures met so far with their causes and fixes and the list of named runs, and
+doc/crossings.rst the runs at the crossings of process, supply and passives.
