@@ -116,7 +116,7 @@ Second review
        crossover 49 to 179 MHz, 3.7 times, more than the plan's 3 but short of
        the case's 5. RS2 = RF1 = 6.5 kOhm and CF1 = 74 fF were chosen against
        both ends at once, giving 58.2 degrees at ff_cold and 57.8 MHz for the
-       chain at ss_hot (run A of the README). A regulated stage supply was not
+       chain at ss_hot (run A of doc/failures.rst). A regulated stage supply was not
        needed.
      - loop bench at ff_cold (pretia_phase_margin, and the project row
        pretia_crossover, at most 200 MHz there) and ac bench at ss_hot
@@ -248,7 +248,7 @@ Second gain range
 The plan's section on the low range and its control logic was reviewed by reading
 and hand calculation before the low range was sized. The cases are the review's
 estimates. The last two columns give what was built and the runs that cover each
-finding (run R of the README unless named otherwise).
+finding (run R of doc/failures.rst unless named otherwise).
 
 .. list-table::
    :header-rows: 1
@@ -487,7 +487,7 @@ confirming run that followed the review.
        (mirror_margin_mv) under 16 mismatch samples at ff_hot.
      - pulse bench at ff_hot under 16 mismatch samples, project row
        mirror_headroom_mismatch: 8.48 to 13.1 mV with all four blocks
-       extracted (run Y of the README)
+       extracted (run Y of doc/failures.rst)
 
 Ambient-light cancellation
 --------------------------
@@ -573,3 +573,36 @@ measured figures, before any design work. No limit was eased.
        the hold ends. Four causes of a residual shift were found and mended
        (doc/failures.rst).
      - ambovl bench (row ambient_overload), run AE
+
+CI time
+-------
+
+The review of the plan for the parts after the ambient block found one fault in
+CI's time. The findings on the ambient block's logic, its acquisition and the
+macro (36 to 38, 40 and 41) belong to those parts and are not built yet
+(signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - 39
+     - The CI budget counted only the tree of its day: 267 CPU-minutes is at
+       least 134 minutes on 2 cores, and the later parts add the ambient block
+       extracted in every chain run, two configurations, the macro's runs and
+       co-simulated runs of 40 to 60 us per edge under light.
+     - moderate
+     - A budget of 20 minutes and 100 CPU-minutes on 8 cores for today's
+       tree and one of 30 minutes and 150 CPU-minutes for the finished IP.
+       The chain's netlists with parallel fingers merged, the range change's
+       clock inside Icarus (about 0.30 CPU-s per simulated us at tt after
+       3 s of start), the model fit in small decks side by side, the block
+       configurations beside the chain's and the tests in four workers
+       (doc/failures.rst).
+     - ``.ci/run`` timed on a clean clone, the README's CI table: run AM,
+       647 s and 66.2 CPU-minutes
