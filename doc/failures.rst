@@ -931,6 +931,10 @@ Each figure in the project's documents names the run that made it.
   machine; 647 s and 66.2 CPU-minutes; doctia SIGNOFF OPEN (48 of 49 spec items,
   5 of 5 faults; ambient_acquisition_phase_margin open), bias, postamp and pretia
   SIGNOFF PASS.
+- Run AN: ``.ci/run`` on a clean clone of commit 2b765c8 (run AM's code with the
+  documents and the datasheet generator after it), empty HOME, idle 8-core
+  machine; 631 s and 64.6 CPU-minutes; the same verdicts, and values.csv of
+  doctia the same as run AM's line for line.
 
 CI time before the budget
 -------------------------

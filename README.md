@@ -205,8 +205,9 @@ in the low range, least at ff_hot, where OUT rests lowest.
 
 Run AM took 10 min 47 s of wall time and 66.2 CPU-minutes (3902 s user and 69 s
 system, GNU time of the whole `.ci/run`) on an idle 8-core machine, inside CI's
-budget of 20 minutes and 100 CPU-minutes there. The phases, from the run's logs and
-each configuration's report:
+budget of 20 minutes and 100 CPU-minutes there. Run AN, the same on commit 2b765c8,
+took 10 min 31 s and 64.6 CPU-minutes with the same figures. The phases of run AM,
+from the run's logs and each configuration's report:
 
 | phase | wall time |
 |---|---|
@@ -558,10 +559,14 @@ Every chain bench simulates the four extracted blocks, so `make sim` and `make
 noise` build the layout and its merged netlists first. Magic writes each drawn
 finger as a device of its own. tools/merge_fingers.py joins the fingers that
 share gate, bulk, size and both nets into one device with m the finger count,
-which the kit's model and its mismatch treat as the fingers together (the pulse
-bench at tt gives every figure of the unmerged netlist to the last printed digit,
-doc/failures.rst), and every chain run takes about a third of the time. CI runs `.ci/run`, which installs
-what it uses and calls `make check`.
+which the kit's model treats as the fingers together (the pulse bench at tt gives
+every figure of the unmerged netlist to the last printed digit), and every chain
+run takes about a third of the time. Under mismatch the kit scales the threshold
+and mobility draws with m, but draws width and length once a device, so a merged
+device's share of those is sqrt(m) times that of its separate fingers; the merged
+netlists also need nodesets on AMB to find the operating point at ss_cold
+(doc/failures.rst gives both). CI runs `.ci/run`, which installs what it uses and
+calls `make check`.
 
 ## Blocks
 
