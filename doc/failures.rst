@@ -840,6 +840,38 @@ Fix: none; both acquisition rows stay met (at most 100 us) either way, and the
 acquisition loop's repair should take the ringing, and with it the spread of
 these times, away.
 
+Acquisition loop's peak near 2.3 MHz (open)
+--------------------------------------------
+
+Failure: with ACQ high at ff_hot, 20 uA, high range, ambient_acquisition_phase_margin
+reads -22.2 deg (run AM; at least 45 deg).
+
+Cause, as far as found: hand reruns of that run folder of run AM, one change at a
+time to the ambient block. The loop gain crosses 0 dB near 0.5 MHz with about 73
+deg, falls to -2.9 dB at 1 MHz and then peaks again to +0.87 dB at 2.24 MHz, with
+the phase wrapped past -180 deg. The margin is read at that last crossing. The
+peak's frequency hardly moves with the error amplifier's compensation, and the sense
+path leaves it unchanged (rb1 three times longer, its ACQ switch held open, or cf0
+cut to 2%: -21.1, -20.5 and -14.7 deg). Its height with each change:
+
+==============================================  ==================  ============
+change (one at a time)                          peak above 0.8 MHz  margin (deg)
+==============================================  ==================  ============
+none                                            +0.87 dB            -22.2
+xrz 20.4 kOhm (three times)                     -0.23 dB            72.7
+xrz 40.8 kOhm (six times)                       -1.13 dB            72.9
+xa5 and xa6 doubled (twice the output current)  -1.93 dB            73.5
+xrz three times and xa5, xa6 doubled            -2.72 dB            73.7
+xcc 2 pF                                        -2.36 dB            63.1
+xca 3 pF                                        +3.79 dB, 1.78 MHz  -53.8
+acquisition resistors doubled (half the gain)   -4.40 dB            82.0
+==============================================  ==================  ============
+
+Fix: none yet. Every change but the larger xca removes the last crossing at this
+point, but none leaves 6 dB of gain margin over the peak. Halving the acquisition gain would also
+slow the acquisition rows. Nothing here was run at the other corners. The peak's
+source is the next thing to find.
+
 Range change clock
 ------------------
 
