@@ -867,8 +867,12 @@ xca 3 pF                                        +3.79 dB, 1.78 MHz  -53.8
 acquisition resistors doubled (half the gain)   -4.40 dB            82.0
 ==============================================  ==================  ============
 
-Fix: none yet. Every change but the larger xca removes the last crossing at this
-point, but none leaves 6 dB of gain margin over the peak. Halving the acquisition gain would also
+A resistor in series with CI (rppd, 6.8 to 34 kOhm, a zero against a feedthrough
+of CI) raised the peak instead, to +1.91, +3.01, +4.07 and +6.07 dB for 6.8, 13.6,
+20.4 and 34 kOhm, so the peak is not CI's feedthrough.
+
+Fix: none yet. Every change in the table but the larger xca removes the last
+crossing at this point, but none leaves 6 dB of gain margin over the peak. Halving the acquisition gain would also
 slow the acquisition rows. Nothing here was run at the other corners. The peak's
 source is the next thing to find.
 
