@@ -121,9 +121,6 @@ lvs: layout
 # Every low-range row carries low_range = 1 in its own `at`, so one run judges
 # each row in its own range, and its exit status is read.
 pex: netlists
-	$(SIGNOFF) extract signoff/pretia.toml pretia
-	$(SIGNOFF) extract signoff/postamp.toml postamp
-	$(SIGNOFF) extract signoff/bias.toml bias_ref bias_dist
 	$(SIGNOFF) sim signoff/doctia.toml ac pulse loop postloop compression --corner $(CORNERS) --samples 0 --out build/signoff/pex
 
 # off-corner crossings of the extracted chain, outside CI

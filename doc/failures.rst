@@ -887,8 +887,8 @@ transient (128,364 time points at tt).
 Fix: the clock toggles inside Icarus, in a wrapper of the bench's own
 (benches/gain_ctrl_clock.sv) around the unchanged RTL. Its edges never reach
 ngspice, which cuts its step only when GL or READY change (1,679 time points at
-tt), so a corner takes 12 to 17 CPU-seconds on the merged netlists (hand runs of
-`signoff sim`, under load). An XSPICE d_osc clock also worked, at about 8% more
+tt), so a corner takes 12 to 17 CPU-seconds on the merged netlists (run AI, under
+load). An XSPICE d_osc clock also worked, at about 8% more
 CPU. The first rise comes 4.75 ns after the input bridges pass an edge of
 RST_N, RANGE_REQ or WINDOW, as before. Every figure stayed within 0.25% at every
 corner. ready_low_us and ready_high_us moved by up to 0.21 ns and now read
@@ -954,6 +954,9 @@ Each figure in the project's documents names the run that made it.
 - Run AH: ``signoff sim signoff/doctia.toml ambloop --at acq=1`` at the five
   corners, both ranges, 0.5 and 20 uA, on commit 6f0247f with the merged
   netlists that commit 8fcb0a7 brought in.
+- Run AI: ``signoff sim signoff/doctia.toml range_change`` at the five corners by
+  hand, on the merged netlists, with the clock inside Icarus, on the tree that
+  became commit 8fcb0a7; the co-simulation's cost per simulated us.
 - Run AJ: ``.ci/run`` on a clean clone of commit f2f621d, empty HOME, merged
   netlists; 779 s and 82.9 CPU-minutes (GNU time), doctia SIGNOFF FAIL: three
   operating points at ss_cold failed with the merged netlists ("Operating points

@@ -526,8 +526,21 @@ def range_decks(low_range):
     return [deck for deck in BLOCK_DECKS if deck != REST_DECK and not (low_range and deck in HIGH_RANGE_ONLY)]
 
 
+def run_apart(folder, deck):
+    """Run a deck written in folder in a folder of its own under it, one run a folder, and bring its data files up."""
+    folder = Path(folder)
+    own = folder / Path(deck).stem
+    if own.exists():
+        shutil.rmtree(own)
+    own.mkdir()
+    shutil.move(folder / deck, own / deck)
+    run_spice(own, deck, Path(deck).stem + ".log")
+    for data in own.glob("*.dat"):
+        shutil.move(data, folder / data.name)
+
+
 def spice_task(folder, deck):
-    return run_spice, (folder, deck, Path(deck).stem + ".log")
+    return run_apart, (folder, deck)
 
 
 def run_blocks(folders, header, netlist):

@@ -240,7 +240,9 @@ def fake_spice(monkeypatch, failing=None, rest=REST_ROW):
     runs = []
 
     def run(folder, deck, log):
-        runs.append((Path(folder), deck))
+        # each deck runs alone in a folder named after it, under its range's folder
+        assert Path(folder).name == Path(deck).stem and (Path(folder) / deck).is_file()
+        runs.append((Path(folder).parent, deck))
         if deck == failing:
             raise FitError(f"ngspice failed on {deck}")
         if deck == fit.REST_DECK and rest is not None:
@@ -263,11 +265,14 @@ def test_block_runs_take_the_rest_levels_in_both_ranges(tmp_path, monkeypatch):
     assert sorted(runs[:2]) == sorted([(tmp_path, fit.REST_DECK), (low, fit.REST_DECK)])
     assert sorted(runs[2:]) == sorted([(tmp_path, deck) for deck in fit.range_decks(False)]
                                       + [(low, deck) for deck in fit.range_decks(True)])
-    net = (tmp_path / "model_net.sp").read_text()
+    net = (tmp_path / "model_net" / "model_net.sp").read_text()
     assert ".param in_rest=0.41\n" in net and ".param tiao_rest=0.39\n" in net
-    assert ".param tiao_rest=0.39\n" in (tmp_path / "model_post.sp").read_text()
-    assert ".param low_range=1\n" in (low / "model_chain.sp").read_text()
-    assert ".param low_range=0\n" in (tmp_path / "model_chain.sp").read_text()
+    assert ".param tiao_rest=0.39\n" in (tmp_path / "model_post" / "model_post.sp").read_text()
+    assert ".param low_range=1\n" in (low / "model_chain" / "model_chain.sp").read_text()
+    assert ".param low_range=0\n" in (tmp_path / "model_chain" / "model_chain.sp").read_text()
+    # the data files come up to the range's folder, where the fit reads them
+    assert (tmp_path / "model_rest.dat").is_file() and (low / "model_rest.dat").is_file()
+    assert not (tmp_path / "model_rest" / "model_rest.dat").exists()
 
 
 @pytest.mark.parametrize("failing", [fit.REST_DECK, "model_net.sp", "model_ambient.sp"])

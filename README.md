@@ -544,7 +544,7 @@ make check                     # the test command: own tests, signoff run, pendi
 | `make layout` | the four GDS files under build/gds, from layout/pretia.py, postamp.py, bias_ref.py and bias_dist.py |
 | `make netlists` | the layout, each block's extraction by `signoff extract`, and that netlist with its parallel fingers merged (tools/merge_fingers.py) in build/merged, the netlists of every chain bench |
 | `make drc`, `make lvs` | the kit's DRC deck, and LVS against the schematics, for the four blocks through signoff/pretia.toml, postamp.toml and bias.toml |
-| `make pex` | extracts the four blocks and reruns the ac, pulse, loop, postloop and compression benches of the chain on them at the five corners, both ranges, and fails on any missed row |
+| `make pex` | extracts the four blocks (`make netlists`) and reruns the ac, pulse, loop, postloop and compression benches of the chain on them at the five corners, both ranges, and fails on any missed row |
 | `make crossings` | the crossings of doc/crossings.rst, outside CI, and fails on any missed row |
 | `make doc/NAME_layout.png` | the picture of a drawn block from its GDS |
 | `make model CORNER=...` | refits the behavioural model at one corner and writes its parameters to build/model/CORNER.svh |
@@ -561,7 +561,8 @@ finger as a device of its own. tools/merge_fingers.py joins the fingers that
 share gate, bulk, size and both nets into one device with m the finger count,
 which the kit's model treats as the fingers together (the pulse bench at tt gives
 every figure of the unmerged netlist to the last printed digit), and every chain
-run takes about a third of the time. Under mismatch the kit scales the threshold
+run takes about a third of the time (8.7 against 30 s for the pulse bench at tt,
+hand runs on the netlists of run AG). Under mismatch the kit scales the threshold
 and mobility draws with m, but draws width and length once a device, so a merged
 device's share of those is sqrt(m) times that of its separate fingers; the merged
 netlists also need nodesets on AMB to find the operating point at ss_cold
@@ -682,8 +683,7 @@ pulse once READY is back, a request for the high range at 22.2 µs and a last
 window with a 2 µA pulse. The input bridges switch at half of VDD with no band
 between (doc/failures.rst). ngspice cuts its step only where GL or READY
 change, so the co-simulation costs about 0.3 CPU-seconds per simulated µs at tt
-and 0.37 at ff_cold past a start of about 3 s (hand runs of `signoff sim` on the
-merged netlists), and the 24.75 µs run about 12 to 17 CPU-seconds a corner. A
+and 0.37 at ff_cold past a start of about 3 s (run AI), and the 24.75 µs run about 12 to 17 CPU-seconds a corner. A
 failed compile ends ngspice with an error and exit status 1. The range_change
 and compression benches run without a maximum time step. The post lines of both
 repeat the pulse starts of their decks.
@@ -730,7 +730,9 @@ bias: the pre-TIA's rest levels, a pre-TIA loaded by a post amplifier, a second
 pre-TIA with IN held and FB driven (its feedback network alone), a post amplifier
 driven from a source at TIAO's rest level, the pre-TIA with the ambient loop, and
 the whole chain. The rest levels run first, then both ranges' decks run side by
-side, four at a time, so each corner takes under a minute.
+side, four at a time, each in a folder of its own under the run folder, whose
+data files come up to the run folder when it ends; each corner takes under a
+minute.
 The fit takes the feedback lag from the network, with a feedthrough capacitance
 beside it that the off low-range branch adds, divides the lag out of the pre-TIA's
 transimpedance and fits the rest by Sanathanan-Koerner iterations, takes the shelf
