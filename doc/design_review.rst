@@ -604,5 +604,5 @@ macro (36 to 38, 40 and 41) belong to those parts and are not built yet
        3 s of start), the model fit in small decks side by side, the block
        configurations beside the chain's and the tests in four workers
        (doc/failures.rst).
-     - ``.ci/run`` timed on a clean clone, the README's CI table: run AM,
-       647 s and 66.2 CPU-minutes
+     - ``.ci/run`` timed on a clean clone, the README's CI table: run AO,
+       626 s and 63.9 CPU-minutes (run AM, 647 s and 66.2)

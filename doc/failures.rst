@@ -974,6 +974,10 @@ Each figure in the project's documents names the run that made it.
   documents and the datasheet generator after it), empty HOME, idle 8-core
   machine; 631 s and 64.6 CPU-minutes; the same verdicts, and values.csv of
   doctia the same as run AM's line for line.
+- Run AO: ``.ci/run`` on a clean clone of commit 6ca6af9 (each model deck in a
+  folder of its own), with the lock folder beside it, idle 8-core machine; 626 s
+  and 63.9 CPU-minutes; the same verdicts, and values.csv of doctia the same as
+  run AM's line for line.
 
 CI time before the budget
 -------------------------
@@ -1008,4 +1012,5 @@ fit in small decks run side by side (model 2.1 CPU-minutes for the five corners 
 run AM), the block configurations beside doctia's, and the tests in four workers.
 Run AM (``.ci/run`` on a clean clone of commit bf63014) took 647 s of wall time
 and 66.2 CPU-minutes, with every row, corner, condition, sample count and planted
-fault of 6f0247f; the README's CI table gives its split.
+fault of 6f0247f; run AO, on commit 6ca6af9, took 626 s and 63.9 CPU-minutes, and
+the README's CI table gives its split.

@@ -203,51 +203,52 @@ in the low range, least at ff_hot, where OUT rests lowest.
 
 ### CI time
 
-Run AM took 10 min 47 s of wall time and 66.2 CPU-minutes (3902 s user and 69 s
-system, GNU time of the whole `.ci/run`) on an idle 8-core machine, inside CI's
-budget of 20 minutes and 100 CPU-minutes there. Run AN, the same on commit 2b765c8,
-took 10 min 31 s and 64.6 CPU-minutes with the same figures. The phases of run AM,
-from the run's logs and each configuration's report:
+Run AO is `.ci/run` on a clean clone of commit 6ca6af9, with the kit's lock folder
+beside it, on an idle 8-core machine. It took 10 min 26 s of wall time and 63.9
+CPU-minutes (3764 s user and 67 s system, GNU time of the whole run), inside CI's
+budget of 20 minutes and 100 CPU-minutes there, and its values.csv of doctia is
+run AM's line for line. Runs AM (bf63014) and AN (2b765c8) took 10 min 47 s and
+66.2 CPU-minutes, and 10 min 31 s and 64.6 CPU-minutes. The phases of run AO,
+from its logs and each configuration's report:
 
 | phase | wall time |
 |---|---|
-| packages and the own tests (`pytest -n 4`, 470 tests) | 52 s (tests 46 s) |
-| `make netlists` (layout, extraction, merged fingers) | 10 s |
-| signoff/doctia.toml: spec (288 bench runs) | 507 s |
-| signoff/doctia.toml: planted faults (5) | 76 s |
-| signoff/bias.toml, postamp.toml, pretia.toml, one after another beside doctia | 22 s, 34 s, 25 s |
-| whole run | 647 s |
+| packages, the own tests (`pytest -n 4`, 481 tests) and `make netlists` | 66 s (tests 48 s) |
+| signoff/doctia.toml: spec (288 bench runs) | 486 s |
+| signoff/doctia.toml: planted faults (5) | 74 s |
+| signoff/bias.toml, postamp.toml, pretia.toml, one after another beside doctia | 20 s, 34 s, 25 s |
+| whole run | 626 s |
 
 The CPU time of each bench of doctia's spec phase, summed over its runs from the
-run folders' logs (tools/run_times.py, run AM):
+run folders' logs (tools/run_times.py, run AO):
 
 | bench | runs | minutes | longest run (min) |
 |---|---|---|---|
-| ambloop | 56 | 17.0 | 2.18 (ff_cold_acq_1_ambient_current_0.5u_low_range_1) |
-| pulse | 111 | 14.5 | 0.23 (tt_sample_1) |
-| ambrange | 10 | 5.2 | 2.19 (ff_hot_low_range_1) |
-| ambacq | 5 | 3.9 | 1.95 (ff_hot) |
-| overload | 5 | 2.9 | 0.64 (tt) |
-| model | 5 | 2.1 | 0.49 (ss_cold) |
-| startup | 5 | 2.0 | 0.47 (ss_cold) |
-| compare | 5 | 1.9 | 0.50 (ff_cold) |
-| ambstep | 10 | 1.8 | 0.21 (ss_cold_low_range_1) |
-| ac | 25 | 1.0 | 0.07 (ss_cold) |
-| flow | 1 | 0.9 | 0.86 (tt) |
-| psr | 5 | 0.6 | 0.14 (ff_cold) |
-| loop | 10 | 0.6 | 0.11 (ff_cold) |
-| range_change | 5 | 0.6 | 0.13 (tt) |
-| powerup | 5 | 0.5 | 0.10 (ss_cold) |
-| ambhold | 5 | 0.4 | 0.11 (ss_cold) |
-| ambovl | 5 | 0.4 | 0.11 (ss_cold) |
-| noise | 3 | 0.4 | 0.16 (tt) |
-| logic | 1 | 0.3 | 0.35 (tt) |
-| postloop | 5 | 0.3 | 0.07 (ff_cold) |
+| ambloop | 56 | 15.6 | 2.00 (ff_cold_acq_1_ambient_current_0.5u_low_range_1) |
+| pulse | 111 | 14.3 | 0.25 (tt_sample_1) |
+| ambrange | 10 | 4.7 | 2.04 (ff_hot_low_range_1) |
+| ambacq | 5 | 3.6 | 1.82 (ff_hot) |
+| overload | 5 | 2.7 | 0.61 (tt) |
+| model | 5 | 2.2 | 0.50 (tt) |
+| startup | 5 | 2.1 | 0.46 (ss_cold) |
+| compare | 5 | 1.9 | 0.51 (ff_cold) |
+| ambstep | 10 | 1.6 | 0.20 (ff_cold_low_range_0) |
+| ac | 25 | 1.0 | 0.07 (ss_cold_ambient_current_20u) |
+| flow | 1 | 0.9 | 0.90 (tt) |
+| psr | 5 | 0.7 | 0.16 (ff_cold) |
+| loop | 10 | 0.7 | 0.10 (ff_cold) |
+| range_change | 5 | 0.6 | 0.13 (ff_cold) |
+| powerup | 5 | 0.5 | 0.12 (ss_cold) |
+| ambovl | 5 | 0.4 | 0.12 (ff_cold) |
+| ambhold | 5 | 0.4 | 0.12 (ff_cold) |
+| logic | 1 | 0.4 | 0.36 (tt) |
+| noise | 3 | 0.4 | 0.14 (tt) |
 | compression | 5 | 0.3 | 0.07 (ss_cold) |
-| idle | 1 | 0.1 | 0.11 (tt) |
-| all | 288 | 57.6 | |
+| postloop | 5 | 0.3 | 0.06 (ff_cold) |
+| idle | 1 | 0.1 | 0.14 (tt) |
+| all | 288 | 55.5 | |
 
-No run took over 2.2 minutes. ambloop's share is mostly the seven runs with ACQ high
+No run took over 2.1 minutes. ambloop's share is mostly the seven runs with ACQ high
 that find no operating point or fall back to the transient, about 2 minutes each
 (signoff/pending). On a 2-core machine the same CPU time would take about 35
 minutes of wall time, an estimate that was not timed. doc/failures.rst ("CI time
