@@ -15,6 +15,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
+sys.path.insert(0, str(ROOT / "tools"))
+import spec_rows  # noqa: E402
+from spec_rows import PointError  # noqa: E402
 
 CONFIG = ROOT / "signoff" / "doctia.toml"
 LOGIC = ROOT / "logic" / "gain_ctrl.sv"
@@ -232,14 +235,42 @@ def read_pending(path=ROOT / "signoff" / "pending", config="doctia"):
             if line.startswith(prefix)}
 
 
-def rows_section(rows, values, pending=frozenset()):
+def kind_text(row):
+    return row.get("origin", "specification") + (", stretch" if row.get("stretch") else "")
+
+
+def read_open(points_of, row):
+    """Each point of a pending row without values, or None when the row has no run folder."""
+    if points_of is None:
+        return None
+    try:
+        return points_of(row)
+    except PointError as error:
+        raise DatasheetError(str(error)) from None
+
+
+def open_line(row, points):
+    """Table cells of a pending row that signoff left unmeasured, from its points."""
+    source = SOURCES.get(row["figure"].partition(".")[0], "chain")
+    if points is None:
+        return [spec_rows.label(row), kind_text(row), limit_text(row), "", "not measured", source,
+                "open, signoff/pending"]
+    worst_point = spec_rows.worst(row, points)
+    if worst_point is None:
+        return [spec_rows.label(row), kind_text(row), limit_text(row), "", "no figure at any point", source,
+                "open, signoff/pending"]
+    typical = [point.value for point in points if point.corner == "tt" and point.value is not None]
+    status = "missed" if spec_rows.missed(row, points) else "open"
+    return [spec_rows.label(row), kind_text(row), limit_text(row), number(statistics.median(typical)) if typical else "",
+            f"{number(worst_point.value)} ({worst_point.corner})", source, f"{status}, signoff/pending"]
+
+
+def rows_section(rows, values, pending=frozenset(), points_of=None):
     lines = []
     for row in rows:
         found = values.get(row["name"])
         if not found and row["name"] in pending:
-            kind = row.get("origin", "specification") + (", stretch" if row.get("stretch") else "")
-            lines.append([row["name"], kind, limit_text(row), "", "not measured at every point",
-                          SOURCES.get(row["figure"].partition(".")[0], "chain"), "open, signoff/pending"])
+            lines.append(open_line(row, read_open(points_of, row)))
             continue
         if not found:
             raise DatasheetError(f"row {row['name']} has no value in the run")
@@ -259,16 +290,74 @@ def rows_section(rows, values, pending=frozenset()):
         shown = corner if sample is None else f"{corner}, {sample}" if isinstance(sample, str) else f"{corner} sample {sample}"
         status = "met" if all(meets(row, v) for v in found.values()) else "missed"
         source = SOURCES.get(row["figure"].partition(".")[0], "chain")
-        kind = row.get("origin", "specification") + (", stretch" if row.get("stretch") else "")
-        lines.append([row["name"], kind, limit_text(row), "" if typical is None else number(typical),
+        lines.append([spec_rows.label(row), kind_text(row), limit_text(row), "" if typical is None else number(typical),
                       f"{number(value)} ({shown})", source, status])
     return table(["row", "kind", "limit", "typical", "worst (where)", "from", "status"], lines)
 
 
-def grouped_rows(rows, values, pending=frozenset()):
+CONDITION_WORDS = {"low_range": lambda value: "low range" if same_condition(value, 1) else "high range",
+                   "ambient_current": lambda value: f"{spec_rows.current_text(value)} of steady light",
+                   "acq": lambda value: "ACQ high" if same_condition(value, 1) else "ACQ low",
+                   "photocurrent": lambda value: f"a {spec_rows.current_text(value)} pulse"}
+
+
+def conditions_text(conditions):
+    return ", ".join(CONDITION_WORDS.get(key, lambda value: f"{key} = {value}")(value)
+                     for key, value in conditions.items())
+
+
+def count_text(counts, totals):
+    return " and ".join(f"{corner} ({count} of {totals[corner]})" for corner, count in counts.items())
+
+
+def open_note(row, points, run):
+    """What a pending row's points give, in words and a table of every point."""
+    worst_point = spec_rows.worst(row, points)
+    if worst_point is None:
+        return ""
+    fixed = {key: value for key, value in points[0].conditions.items() if not isinstance(row["at"][key], list)}
+    varied = [key for key in points[0].conditions if key not in fixed]
+    unit = row.get("unit", "")
+    status = "missed" if spec_rows.missed(row, points) else "open"
+    totals, causes = {}, {}
+    for point in points:
+        totals[point.corner] = totals.get(point.corner, 0) + 1
+        if point.value is None:
+            counts = causes.setdefault(point.cause, {})
+            counts[point.corner] = counts.get(point.corner, 0) + 1
+    where = conditions_text({key: worst_point.conditions[key] for key in varied})
+    text = (f"{row['name']} is {status} and stays in signoff/pending. Its worst figure is "
+            f"{number(worst_point.value)} {unit} at {worst_point.corner}, {where}, against {limit_text(row)}.").replace(" ,", ",")
+    if causes:
+        blank = sum(sum(counts.values()) for counts in causes.values())
+        text += (f" {blank} of its {len(points)} points give no figure: "
+                 + "; ".join(f"{cause} at {count_text(counts, totals)}" for cause, counts in causes.items()) + ".")
+    text += f" Each point of run {run}" + (f", with {conditions_text(fixed)}" if fixed else "") + ":"
+    lines = [[point.corner, conditions_text({key: point.conditions[key] for key in varied}),
+              point.cause if point.value is None else f"{number(point.value)} {unit}".strip()] for point in points]
+    return textwrap.fill(text, 82) + "\n\n" + table(["corner", "conditions", "figure"], lines)
+
+
+def open_notes(rows, values, pending, points_of, run):
+    notes = []
+    for row in rows:
+        if not values.get(row["name"]) and row["name"] in pending:
+            points = read_open(points_of, row)
+            if points:
+                note = open_note(row, points, run)
+                if note:
+                    notes.append(note)
+    return "".join(f"\n{note}" for note in notes)
+
+
+def grouped_rows(rows, values, pending=frozenset(), points_of=None, run=""):
     tagged = [dict(row, origin=origin) for origin in ("specification", "project") for row in rows[origin]]
-    return {group: rows_section([row for row in tagged if row_group(row) == group], values, pending)
-            for group in ("high", "low", "logic")}
+    groups = {}
+    for group in ("high", "low", "logic"):
+        members = [row for row in tagged if row_group(row) == group]
+        groups[group] = (rows_section(members, values, pending, points_of)
+                         + open_notes(members, values, pending, points_of, run))
+    return groups
 
 
 MODEL_LOW = [("low_range_pre_gain_kohm", "pre-TIA gain (kOhm)"), ("low_range_pre_pair_mhz", "pre-TIA pole pair (MHz)"),
@@ -629,7 +718,10 @@ Operating conditions
 {conditions}
 Every figure holds under these conditions. The photodiode's cathode must sit on a
 quiet supply of its own, because its 2 pF couple any cathode noise straight into
-IN (see Supply rejection).
+IN (see Supply rejection). Only an acquisition after power-up resets the
+integrator: with ACQ low at power-up OUT fails powerup_settling, and raising ACQ
+at a GL edge restarts the integrator from the dark state, so under steady light
+OUT then misses range_change_settling.
 
 Specification
 -------------
@@ -646,6 +738,9 @@ These rows are judged with GL low, which is also the range of the rows that do
 not depend on it.
 
 {rows_high}
+A row judged under one level of steady light names it. Under more steady light
+the input noise rises, and at 20 uA it exceeds 3 pA/rtHz.
+
 Low range
 ~~~~~~~~~
 
@@ -877,6 +972,10 @@ PORTS = table(["port", "direction", "description"], [
     ["IN", "input", "photodiode anode, photocurrent flows into the pin"],
     ["OUT", "output", "output voltage, falls for a photocurrent pulse, drives 100 fF"],
     ["GL", "input", "gain range, low for 100 kOhm (high range), high for 25 kOhm (low range)"],
+    ["HOLD", "input", "high during a shot, holds the ambient-light loop"],
+    ["ACQ", "input", "high for the acquisition after power-up: the first 4 us reset the integrator, then it runs at "
+                     "about 30 times its gain"],
+    ["SETTLED", "output", "high while the ambient-light loop has cancelled the steady light"],
     ["VDD", "supply", "1.08 to 1.32 V"],
     ["VSS", "ground", "substrate and ground"],
 ])
@@ -889,6 +988,7 @@ CONDITIONS = table(["condition", "value"], [
     ["pulse", "100 ns with 4 ns edges, up to 2 uA in the high range and 16 uA in the low range"],
     ["process", "ss, tt and ff, passives at their worst and best cases"],
     ["logic clock", f"{CLOCK_MHZ} MHz"],
+    ["ACQ and HOLD", "ACQ high for the first 40 us after power-up, HOLD low outside a shot"],
 ])
 
 LOGIC_PORTS = table(["port", "direction", "description"], [
@@ -972,7 +1072,7 @@ def build(runs, records, sweep, run, records_run, sweep_run, capacitances=SWEEP_
           reports=ROOT / "build" / "signoff", blocks_run=None):
     rows = read_rows()
     values = read_values(runs / "values.csv")
-    groups = grouped_rows(rows, values, read_pending())
+    groups = grouped_rows(rows, values, read_pending(), lambda row: spec_rows.points(runs, row, CORNERS), run)
     rest, (samples, low, high, sigma) = rest_section(runs)
     linearity, walk, checks = records_section(records)
     supply = supply_section(runs)

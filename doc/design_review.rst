@@ -606,3 +606,24 @@ macro (36 to 38, 40 and 41) belong to those parts and are not built yet
        (doc/failures.rst).
      - ``.ci/run`` timed on a clean clone, the README's CI table: run AO,
        626 s and 63.9 CPU-minutes (run AM, 647 s and 66.2)
+
+Documents
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - 42
+     - ambient_input_noise named no light (met at 5 uA only); ACQ was allowed
+       at GL edges and not required at power-up; a missed row read as not
+       measured.
+     - moderate
+     - Light in row labels; ACQ an operating condition; open rows read point
+       by point.
+     - tests/test_spec_rows.py

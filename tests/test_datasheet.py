@@ -78,7 +78,7 @@ def test_row_without_a_value_listed_as_pending_is_shown_open():
     values = {"rise_time": {"tt": 3.9, "ss_hot": 6.3}}
     found = cells(datasheet.rows_section(rows, values, pending={"bandwidth"}))
     assert found["bandwidth"]["status"] == "open, signoff/pending"
-    assert found["bandwidth"]["worst (where)"] == "not measured at every point"
+    assert found["bandwidth"]["worst (where)"] == "not measured"
     assert found["rise_time"]["worst (where)"] == "6.30 (ss_hot)"
     with pytest.raises(DatasheetError, match="bandwidth"):
         datasheet.rows_section(rows, values, pending={"rise_time"})
@@ -470,3 +470,69 @@ def test_blocks_missing_figure_fails(tmp_path):
     write_reports(tmp_path, figures=figures)
     with pytest.raises(DatasheetError, match="bias_dist.wiring_fF"):
         datasheet.blocks_section(tmp_path)
+
+
+MARGIN_ROW = {"name": "acquisition_margin", "figure": "ambloop.pm_deg", "min": 45, "unit": "deg",
+              "at": {"acq": 1, "low_range": [0, 1], "ambient_current": ["0.5u", "20u"]}}
+
+
+def margin_points(values):
+    """Points of MARGIN_ROW at tt and ff_hot; a value of None is a run without an operating point."""
+    places = [(corner, light, low) for corner in ("tt", "ff_hot") for light in ("0.5u", "20u") for low in (0, 1)]
+    return [datasheet.spec_rows.Point(corner, {"acq": 1, "ambient_current": light, "low_range": low}, value,
+                                      datasheet.spec_rows.NO_OPERATING_POINT if value is None else None)
+            for (corner, light, low), value in zip(places, values)]
+
+
+@pytest.mark.parametrize("values, typical", [([90, 100, 80, 70, None, 106, -22.2, 77], "85.0"),
+                                             ([-22.2, 77, None, 106, 90, 100, 80, 70], "77.0")])
+def test_pending_row_with_points_is_missed_at_its_worst_in_both_orders(values, typical):
+    points = margin_points(values)
+    found = cells(datasheet.rows_section([MARGIN_ROW], {}, {"acquisition_margin"}, lambda row: points))
+    line = found["acquisition_margin"]
+    corner = points[values.index(-22.2)].corner
+    assert line["worst (where)"] == f"-22.2 ({corner})"
+    assert line["status"] == "missed, signoff/pending"
+    assert line["typical"] == typical
+
+
+def test_pending_row_whose_figures_all_meet_is_open():
+    points = margin_points([90, 100, 80, 70, None, 106, 50, 77])
+    line = cells(datasheet.rows_section([MARGIN_ROW], {}, {"acquisition_margin"}, lambda row: points))["acquisition_margin"]
+    assert line["status"] == "open, signoff/pending" and line["worst (where)"] == "50.0 (ff_hot)"
+
+
+def test_pending_row_without_run_folders_is_not_measured():
+    line = cells(datasheet.rows_section([MARGIN_ROW], {}, {"acquisition_margin"}, lambda row: None))["acquisition_margin"]
+    assert line["worst (where)"] == "not measured" and line["status"] == "open, signoff/pending"
+
+
+def test_note_of_a_missed_row_names_its_worst_point_and_each_cause():
+    points = margin_points([90, 100, 80, 70, None, None, -22.2, 77])
+    points[4] = datasheet.spec_rows.Point("ff_hot", points[4].conditions, None, datasheet.spec_rows.NO_CROSSING)
+    note = datasheet.open_note(MARGIN_ROW, points, "Q")
+    words = " ".join(note.split("\n\n")[0].split())
+    assert ("acquisition_margin is missed and stays in signoff/pending. Its worst figure is -22.2 deg at ff_hot, "
+            "20 uA of steady light, high range, against at least 45 deg.") in words
+    assert ("2 of its 8 points give no figure: loop gain never falls through 0 dB at ff_hot (1 of 4); "
+            "no operating point at ff_hot (1 of 4).") in words
+    assert "Each point of run Q, with ACQ high:" in words
+    body = note.split("\n\n")[1].splitlines()
+    assert len(body) == 3 + 8 + 1
+    assert body[3].split() == ["tt", "0.5", "uA", "of", "steady", "light,", "high", "range", "90.0", "deg"]
+    assert "no operating point" in body[3 + 5]
+
+
+def test_point_error_becomes_a_datasheet_error():
+    def garbled(row):
+        raise datasheet.PointError("post.log: 'pm_deg = x' is not a number")
+    with pytest.raises(DatasheetError, match="not a number"):
+        datasheet.rows_section([MARGIN_ROW], {}, {"acquisition_margin"}, garbled)
+
+
+def test_a_row_under_one_light_names_it():
+    rows = spec_rows("ambient_input_noise", "ambient_transimpedance")
+    values = {"ambient_input_noise": {"tt ambient_current=5u": 2.09},
+              "ambient_transimpedance": {"tt ambient_current=5u": 96.5, "tt ambient_current=20u": 96.7}}
+    found = cells(datasheet.rows_section(rows, values))
+    assert set(found) == {"ambient_input_noise (5 uA of steady light)", "ambient_transimpedance"}

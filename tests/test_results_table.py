@@ -51,3 +51,35 @@ def test_missing_files_fail(run):
     assert result.returncode == 1 and "table.md: no such file" in result.stderr
     with pytest.raises(results_table.TableError, match="no such file"):
         results_table.table(run / "none.toml", run)
+
+
+def write_margin_runs(run, ff_hot_high):
+    for corner, low, text in (("tt", 0, "pm_deg = 80.0\n"), ("tt", 1, "pm_deg = 70.0\n"), ("ff_hot", 0, ff_hot_high),
+                              ("ff_hot", 1, None)):
+        folder = run / "ambloop" / f"{corner}_acq_1.0_low_range_{low:.1f}"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text("Error: The operating point could not be simulated successfully.\n"
+                                        if text is None else "Circuit: ambloop\n")
+        if text is not None:
+            (folder / "post.log").write_text(text)
+
+
+def test_unmeasured_row_without_run_folders_stays_not_measured(run):
+    assert results_table.table(run / "chain.toml", run).splitlines()[5] == "| margin | at least 45 deg |  |  |  | not measured |"
+
+
+def test_unmeasured_row_is_read_from_its_run_folders(run):
+    write_margin_runs(run, "pm_deg = -22.2\n")
+    assert results_table.table(run / "chain.toml", run).splitlines()[5] == (
+        "| margin | at least 45 deg | 70 to 80 | -22.2 | ff_hot acq=1 low_range=0 | missed, no figure at 1 of 4 points |")
+
+
+def test_unmeasured_row_with_an_unexplained_run_fails(run):
+    write_margin_runs(run, "measure.py: ambloop: loop gain phase at the lowest frequency is 120.0 deg\n")
+    with pytest.raises(results_table.TableError, match="no known cause"):
+        results_table.table(run / "chain.toml", run)
+
+
+def test_row_under_one_light_names_it(run):
+    assert results_table.table(run / "chain.toml", run).splitlines()[6] == (
+        "| noise (5 uA of steady light) | at most 3 pA/rtHz | 2.09 | 2.09 | tt ambient_current=5u | met |")

@@ -4,15 +4,19 @@
 Reads the configuration's rows (names and their about text), values.csv (every
 value of every row) and table.md (each row's limit, worst value, where and
 status, under its about text) and prints one markdown row a spec row: its name,
-limit, the value or span at tt, the worst value and where.
+limit, the value or span at tt, the worst value and where. A row that signoff
+left unmeasured is read point by point from its run folders (tools/spec_rows.py).
 
     results_table.py signoff/doctia.toml build/signoff/doctia/spec
 """
 import argparse
 import csv
 import sys
-import tomllib
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spec_rows  # noqa: E402
+from spec_rows import PointError  # noqa: E402
 
 
 class TableError(Exception):
@@ -55,23 +59,37 @@ def read_summary(path):
 
 
 def read_rows(config):
-    """Name of each spec row by its about text, over the configuration and its includes."""
-    config = Path(config)
-    if not config.is_file():
-        raise TableError(f"{config}: no such file")
+    """Each spec row by its about text, over the configuration and its includes, and the corners."""
     try:
-        data = tomllib.loads(config.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise TableError(f"{config}: {error}") from None
-    names = {}
-    included = data.get("include", [])
-    # includes name paths from the project's root, the configuration's folder's parent
-    for path in [included] if isinstance(included, str) else included:
-        found = [place for place in (config.parent.parent / path, config.parent / path) if place.is_file()]
-        names.update(read_rows(found[0] if found else Path(path)))
-    for row in data.get("spec", []):
-        names[row["about"]] = row["name"]
-    return names
+        rows, corners = spec_rows.read_config(config)
+    except PointError as error:
+        raise TableError(str(error)) from None
+    return {row["about"]: row for row in rows.values()}, corners
+
+
+def span_text(values):
+    if not values:
+        return ""
+    if len(values) == 1:
+        return number_text(values[0])
+    return f"{number_text(min(values))} to {number_text(max(values))}"
+
+
+def open_row(spec, row, corners, limit):
+    """The cells of a row that signoff left unmeasured, from its run folders, or None without any."""
+    try:
+        points = spec_rows.points(spec, row, corners)
+    except PointError as error:
+        raise TableError(str(error)) from None
+    worst = spec_rows.worst(row, points) if points else None
+    if worst is None:
+        return None
+    tt = span_text([point.value for point in points if point.corner == "tt" and point.value is not None])
+    blank = sum(point.value is None for point in points)
+    status = "missed" if spec_rows.missed(row, points) else "open"
+    if blank:
+        status += f", no figure at {blank} of {len(points)} points"
+    return f"| {spec_rows.label(row)} | {limit} | {tt} | {number_text(worst.value)} | {worst.where()} | {status} |"
 
 
 def number_text(value):
@@ -80,26 +98,26 @@ def number_text(value):
 
 def table(config, spec):
     spec = Path(spec)
-    names = read_rows(config)
+    rows, corners = read_rows(config)
     values = read_values(spec / "values.csv")
     summary = read_summary(spec / "table.md")
     lines = ["| row | limit | tt | worst | where | status |", "|---|---|---|---|---|---|"]
-    for row in summary:
-        if row["Row"] not in names:
-            raise TableError(f"table.md's row '{row['Row'][:60]}' is not in {config}")
-        name = names[row["Row"]]
-        entries = values.get(name, [])
-        worst, where, unit = row["Worst"], row["Where"], row["Unit"]
+    for cells in summary:
+        if cells["Row"] not in rows:
+            raise TableError(f"table.md's row '{cells['Row'][:60]}' is not in {config}")
+        row = rows[cells["Row"]]
+        entries = values.get(row["name"], [])
+        worst, where, unit = cells["Worst"], cells["Where"], cells["Unit"]
+        limit = f"{cells['Limit']} {unit}"
+        if cells["Status"] == "not measured" and not entries:
+            line = open_row(spec, row, corners, limit)
+            if line:
+                lines.append(line)
+                continue
         if entries and not any(place == where for place, _, _ in entries) and where != "sigma":
-            raise TableError(f"{name}: table.md's worst is at {where}, where values.csv has no value")
-        typical = [value for place, value, _ in entries if place == "tt" or place.startswith("tt ")]
-        if not typical:
-            tt = ""
-        elif len(typical) == 1:
-            tt = number_text(typical[0])
-        else:
-            tt = f"{number_text(min(typical))} to {number_text(max(typical))}"
-        lines.append(f"| {name} | {row['Limit']} {unit} | {tt} | {worst} | {where} | {row['Status']} |")
+            raise TableError(f"{row['name']}: table.md's worst is at {where}, where values.csv has no value")
+        tt = span_text([value for place, value, _ in entries if place == "tt" or place.startswith("tt ")])
+        lines.append(f"| {spec_rows.label(row)} | {limit} | {tt} | {worst} | {where} | {cells['Status']} |")
     return "\n".join(lines)
 
 

@@ -7,3 +7,9 @@ min = 80
 max = 125
 unit = "kOhm"
 about = "midband gain"
+
+[[corner]]
+name = "tt"
+
+[[corner]]
+name = "ff_hot"

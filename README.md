@@ -31,12 +31,13 @@ AMB, the gate of the sink MA from IN to VSS in the pre-TIA, until that voltage i
 gone. No replica of VQ is needed, so only the amplifier's offset remains. The
 loop crosses over at 1 to 20 kHz, far under the post amplifier's low corner, so
 an echo passes untouched. The integrator's gain steps by 4 with GL, follows ACQ
-at about 30 times while a fixed acquisition time runs after power-up or a range
-change, and holds while HOLD is high (during a shot) or for up to about 1 us
-while TIAO is more than about 150 mV under its rest level (an overload). For the
-first 4 us of ACQ, and from power-up, a reset starts the integrator from the
-dark state. SETTLED is high while the sensed voltage is within about 8 mV of
-zero.
+at about 30 times while a fixed acquisition time runs after power-up, and holds
+while HOLD is high (during a shot) or for up to about 1 us while TIAO is more
+than about 150 mV under its rest level (an overload). For the first 4 us of ACQ
+a reset starts the integrator from the dark state. With ACQ low at power-up, OUT
+fails powerup_settling. Raising ACQ at a GL edge restarts the integrator from the
+dark state, so under steady light OUT then misses range_change_settling. SETTLED
+is high while the sensed voltage is within about 8 mV of zero.
 
 ```
   VPD                 +-------------- pretia --------------+        +------ postamp ------+
@@ -599,7 +600,7 @@ VB5, the ambient block's gate line, is a PMOS diode fed by a 1/16 copy of IB
 | OUT | output | to the comparator, rests near VQ and falls with an echo |
 | GL | input | range select, high for the low range |
 | HOLD | input | high during a shot, holds the ambient loop |
-| ACQ | input | high for the acquisition time after power-up and after each GL edge |
+| ACQ | input | high for the acquisition time after power-up |
 | SETTLED | output | high while the ambient loop has cancelled the steady light |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
@@ -618,8 +619,9 @@ buffers from the deck parameters hold and acq (default 0), and the steady
 photocurrent from ambient_current (default 0), a source of its own into IN, so the
 rows under light are their benches with `at`. The parameter is not called ambient,
 because ngspice does not tell a parameter from a subcircuit of the same name. The
-powerup, ambacq and ambrange benches raise ACQ for 40 us, as the range control
-logic will.
+powerup and ambacq benches raise ACQ for the first 40 us, as the range control
+logic will after power-up. The ambrange bench still raises ACQ for 40 us at each
+GL edge, which the logic will not do (signoff/pending, review_36_integrator_reset).
 benches/measure.py turns the written waveforms into figures, and tests/ holds its
 tests.
 
