@@ -23,7 +23,6 @@ CONFIG = ROOT / "signoff" / "doctia.toml"
 LOGIC = ROOT / "logic" / "gain_ctrl.sv"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 RECORD_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 CHAIN = "chain, four blocks extracted"
 CLOCK_MHZ = 100
 
@@ -131,17 +130,10 @@ def read_figures(path):
     """The name = number lines that a bench script printed."""
     if not path.exists():
         raise DatasheetError(f"{path}: no such file")
-    figures = Found(path)
-    for line in path.read_text().splitlines():
-        match = FIGURE_LINE.match(line)
-        if match:
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                raise DatasheetError(f"{path}: '{line.strip()}' is not a number") from None
-            if not math.isfinite(value):
-                raise DatasheetError(f"{path}: '{line.strip()}' is not finite")
-            figures[match.group(1)] = value
+    try:
+        figures = Found(path, spec_rows.read_figures(path))
+    except PointError as error:
+        raise DatasheetError(str(error)) from None
     if not figures:
         raise DatasheetError(f"{path}: no figures")
     return figures
@@ -200,15 +192,7 @@ def meets(row, value):
 
 
 def worst(row, found):
-    def distance(item):
-        value = item[1]
-        margins = []
-        if "min" in row:
-            margins.append(value - row["min"])
-        if "max" in row:
-            margins.append(row["max"] - value)
-        return min(margins)
-    return min(found.items(), key=distance)
+    return min(found.items(), key=lambda item: spec_rows.distance(row, item[1]))
 
 
 # sections

@@ -20,6 +20,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 NO_OPERATING_POINT = "no operating point"
 NO_CROSSING = "loop gain never falls through 0 dB"
 # reason, and the log line that gives it
@@ -96,20 +97,29 @@ def folder_of(found, corner, combination):
     return hits[0] if hits else None
 
 
+def read_figures(path):
+    """The name = number lines that a bench script printed, as {name: value}."""
+    figures = {}
+    for line in Path(path).read_text().splitlines():
+        match = FIGURE_LINE.match(line)
+        if match:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise PointError(f"{path}: '{line.strip()}' is not a number") from None
+            if not math.isfinite(value):
+                raise PointError(f"{path}: '{line.strip()}' is not finite")
+            figures[match.group(1)] = value
+    return figures
+
+
 def read_point(folder, figure):
     """The figure from post.log, or (None, cause) from the logs."""
     post = folder / "post.log"
     if post.is_file():
-        for line in post.read_text().splitlines():
-            match = re.fullmatch(rf"\s*{re.escape(figure)}\s*=\s*(\S+)\s*", line)
-            if match:
-                try:
-                    value = float(match.group(1))
-                except ValueError:
-                    raise PointError(f"{post}: '{line.strip()}' is not a number") from None
-                if not math.isfinite(value):
-                    raise PointError(f"{post}: '{line.strip()}' is not finite")
-                return value, None
+        value = read_figures(post).get(figure)
+        if value is not None:
+            return value, None
     for cause, log, text in CAUSES:
         path = folder / log
         if path.is_file() and text in path.read_text():
