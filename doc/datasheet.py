@@ -957,8 +957,7 @@ PORTS = table(["port", "direction", "description"], [
     ["OUT", "output", "output voltage, falls for a photocurrent pulse, drives 100 fF"],
     ["GL", "input", "gain range, low for 100 kOhm (high range), high for 25 kOhm (low range)"],
     ["HOLD", "input", "high during a shot, holds the ambient-light loop"],
-    ["ACQ", "input", "high for the acquisition after power-up: the first 4 us reset the integrator, then it runs at "
-                     "about 30 times its gain"],
+    ["ACQ", "input", "high for the acquisition after power-up: 4 us of integrator reset, then about 30 times its gain"],
     ["SETTLED", "output", "high while the ambient-light loop has cancelled the steady light"],
     ["VDD", "supply", "1.08 to 1.32 V"],
     ["VSS", "ground", "substrate and ground"],

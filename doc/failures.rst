@@ -978,6 +978,17 @@ Each figure in the project's documents names the run that made it.
   folder of its own), with the lock folder beside it, idle 8-core machine; 626 s
   and 63.9 CPU-minutes; the same verdicts, and values.csv of doctia the same as
   run AM's line for line.
+- Run AP: ``make netlists records`` on a clean clone of commit 1f22094 (run AM's
+  circuits, benches and model with the documents' generators after it); 676 s and
+  53.2 CPU-minutes; every figure of the datasheet's records sections the same as
+  run AK's to the printed digit.
+- Run AQ: ``make cdiode`` in the same clone after run AP; 114 s and 14.2
+  CPU-minutes; the sweep tables the same as run AL's.
+- Run AR: ``.ci/run`` on a clean clone of commit 00c86b3, with the lock folder
+  beside it and an empty HOME, idle 8-core machine; 802 s and 81.6 CPU-minutes,
+  each bench about 1.3 times its CPU time of run AO on the same decks; the same
+  verdicts, and each figure that the README's results table and the datasheet
+  printed from run AM the same to the printed digit.
 
 CI time before the budget
 -------------------------

@@ -63,10 +63,17 @@ is high while the sensed voltage is within about 8 mV of zero.
 ```
 ## Results
 
-Run AM is `.ci/run` on a clean clone of commit bf63014 with an empty HOME
-(doc/failures.rst lists every named run). doctia ended SIGNOFF OPEN with 48 of 49
-spec items and 5 of 5 planted faults passed; the open item is the locked row
-ambient_acquisition_phase_margin, which signoff/pending lists with its figures.
+Run AR is `.ci/run` on a clean clone of commit 00c86b3 with an empty HOME
+(doc/failures.rst lists every named run). Each figure that the table below and
+the datasheet printed from run AM (commit bf63014) is the same to the printed
+digit. doctia ended
+SIGNOFF OPEN with 48 of 49 spec items and 5 of 5 planted faults passed; the open
+item is the locked row ambient_acquisition_phase_margin, which is missed and stays
+in signoff/pending. Its loop with ACQ high has -22.2 deg of phase margin at
+ff_hot, 20 uA of steady light, high range. ngspice finds no operating point at
+the four points of ff_cold and at the two of the low range at ss_cold, and at
+ss_cold, 0.5 uA, high range the loop gain never falls through 0 dB; the datasheet
+gives every point.
 bias, postamp and pretia each ended SIGNOFF PASS. Every chain bench simulates the
 four drawn blocks (pre-TIA, post amplifier, bias reference and bias distribution)
 as extracted through Magic, with their parallel fingers merged (`make netlists`),
@@ -78,7 +85,9 @@ the logic rows come from Icarus and from the routed logic. Corners are tt (1.20 
 27 °C), ss_cold and ss_hot (ss, 1.08 V, -40 and 125 °C, passives wcs) and ff_cold
 and ff_hot (ff, 1.32 V, -40 and 125 °C, passives bcs). The table is printed by
 tools/results_table.py from the run's spec folder; "tt" gives the span over the
-conditions and samples at tt.
+conditions and samples at tt. A row judged under one level of steady light names
+it; a row that signoff leaves unmeasured is read point by point from its run
+folders (tools/spec_rows.py).
 
 | row | limit | tt | worst | where | status |
 |---|---|---|---|---|---|
@@ -94,7 +103,7 @@ conditions and samples at tt.
 | pulse_droop | at most 7 % | 0.9489 | 2.0668 | ff_hot | met on the schematic |
 | postamp_phase_margin | at least 55 deg | 65.85 | 60.207 | ff_cold | met on the schematic |
 | ambient_loop_phase_margin | at least 60 deg | 87.97 to 90.2 | 86.037 | ff_cold ambient_current=20u low_range=0 | met on the schematic |
-| ambient_acquisition_phase_margin | at least 45 deg |  |  |  | not measured |
+| ambient_acquisition_phase_margin | at least 45 deg | 73.04 to 89.52 | -22.24 | ff_hot acq=1 ambient_current=20u low_range=0 | missed, no figure at 7 of 20 points |
 | overload_recovery | at most 30 ns | 37.5 | 48.75 | ss_cold | missed on the schematic (stretch) |
 | split_feedback_rise_gain | at least 30 % | 45.3 | 35.957 | ff_cold | met on the schematic (stretch) |
 | low_range_transimpedance | at least 20, at most 31.25 kOhm | 24.7 | 22.377 | ff_hot low_range=1 | met on the schematic |
@@ -124,9 +133,9 @@ conditions and samples at tt.
 | ambient_transimpedance | at least 80, at most 125 kOhm | 96.54 to 96.76 | 86.481 | ff_cold ambient_current=20u | met on the schematic |
 | ambient_rise_time | at most 9 ns | 3.875 to 3.879 | 6.2944 | ss_hot ambient_current=5u | met on the schematic |
 | ambient_pulse_amplitude | at least 160, at most 250 mV | 188.6 to 191.9 | 188.58 | tt ambient_current=20u sample 12 | met on the schematic |
-| low_range_ambient_transimpedance | at least 20, at most 31.25 kOhm | 24.49 | 22.319 | ff_hot ambient_current=20u low_range=1 | met on the schematic |
-| low_range_ambient_pulse_amplitude | at least 160, at most 250 mV | 192.5 to 195.3 | 192.5 | tt ambient_current=20u low_range=1 photocurrent=8u sample 10 | met on the schematic |
-| ambient_offset | at most 0.666 mV | 0.5067 | 0.50667 | tt ambient_current=20u, sigma of 16 samples | met on the schematic |
+| low_range_ambient_transimpedance (20 uA of steady light) | at least 20, at most 31.25 kOhm | 24.49 | 22.319 | ff_hot ambient_current=20u low_range=1 | met on the schematic |
+| low_range_ambient_pulse_amplitude (20 uA of steady light) | at least 160, at most 250 mV | 192.5 to 195.3 | 192.5 | tt ambient_current=20u low_range=1 photocurrent=8u sample 10 | met on the schematic |
+| ambient_offset (20 uA of steady light) | at most 0.666 mV | 0.5067 | 0.50667 | tt ambient_current=20u, sigma of 16 samples | met on the schematic |
 | ambient_powerup_acquisition | at most 100 us | 9.844 | 55.887 | ff_hot | met on the schematic |
 | ambient_range_acquisition | at most 100 us | 6.163 to 8.489 | 48.945 | ff_hot low_range=1 | met on the schematic |
 | ambient_settling | at most 400 us | 106.8 to 148.9 | 217.97 | ss_cold low_range=0 | met on the schematic |
@@ -134,8 +143,11 @@ conditions and samples at tt.
 | ambient_hold_kick | at most 2 mV | 0.6665 | 0.9911 | ff_cold | met on the schematic |
 | ambient_overload | at least -2, at most 2 mV | 0.1528 | 0.2541 | ss_cold | met on the schematic |
 | ambient_off_input_noise | at most 0.919 pA/rtHz | 0.9154 | 0.9154 | tt | met on the schematic |
-| ambient_input_noise | at most 3 pA/rtHz | 2.091 | 2.0907 | tt ambient_current=5u | met on the schematic |
+| ambient_input_noise (5 uA of steady light) | at most 3 pA/rtHz | 2.091 | 2.0907 | tt ambient_current=5u | met on the schematic |
 | ambient_block_current | at most 30 uA | 17.83 | 28.166 | ff_hot | met on the schematic |
+
+ambient_input_noise is judged at 5 uA of steady light alone. Under more steady
+light the input noise rises, and at 20 uA it exceeds 3 pA/rtHz.
 
 Against run AF (commit 10244e1, finger by finger) every figure of a row without
 mismatch is the same to the printed digit, except the two acquisition rows (worst
@@ -192,11 +204,12 @@ causes. Items that are not met or not built are listed in signoff/pending, which
 `make check` prints.
 
 The datasheet (doc/datasheet.rst) covers both ranges, the logic and each drawn
-block, from runs AM (the chain and the blocks' own configurations), AK (the
-model's records at every corner) and AL (the photodiode capacitance sweep). In
-run AL (ac and loop benches at ss_hot and ff_cold) the high range keeps its
-margins from 1.7 to 2.5 pF and the low range from 1.4 to 2.8 pF: the phase margin
-at ff_cold sets the lower end and the bandwidth at ss_hot the upper one, so a
+block, from runs AR (the chain and the blocks' own configurations), AP (the
+model's records at every corner) and AQ (the photodiode capacitance sweep), which
+give runs AM, AK and AL's figures to the printed digit. In run AL (ac and loop
+benches at ss_hot and ff_cold) the high range keeps its margins from 1.7 to 2.5 pF
+and the low range from 1.4 to 2.8 pF: the phase margin at ff_cold sets the lower
+end and the bandwidth at ss_hot the upper one, so a
 photodiode must stay within about 15% under and 25% over its 2 pF. Each range's
 input for 1 dB of compression, at every corner, is in the datasheet (run AK):
 the chain's 1 dB point is 4.02 to 5.22 uA in the high range and 15.9 to 20.3 uA
@@ -204,54 +217,55 @@ in the low range, least at ff_hot, where OUT rests lowest.
 
 ### CI time
 
-Run AO is `.ci/run` on a clean clone of commit 6ca6af9, with the kit's lock folder
-beside it, on an idle 8-core machine. It took 10 min 26 s of wall time and 63.9
-CPU-minutes (3764 s user and 67 s system, GNU time of the whole run), inside CI's
-budget of 20 minutes and 100 CPU-minutes there, and its values.csv of doctia is
-run AM's line for line. Runs AM (bf63014) and AN (2b765c8) took 10 min 47 s and
-66.2 CPU-minutes, and 10 min 31 s and 64.6 CPU-minutes. The phases of run AO,
-from its logs and each configuration's report:
+Run AR is `.ci/run` on a clean clone of commit 00c86b3, with the kit's lock folder
+beside it and an empty HOME, on an idle 8-core machine. It took 13 min 22 s of wall
+time and 81.6 CPU-minutes (4811 s user and 84 s system, GNU time of the whole run),
+inside CI's budget of 30 minutes and 150 CPU-minutes. Run AO (commit 6ca6af9) took
+10 min 26 s and 63.9 CPU-minutes on the same decks and netlists: in run AR every
+bench took about 1.3 times its CPU time of run AO (70.8 against 55.5 minutes in
+all), so the machine ran slower; why was not looked into. The phases of run AR,
+from its log and the folders' times:
 
 | phase | wall time |
 |---|---|
-| packages, the own tests (`pytest -n 4`, 481 tests) and `make netlists` | 66 s (tests 48 s) |
-| signoff/doctia.toml: spec (288 bench runs) | 486 s |
-| signoff/doctia.toml: planted faults (5) | 74 s |
-| signoff/bias.toml, postamp.toml, pretia.toml, one after another beside doctia | 20 s, 34 s, 25 s |
-| whole run | 626 s |
+| packages, the own tests (`pytest -n 4`, 514 tests) and `make netlists` | 84 s (tests 60 s) |
+| signoff/doctia.toml: spec (288 bench runs) | 622 s |
+| signoff/doctia.toml: planted faults (5) | 95 s |
+| signoff/bias.toml, postamp.toml, pretia.toml, one after another beside doctia | 18 s, 25 s, 23 s |
+| whole run | 802 s |
 
 The CPU time of each bench of doctia's spec phase, summed over its runs from the
-run folders' logs (tools/run_times.py, run AO):
+run folders' logs (tools/run_times.py, run AR):
 
 | bench | runs | minutes | longest run (min) |
 |---|---|---|---|
-| ambloop | 56 | 15.6 | 2.00 (ff_cold_acq_1_ambient_current_0.5u_low_range_1) |
-| pulse | 111 | 14.3 | 0.25 (tt_sample_1) |
-| ambrange | 10 | 4.7 | 2.04 (ff_hot_low_range_1) |
-| ambacq | 5 | 3.6 | 1.82 (ff_hot) |
-| overload | 5 | 2.7 | 0.61 (tt) |
-| model | 5 | 2.2 | 0.50 (tt) |
-| startup | 5 | 2.1 | 0.46 (ss_cold) |
-| compare | 5 | 1.9 | 0.51 (ff_cold) |
-| ambstep | 10 | 1.6 | 0.20 (ff_cold_low_range_0) |
-| ac | 25 | 1.0 | 0.07 (ss_cold_ambient_current_20u) |
-| flow | 1 | 0.9 | 0.90 (tt) |
-| psr | 5 | 0.7 | 0.16 (ff_cold) |
-| loop | 10 | 0.7 | 0.10 (ff_cold) |
-| range_change | 5 | 0.6 | 0.13 (ff_cold) |
-| powerup | 5 | 0.5 | 0.12 (ss_cold) |
-| ambovl | 5 | 0.4 | 0.12 (ff_cold) |
-| ambhold | 5 | 0.4 | 0.12 (ff_cold) |
-| logic | 1 | 0.4 | 0.36 (tt) |
-| noise | 3 | 0.4 | 0.14 (tt) |
-| compression | 5 | 0.3 | 0.07 (ss_cold) |
-| postloop | 5 | 0.3 | 0.06 (ff_cold) |
-| idle | 1 | 0.1 | 0.14 (tt) |
-| all | 288 | 55.5 | |
+| ambloop | 56 | 20.2 | 2.47 (ff_cold_acq_1_ambient_current_20u_low_range_1) |
+| pulse | 111 | 19.2 | 0.34 (tt_sample_3) |
+| ambrange | 10 | 5.9 | 2.60 (ff_hot_low_range_1) |
+| ambacq | 5 | 4.5 | 2.28 (ff_hot) |
+| overload | 5 | 3.6 | 0.85 (ff_cold) |
+| model | 5 | 2.8 | 0.62 (tt) |
+| startup | 5 | 2.5 | 0.53 (ff_hot) |
+| compare | 5 | 2.3 | 0.55 (ff_cold) |
+| ambstep | 10 | 1.9 | 0.22 (ff_cold_low_range_0) |
+| ac | 25 | 1.2 | 0.09 (ff_cold) |
+| flow | 1 | 1.1 | 1.09 (tt) |
+| psr | 5 | 0.9 | 0.19 (ss_cold) |
+| loop | 10 | 0.8 | 0.12 (ff_cold) |
+| range_change | 5 | 0.7 | 0.17 (tt) |
+| powerup | 5 | 0.6 | 0.14 (ff_cold) |
+| ambovl | 5 | 0.5 | 0.12 (ss_cold) |
+| noise | 3 | 0.5 | 0.22 (tt) |
+| logic | 1 | 0.5 | 0.48 (tt) |
+| ambhold | 5 | 0.5 | 0.12 (ss_cold) |
+| compression | 5 | 0.4 | 0.08 (ff_cold) |
+| postloop | 5 | 0.4 | 0.10 (ff_cold) |
+| idle | 1 | 0.2 | 0.19 (tt) |
+| all | 288 | 70.8 | |
 
-No run took over 2.1 minutes. ambloop's share is mostly the seven runs with ACQ high
-that find no operating point or fall back to the transient, about 2 minutes each
-(signoff/pending). On a 2-core machine the same CPU time would take about 35
+No run took over 2.7 minutes. ambloop's share is mostly the seven runs with ACQ high
+that find no operating point or fall back to the transient, about 2 to 2.5 minutes
+each (signoff/pending). On a 2-core machine the same CPU time would take about 45
 minutes of wall time, an estimate that was not timed. doc/failures.rst ("CI time
 before the budget") gives the times before these changes and what changed them.
 
@@ -797,9 +811,10 @@ sign and its freeze under hold. It also lints the model in Verilator.
 
 doc/datasheet.rst is the IP's datasheet, built by `make datasheet` (doc/datasheet.py
 and doc/plots.py) from a named signoff run, records run, capacitance sweep and the
-blocks' own runs; it was last built from runs AM, AK, AL and AM. It lists the
-ambient rows but not yet the pins HOLD, ACQ and SETTLED, whose ports table and
-timing come with the logic that drives them. doc/crossings.rst (run AA) predates
+blocks' own runs; it was last built from runs AR, AP, AQ and AR. Its ports
+table gives HOLD, ACQ and SETTLED, and its operating conditions ACQ high for the
+first 40 us after power-up and HOLD low outside a shot; their timing against
+gain_ctrl comes with the logic that drives them. doc/crossings.rst (run AA) predates
 the ambient block.
 
 doc/design_review.rst holds the design review tables, doc/failures.rst the design
