@@ -621,9 +621,8 @@ Documents
      - covered by
    * - 42
      - ambient_input_noise named no light (met at 5 uA only); ACQ was allowed
-       at GL edges and not required at power-up; a missed row read as not
+       at GL edges, not required at power-up; a missed row read as not
        measured.
      - moderate
-     - Light in row labels; ACQ an operating condition; open rows read point
-       by point.
+     - Light in labels; ACQ a condition; open rows read per point.
      - tests/test_spec_rows.py
