@@ -99,10 +99,7 @@ def parse_where(text):
 def same_condition(wanted, found):
     if isinstance(wanted, list):
         return any(same_condition(one, found) for one in wanted)
-    try:
-        return float(wanted) == float(found)
-    except (TypeError, ValueError):
-        return str(wanted).lower() == str(found).lower()
+    return spec_rows.same_value(wanted, found)
 
 
 def conditions_match(row, conditions):
@@ -299,7 +296,8 @@ def open_note(row, points, run):
     worst_point = spec_rows.worst(row, points)
     if worst_point is None:
         return ""
-    fixed = {key: value for key, value in points[0].conditions.items() if not isinstance(row["at"][key], list)}
+    at = {key.lower(): value for key, value in row.get("at", {}).items()}
+    fixed = {key: value for key, value in points[0].conditions.items() if not isinstance(at[key], list)}
     varied = [key for key in points[0].conditions if key not in fixed]
     unit = row.get("unit", "")
     status = "missed" if spec_rows.missed(row, points) else "open"
@@ -309,9 +307,10 @@ def open_note(row, points, run):
         if point.value is None:
             counts = causes.setdefault(point.cause, {})
             counts[point.corner] = counts.get(point.corner, 0) + 1
-    where = conditions_text({key: worst_point.conditions[key] for key in varied})
+    where = ", ".join(filter(None, [worst_point.corner, conditions_text({key: worst_point.conditions[key]
+                                                                         for key in varied})]))
     text = (f"{row['name']} is {status} and stays in signoff/pending. Its worst figure is "
-            f"{number(worst_point.value)} {unit} at {worst_point.corner}, {where}, against {limit_text(row)}.").replace(" ,", ",")
+            f"{number(worst_point.value)} {unit} at {where}, against {limit_text(row)}.")
     if causes:
         blank = sum(sum(counts.values()) for counts in causes.values())
         text += (f" {blank} of its {len(points)} points give no figure: "
@@ -322,25 +321,17 @@ def open_note(row, points, run):
     return textwrap.fill(text, 82) + "\n\n" + table(["corner", "conditions", "figure"], lines)
 
 
-def open_notes(rows, values, pending, points_of, run):
-    notes = []
-    for row in rows:
-        if not values.get(row["name"]) and row["name"] in pending:
-            points = read_open(points_of, row)
-            if points:
-                note = open_note(row, points, run)
-                if note:
-                    notes.append(note)
-    return "".join(f"\n{note}" for note in notes)
-
-
 def grouped_rows(rows, values, pending=frozenset(), points_of=None, run=""):
+    """Each group's table, and after it a note on each pending row that signoff left unmeasured."""
     tagged = [dict(row, origin=origin) for origin in ("specification", "project") for row in rows[origin]]
+    opened = {row["name"]: read_open(points_of, row) for row in tagged
+              if row["name"] in pending and not values.get(row["name"])}
     groups = {}
     for group in ("high", "low", "logic"):
         members = [row for row in tagged if row_group(row) == group]
-        groups[group] = (rows_section(members, values, pending, points_of)
-                         + open_notes(members, values, pending, points_of, run))
+        notes = [open_note(row, opened[row["name"]], run) for row in members if opened.get(row["name"])]
+        groups[group] = (rows_section(members, values, pending, lambda row: opened[row["name"]])
+                         + "".join(f"\n{note}" for note in notes if note))
     return groups
 
 

@@ -536,3 +536,25 @@ def test_a_row_under_one_light_names_it():
               "ambient_transimpedance": {"tt ambient_current=5u": 96.5, "tt ambient_current=20u": 96.7}}
     found = cells(datasheet.rows_section(rows, values))
     assert set(found) == {"ambient_input_noise (5 uA of steady light)", "ambient_transimpedance"}
+
+
+def test_note_of_a_row_without_varied_conditions():
+    row = {"name": "margin", "figure": "ambloop.pm_deg", "min": 45, "unit": "deg", "at": {"ACQ": 1}}
+    points = [datasheet.spec_rows.Point(corner, {"acq": 1}, value, None if value is not None else "no operating point")
+              for corner, value in (("tt", 70.0), ("ff_hot", 30.0), ("ss_cold", None))]
+    words = " ".join(datasheet.open_note(row, points, "Q").split("\n\n")[0].split())
+    assert "Its worst figure is 30.0 deg at ff_hot, against at least 45 deg." in words
+    assert "Each point of run Q, with ACQ high:" in words
+
+
+def test_grouped_rows_read_each_open_row_once():
+    calls = []
+    points = margin_points([90, 100, 80, 70, None, 106, -22.2, 77])
+
+    def points_of(row):
+        calls.append(row["name"])
+        return points
+    rows = {"specification": [MARGIN_ROW], "project": []}
+    groups = datasheet.grouped_rows(rows, {}, {"acquisition_margin"}, points_of, "Q")
+    assert calls == ["acquisition_margin"]
+    assert "acquisition_margin is missed" in groups["high"] and "acquisition_margin" not in groups["low"]
