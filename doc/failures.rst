@@ -989,6 +989,10 @@ Each figure in the project's documents names the run that made it.
   each bench about 1.3 times its CPU time of run AO on the same decks; the same
   verdicts, and each figure that the README's results table and the datasheet
   printed from run AM the same to the printed digit.
+- Run AS: ``.ci/run`` on a clean clone of commit e326e5e (run AR's code with the
+  datasheet generator's mends after it), with the lock folder beside it and an
+  empty HOME, idle 8-core machine; 691 s and 70.4 CPU-minutes; the same verdicts,
+  and values.csv of doctia the same as run AR's line for line.
 
 CI time before the budget
 -------------------------

@@ -217,55 +217,56 @@ in the low range, least at ff_hot, where OUT rests lowest.
 
 ### CI time
 
-Run AR is `.ci/run` on a clean clone of commit 00c86b3, with the kit's lock folder
-beside it and an empty HOME, on an idle 8-core machine. It took 13 min 22 s of wall
-time and 81.6 CPU-minutes (4811 s user and 84 s system, GNU time of the whole run),
-inside CI's budget of 30 minutes and 150 CPU-minutes. Run AO (commit 6ca6af9) took
-10 min 26 s and 63.9 CPU-minutes on the same decks and netlists: in run AR every
-bench took about 1.3 times its CPU time of run AO (70.8 against 55.5 minutes in
-all), so the machine ran slower; why was not looked into. The phases of run AR,
-from its log and the folders' times:
+Run AS is `.ci/run` on a clean clone of commit e326e5e, with the kit's lock folder
+beside it and an empty HOME, on an idle 8-core machine. It took 11 min 31 s of wall
+time and 70.4 CPU-minutes (4146 s user and 75 s system, GNU time of the whole run),
+inside CI's budget of 30 minutes and 150 CPU-minutes, and its values.csv of doctia
+is run AR's line for line. Runs AO (6ca6af9) and AR (00c86b3) took 10 min 26 s and
+63.9 CPU-minutes, and 13 min 22 s and 81.6 CPU-minutes, on the same decks and
+netlists: the benches' CPU time summed to 55.5, 70.8 and 61.0 minutes in runs AO,
+AR and AS, so this machine's speed varies from run to run by up to about 30%; why
+was not looked into. The phases of run AS, from its log and the folders' times:
 
 | phase | wall time |
 |---|---|
-| packages, the own tests (`pytest -n 4`, 514 tests) and `make netlists` | 84 s (tests 60 s) |
-| signoff/doctia.toml: spec (288 bench runs) | 622 s |
-| signoff/doctia.toml: planted faults (5) | 95 s |
-| signoff/bias.toml, postamp.toml, pretia.toml, one after another beside doctia | 18 s, 25 s, 23 s |
-| whole run | 802 s |
+| packages, the own tests (`pytest -n 4`, 516 tests) and `make netlists` | 68 s (tests 50 s) |
+| signoff/doctia.toml: spec (288 bench runs) | 537 s |
+| signoff/doctia.toml: planted faults (5) | 86 s |
+| signoff/bias.toml, postamp.toml, pretia.toml, one after another beside doctia | 13 s, 23 s, 20 s |
+| whole run | 691 s |
 
 The CPU time of each bench of doctia's spec phase, summed over its runs from the
-run folders' logs (tools/run_times.py, run AR):
+run folders' logs (tools/run_times.py, run AS):
 
 | bench | runs | minutes | longest run (min) |
 |---|---|---|---|
-| ambloop | 56 | 20.2 | 2.47 (ff_cold_acq_1_ambient_current_20u_low_range_1) |
-| pulse | 111 | 19.2 | 0.34 (tt_sample_3) |
-| ambrange | 10 | 5.9 | 2.60 (ff_hot_low_range_1) |
-| ambacq | 5 | 4.5 | 2.28 (ff_hot) |
-| overload | 5 | 3.6 | 0.85 (ff_cold) |
-| model | 5 | 2.8 | 0.62 (tt) |
-| startup | 5 | 2.5 | 0.53 (ff_hot) |
-| compare | 5 | 2.3 | 0.55 (ff_cold) |
-| ambstep | 10 | 1.9 | 0.22 (ff_cold_low_range_0) |
-| ac | 25 | 1.2 | 0.09 (ff_cold) |
-| flow | 1 | 1.1 | 1.09 (tt) |
-| psr | 5 | 0.9 | 0.19 (ss_cold) |
-| loop | 10 | 0.8 | 0.12 (ff_cold) |
-| range_change | 5 | 0.7 | 0.17 (tt) |
-| powerup | 5 | 0.6 | 0.14 (ff_cold) |
-| ambovl | 5 | 0.5 | 0.12 (ss_cold) |
-| noise | 3 | 0.5 | 0.22 (tt) |
-| logic | 1 | 0.5 | 0.48 (tt) |
+| pulse | 111 | 17.5 | 0.27 (tt_sample_3) |
+| ambloop | 56 | 15.7 | 1.92 (ff_cold_acq_1_ambient_current_0.5u_low_range_1) |
+| ambrange | 10 | 5.6 | 2.34 (ff_hot_low_range_1) |
+| ambacq | 5 | 4.2 | 2.09 (ff_hot) |
+| overload | 5 | 2.7 | 0.58 (ff_cold) |
+| model | 5 | 2.2 | 0.48 (ss_cold) |
+| startup | 5 | 2.0 | 0.41 (ss_cold) |
+| ambstep | 10 | 1.9 | 0.23 (tt_low_range_0) |
+| compare | 5 | 1.8 | 0.49 (ff_cold) |
+| ac | 25 | 1.1 | 0.09 (ss_cold_ambient_current_20u) |
+| flow | 1 | 1.1 | 1.08 (tt) |
+| psr | 5 | 0.8 | 0.18 (ff_cold) |
+| range_change | 5 | 0.8 | 0.20 (ff_cold) |
+| powerup | 5 | 0.6 | 0.15 (ff_hot) |
+| loop | 10 | 0.6 | 0.09 (ss_cold_low_range_1) |
 | ambhold | 5 | 0.5 | 0.12 (ss_cold) |
-| compression | 5 | 0.4 | 0.08 (ff_cold) |
-| postloop | 5 | 0.4 | 0.10 (ff_cold) |
-| idle | 1 | 0.2 | 0.19 (tt) |
-| all | 288 | 70.8 | |
+| ambovl | 5 | 0.5 | 0.12 (ff_cold) |
+| logic | 1 | 0.4 | 0.42 (tt) |
+| noise | 3 | 0.4 | 0.18 (tt) |
+| compression | 5 | 0.3 | 0.08 (ss_cold) |
+| postloop | 5 | 0.2 | 0.06 (ff_cold) |
+| idle | 1 | 0.1 | 0.13 (tt) |
+| all | 288 | 61.0 | |
 
-No run took over 2.7 minutes. ambloop's share is mostly the seven runs with ACQ high
-that find no operating point or fall back to the transient, about 2 to 2.5 minutes
-each (signoff/pending). On a 2-core machine the same CPU time would take about 45
+No run took over 2.4 minutes. ambloop's share is mostly the seven runs with ACQ high
+that find no operating point or fall back to the transient, about 2 minutes each
+(signoff/pending). On a 2-core machine the same CPU time would take about 40
 minutes of wall time, an estimate that was not timed. doc/failures.rst ("CI time
 before the budget") gives the times before these changes and what changed them.
 
